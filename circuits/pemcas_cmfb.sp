@@ -1,0 +1,37 @@
+* =============================================================================
+* pemcas_cmfb.sp  Differential-difference common-mode feedback amplifier
+* =============================================================================
+
+.subckt pemcas_cmfb VDD VSS OUTP OUTN VOCM VBCM VCMFB
+
+* pair tails
+* three times the VBCM diode in its 1 um fingers, 33 uA fast and 9 uA slow
+xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=33u    l=1u    ng=33
+xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=33u    l=1u    ng=33
+
+* difference pairs, OUTP and OUTN each against VOCM
+* moderate inversion (gm/Id near 12) keeps the CM loop below the VCMFB pole
+* and widens the linear range against weak inversion
+xma1    nout   OUTP  sa    VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
+xma2    VCMFB  VOCM  sa    VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
+xmb1    nout   OUTN  sb    VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
+xmb2    VCMFB  VOCM  sb    VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
+
+* VCMFB diode on the VOCM side
+* nine of the load's 10.4 um fingers at the load's density, so k is 10/9
+xmd     VCMFB  VCMFB VDD   VDD  sg13_lv_pmos  w=93.6u  l=1u    ng=9
+
+* output-side diode
+xmo     nout   nout  VDD   VDD  sg13_lv_pmos  w=93.6u  l=1u    ng=9
+
+* wire loads
+xcw1    sa     VSS  cparasitic  c=2f
+xcw2    sb     VSS  cparasitic  c=2f
+xcw3    nout   VSS  cparasitic  c=3f
+xcw4    VCMFB  VSS  cparasitic  c=5f
+xcw5    VOCM   VSS  cparasitic  c=4f
+xcw6    VBCM   VSS  cparasitic  c=3f
+xcw7    OUTP   VSS  cparasitic  c=3f
+xcw8    OUTN   VSS  cparasitic  c=3f
+
+.ends pemcas_cmfb
