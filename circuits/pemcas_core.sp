@@ -5,15 +5,16 @@
 .subckt pemcas_core VDD VSS INP INN OUTP OUTN TAIL VCN VCP VCMFB VBP
 
 * input pair
-* L of 0.5 um keeps each gate near 0.12 pF, so the feedback factor stays high
-* W of 48 um puts 110 uA in moderate inversion (gm/Id near 16, vdss near 135 mV)
-xmin1  dnl  INP  TAIL  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=8
-xmin2  dnr  INN  TAIL  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=8
+* The NMOS gm*ro is only 18 at L of 0.5 um, so L is 1 um (gm*ro near 22) at
+* the price of a 0.5 pF gate and a feedback factor near 0.24.
+* W of 96 um puts 110 uA in moderate inversion (gm/Id near 17)
+xmin1  dnl  INP  TAIL  VSS  sg13_lv_nmos  w=96u   l=1u    ng=8
+xmin2  dnr  INN  TAIL  VSS  sg13_lv_nmos  w=96u   l=1u    ng=8
 
 * NMOS cascodes
-* L of 1 um for gm*ro near 25, the most this device gives below 0.3 V
-xmcn1  OUTN VCN  dnl   VSS  sg13_lv_nmos  w=96u   l=1u    ng=8
-xmcn2  OUTP VCN  dnr   VSS  sg13_lv_nmos  w=96u   l=1u    ng=8
+* L of 2 um for gm*ro near 28, which sets the gain of this side
+xmcn1  OUTN VCN  dnl   VSS  sg13_lv_nmos  w=192u  l=2u    ng=16
+xmcn2  OUTP VCN  dnr   VSS  sg13_lv_nmos  w=192u  l=2u    ng=16
 
 * PMOS cascodes
 * short L keeps the PMOS cascode pole near 0.6 GHz

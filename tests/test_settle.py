@@ -79,6 +79,28 @@ def test_rc_step_with_repeated_breakpoint():
     assert result.settle_s == pytest.approx(TAU * math.log(1000), rel=0.01)
 
 
+def test_two_steps_in_one_run():
+    second_edge = 260e-9
+    time = np.unique(np.concatenate((sample_times(500e-9, 6000, seed=22), [second_edge])))
+    later = np.clip(time - second_edge, 0.0, None)
+    value = rc_step(time, 0.25) - 0.5 * (1 - np.exp(-later / TAU))
+    first = settle(time, value, EDGE, END)
+    second = settle(time, value, second_edge, 500e-9)
+    assert first.final == pytest.approx(0.25, rel=1e-9)
+    assert first.settle_s == pytest.approx(TAU * math.log(1000), rel=0.01)
+    assert second.final == pytest.approx(-0.25, rel=1e-9)
+    assert second.settle_s == pytest.approx(TAU * math.log(2000), rel=0.01)
+
+
+def test_final_is_time_weighted():
+    dense = np.linspace(230e-9, 240e-9, 60)
+    sparse = np.linspace(241e-9, 250e-9, 4)
+    time = np.concatenate((np.linspace(0, 229e-9, 300), dense, sparse))
+    drift = 0.25 * (1 + 5e-4 * (time - 240e-9) / 10e-9)
+    result = settle(time, np.where(time > EDGE, drift, 0.0), EDGE, END)
+    assert result.final == pytest.approx(0.25, rel=1e-9)
+
+
 def test_never_leaves_band():
     time = sample_times(END, 500, seed=11)
     result = settle(time, np.full(time.size, 0.25), EDGE, END)
@@ -149,11 +171,11 @@ def test_not_settled_at_end():
 def test_nan_and_length():
     time = sample_times(END, 500, seed=18)
     value = rc_step(time, 0.25)
+    with pytest.raises(MeasurementError, match="points"):
+        settle(time, value[:-1], EDGE, END)
     value[100] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         settle(time, value, EDGE, END)
-    with pytest.raises(MeasurementError, match="points"):
-        settle(time, value[:-1], EDGE, END)
 
 
 def test_time_going_back():

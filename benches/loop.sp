@@ -1,0 +1,144 @@
+* =============================================================================
+* loop.sp  Differential and common-mode loop gain by double injection
+* =============================================================================
+
+.param fast = 1
+.param vsrc = {vdd/2}
+
+* supplies, reference and mode
+vdda   vdda  0  {vdd}
+iref   vdda  iref 10u
+rir    vdda  iref 1meg
+cir    vdda  iref 0.5p
+vmode  nmode 0  {fast * vdd}
+rmode  nmode mode 1k
+
+* amplify state, reset gates open
+vrst   rst   0  0
+vrstb  rstb  0  {vdd}
+vsp    sp    0  {vsrc}
+vsn    sn    0  {vsrc}
+
+* The differential DC loop is closed on the network side of the break, by an
+* inductor from each output to the opposite summing node in series with a
+* shift of V(VICM) - V(VOCM) that the first operating point sets.
+lfbp   outp  nfbp 1g
+lfbn   outn  nfbn 1g
+vshp   nfbp  sumn 0
+vshn   nfbn  sump 0
+
+* =============================================================================
+* OTA
+* =============================================================================
+
+* The four blocks are wired as in pemcas.sp except for the break at VCMFB,
+* because VCMFB is internal to the top level and cannot be opened from outside.
+xcore  vdda 0 sump sumn otap otan tail vcn vcp vcmfb_gate vbp  pemcas_core
+xtail  vdda 0 iref mode tail leg vbp vbcm                      pemcas_tail
+xbias  vdda 0 leg vcn vcp vicm vocm                            pemcas_bias
+xcmfb  vdda 0 otap otan vocm vbcm vcmfb                        pemcas_cmfb
+
+* =============================================================================
+* Stage network
+* =============================================================================
+
+* The devices of pemcas_stage in sc_stage.sp without its OTA, under the same
+* names, so that one netlist carries both breaks. A test holds them equal.
+xcsp1  sp    sump  cap_cmim  w=18.26u  l=18.26u
+xcsp2  sp    sump  cap_cmim  w=18.26u  l=18.26u
+xcsn1  sn    sumn  cap_cmim  w=18.26u  l=18.26u
+xcsn2  sn    sumn  cap_cmim  w=18.26u  l=18.26u
+xcfp   sump  outn  cap_cmim  w=18.26u  l=18.26u
+xcfn   sumn  outp  cap_cmim  w=18.26u  l=18.26u
+
+xclp   outp  0     cap_cmim  w=25.82u  l=25.82u
+xcln   outn  0     cap_cmim  w=25.82u  l=25.82u
+
+xmrpn  sump  rst   vicm  0     sg13_lv_nmos  w=1u   l=0.13u  ng=1
+xmrpp  sump  rstb  vicm  vdda  sg13_lv_pmos  w=4u   l=0.25u  ng=1
+xmrnn  sumn  rst   vicm  0     sg13_lv_nmos  w=1u   l=0.13u  ng=1
+xmrnp  sumn  rstb  vicm  vdda  sg13_lv_pmos  w=4u   l=0.25u  ng=1
+xmron  outp  rst   outn  0     sg13_lv_nmos  w=2u   l=0.13u  ng=1
+xmrop  outp  rstb  outn  vdda  sg13_lv_pmos  w=4u   l=0.13u  ng=1
+
+xcw1   sump  0  cparasitic  c=10f
+xcw2   sumn  0  cparasitic  c=10f
+xcw3   outp  0  cparasitic  c=10f
+xcw4   outn  0  cparasitic  c=10f
+xcw5   vicm  0  cparasitic  c=10f
+xcw6   sp    0  cparasitic  c=5f
+xcw7   sn    0  cparasitic  c=5f
+
+* =============================================================================
+* Breaks
+* =============================================================================
+
+* differential break, OTA outputs OTAP/OTAN against network OUTP/OUTN
+* The meters read the current from each joint into the OTA (vda) and into
+* the network (vdb). Both sides are driven in antiphase.
+vdap   dmp   otap  0
+vdbp   dmp   injp  0
+vdvp   outp  injp  dc 0 ac 0
+idip   0     dmp   dc 0 ac 0
+vdan   dmn   otan  0
+vdbn   dmn   injn  0
+vdvn   outn  injn  dc 0 ac 0
+idin   0     dmn   dc 0 ac 0
+
+* common-mode break, CMFB output VCMFB against the core's load gates
+vcma   cmj   vcmfb       0
+vcmb   cmj   cmm         0
+vcmv   vcmfb_gate  cmm   dc 0 ac 0
+icmi   0     cmj         dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* level shift from a first operating point
+op
+let shift = v(vocm) - v(vicm)
+alter vshp dc = shift
+alter vshn dc = shift
+op
+
+* The output common mode sits off VOCM by the CMFB's static error, so the
+* shift is taken once more from the output common mode itself.
+let shift = (v(outp) + v(outn))/2 - v(vicm)
+alter vshp dc = shift
+alter vshn dc = shift
+op
+let input_cm_error_mv = ((v(sump) + v(sumn))/2 - v(vicm)) * 1e3
+print input_cm_error_mv
+
+* differential voltage injection
+alter vdvp acmag = 0.5
+alter vdvn acmag = -0.5
+ac dec 40 1k 10g
+wrdata loop_dm_voltage.txt v(otap) v(otan) v(outp) v(outn)
+
+* differential current injection
+alter vdvp acmag = 0
+alter vdvn acmag = 0
+alter idip acmag = 0.5
+alter idin acmag = -0.5
+ac dec 40 1k 10g
+wrdata loop_dm_current.txt i(vdap) i(vdan) i(vdbp) i(vdbn)
+
+* common-mode voltage injection
+alter idip acmag = 0
+alter idin acmag = 0
+alter vcmv acmag = 1
+ac dec 40 1k 10g
+wrdata loop_cm_voltage.txt v(vcmfb) v(vcmfb_gate)
+
+* common-mode current injection
+alter vcmv acmag = 0
+alter icmi acmag = 1
+ac dec 40 1k 10g
+wrdata loop_cm_current.txt i(vcma) i(vcmb)
+quit
+.endc
+
+.end

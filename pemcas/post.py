@@ -1,0 +1,208 @@
+# =============================================================================
+# post.py  Figures of the settle, gain, swing and startup benches
+# =============================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pemcas.saturation import mismatch_pass, saturation_margin
+from pemcas.settle import closed_gain, settle, worst_gain, worst_settle
+from pemcas.startup import abs_error, settled_after, start_time, supply_t90
+from pemcas.swing import swing
+from pemcas.waveform import MeasurementError, read_show, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ["pemcas_core", "pemcas_tail", "pemcas_bias", "pemcas_cmfb"]
+INPUT_CM_LIMIT_MV = 5.0
+
+# Devices that are switches or off by design, with the reason
+EXCUSED = {
+    "xtail.xmpd": "weak pull-down on MODE, a linear resistor to VSS when MODE is low",
+    "xtail.xminvn": "MODE inverter, one half is in its linear region by design",
+    "xtail.xminvp": "MODE inverter, one half is in its linear region by design",
+    "xtail.xmswn": "gate switch of the fast tail fingers, conducts at zero Vds",
+    "xtail.xmswp": "gate switch of the fast tail fingers, conducts at zero Vds",
+    "xtail.xmoff": "holds the fast gates at VSS in slow mode, at zero Vds",
+}
+
+
+# -----------------------------------------------------------------------------
+# Run folder and log
+# -----------------------------------------------------------------------------
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return Path(folder)
+
+
+def logged_values(folder, names):
+    path = folder / "run.log"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not found:
+            raise MeasurementError(f"{path} prints no {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise MeasurementError(f"{path}: {name} = {found[-1]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{path}: {name} is not finite")
+    return values
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# -----------------------------------------------------------------------------
+# Saturation margin
+# -----------------------------------------------------------------------------
+
+def schematic_devices():
+    """Count the MOS instances of the four blocks, which every run must list."""
+    count = 0
+    for name in CIRCUITS:
+        text = (ROOT / "circuits" / f"{name}.sp").read_text()
+        count += len(re.findall(r"(?im)^x\S+\s.*\bsg13_lv_[np]mos\b", text))
+    return count
+
+
+def read_devices(path):
+    """The PSP devices of a show listing. Resistors print no vsat, so their blocks are dropped by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    blocks = re.split(r"\n(?=\S)", path.read_text(errors="replace").strip())
+    mos = [block for block in blocks if not re.match(r"\S+\.nr\d*:", block)]
+    if not mos or not mos[0].strip():
+        raise MeasurementError(f"{path} lists no MOS device")
+    clean = path.with_suffix(".mos.txt")
+    clean.write_text("\n".join(mos) + "\n")
+    return read_show(clean)
+
+
+def margin_of_run(devices_path, prefix, extra_excused=None):
+    devices = read_devices(devices_path)
+    excused = {prefix + key + (".nsg13_lv_nmos" if _is_nmos(key) else ".nsg13_lv_pmos"): reason
+               for key, reason in {**EXCUSED, **(extra_excused or {})}.items()}
+    expected = schematic_devices() - len(excused)
+    return saturation_margin(devices, prefix, excused, expected)
+
+
+def _is_nmos(key):
+    block, device = key.split(".")
+    text = (ROOT / "circuits" / f"pemcas_{block[1:]}.sp").read_text()
+    match = re.search(rf"(?im)^{re.escape(device)}\s.*\bsg13_lv_(n|p)mos\b", text)
+    if not match:
+        raise MeasurementError(f"excused device {key} is not in pemcas_{block[1:]}.sp")
+    return match[1].lower() == "n"
+
+
+def startup_excused():
+    """Start-up devices of the bias generator, marked in its netlist."""
+    text = (ROOT / "circuits" / "pemcas_bias.sp").read_text()
+    names = re.findall(r"(?im)^(x\S+)\s.*\bsg13_lv_[np]mos\b.*\$\s*start-up", text)
+    return {f"xbias.{name.lower()}": "start-up device, off once the bias core conducts" for name in names}
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+def settle_bench(folder):
+    timing = logged_values(folder, ["edge_first_s", "end_first_s", "edge_second_s", "end_second_s", "step_in_v"])
+    data = read_table(folder / "settle.txt", ["v(outp)", "v(outn)"])
+    time, output = data["time"], data["v(outp)"] - data["v(outn)"]
+
+    steps = [(timing["edge_first_s"], timing["end_first_s"], +1.0),
+             (timing["edge_second_s"], timing["end_second_s"], -1.0)]
+    results, gains = [], []
+    for edge, end, sign in steps:
+        result = settle(time, output, edge, end)
+        results.append(result)
+        gains.append(closed_gain(result.final, sign * timing["step_in_v"]))
+
+    show("settle_first_ns", results[0].settle_s * 1e9)
+    show("settle_second_ns", results[1].settle_s * 1e9)
+    show("settle_ns", worst_settle(results) * 1e9)
+    show("closed_gain", worst_gain(gains, 2.0))
+
+
+def gain_bench(folder):
+    logged = logged_values(folder, ["input_cm_error_mv", "offset_mv"])
+    if abs(logged["input_cm_error_mv"]) > INPUT_CM_LIMIT_MV:
+        raise MeasurementError(f"summing-node common mode is {logged['input_cm_error_mv']:.2f} mV from VICM, "
+                               f"beyond {INPUT_CM_LIMIT_MV} mV, so the gain is not that of the stage")
+    data = read_table(folder / "gain.txt", ["gain"])
+    gain_db = 20 * math.log10(abs(data["gain"][0]))
+    margin = margin_of_run(folder / "devices.txt", "n.xstage.xota.", startup_excused())
+    show("gain_db", gain_db)
+    show("sat_margin_mv", margin.vsat * 1e3)
+    print(f"least margin in {margin.device}")
+    show("yield_56db", mismatch_pass(gain_db, margin.vsat * 1e3))
+
+
+def swing_bench(folder):
+    names = ["v(outp)", "v(outn)", "v(sump)", "v(sumn)"]
+    low, high = read_table(folder / "swing_low.txt", names), read_table(folder / "swing_high.txt", names)
+    data = {name: np.concatenate([low[name][:0:-1], high[name]]) for name in names}
+    output = data["v(outp)"] - data["v(outn)"]
+    output_cm = (data["v(outp)"] + data["v(outn)"]) / 2
+    input_diff = data["v(sump)"] - data["v(sumn)"]
+    order = np.argsort(input_diff)
+    result = swing(input_diff[order], output[order], 55.0, output_cm[order])
+    show("swing_vpp", result.swing_vpp)
+    show("swing_low_v", result.low)
+    show("swing_high_v", result.high)
+    show("cm_shift_mv", result.cm_shift * 1e3)
+
+
+def startup_bench(folder):
+    logged = logged_values(folder, ["margin_expected_v"])
+    data = read_table(folder / "startup.txt", ["v(vdda)", "v(outp)", "v(outn)", "v(vocm)", "v(margin)"])
+    time = data["time"]
+    output_cm = (data["v(outp)"] + data["v(outn)"]) / 2
+
+    # Output CM against VOCM as the divider gives it, bias margin against its design level
+    signals = [("output_cm", output_cm - data["v(vocm)"], 0.0, 5e-3),
+               ("bias_margin", data["v(margin)"], logged["margin_expected_v"], 0.3 * logged["margin_expected_v"])]
+    result = start_time(time, data["v(vdda)"], signals)
+    if result.start_s is None:
+        # A run that never settles prints its own length after the supply, a lower bound.
+        bound = time[-1] - supply_t90(time, data["v(vdda)"])
+        print(f"{result.slowest} never settles within the run", file=sys.stderr)
+        show("start_us", bound * 1e6)
+    else:
+        show("start_us", result.start_s * 1e6)
+        print(f"slowest signal {result.slowest}")
+    show("ocm_error_mv", abs_error(output_cm[-1], data["v(vocm)"][-1]) * 1e3)
+
+
+BENCHES = {"settle": settle_bench, "gain": gain_bench, "swing": swing_bench, "startup": startup_bench}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m pemcas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](run_folder())
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
