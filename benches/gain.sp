@@ -24,7 +24,7 @@ vsn    sn    0  {vsrc}
 
 * The differential DC loop is closed by an inductor from each output to the
 * opposite summing node, in series with a shift of V(VICM) - V(VOCM) that the
-* first operating point sets, so the summing nodes sit at VICM as in the stage.
+* first operating points set, so the summing nodes sit at VICM as in the stage.
 lfbp   outp  nfbp 1g
 lfbn   outn  nfbn 1g
 vshp   nfbp  sumn 0
@@ -45,6 +45,15 @@ op
 let shift = v(xstage.xota.vocm) - v(vicm)
 alter vshp dc = shift
 alter vshn dc = shift
+
+* The output common mode sits off VOCM by the CMFB's static error and moves
+* with the input common mode, so the shift follows it for four more steps.
+repeat 4
+  op
+  let shift = (v(outp) + v(outn))/2 - v(vicm)
+  alter vshp dc = shift
+  alter vshn dc = shift
+end
 op
 let input_cm_error_mv = ((v(pinp) + v(pinn))/2 - v(vicm)) * 1e3
 let offset_mv = (v(outp) - v(outn)) * 1e3

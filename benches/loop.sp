@@ -21,7 +21,7 @@ vsn    sn    0  {vsrc}
 
 * The differential DC loop is closed on the network side of the break, by an
 * inductor from each output to the opposite summing node in series with a
-* shift of V(VICM) - V(VOCM) that the first operating point sets.
+* shift that the operating points set, so the summing nodes sit at VICM.
 lfbp   outp  nfbp 1g
 lfbn   outn  nfbn 1g
 vshp   nfbp  sumn 0
@@ -101,13 +101,15 @@ op
 let shift = v(vocm) - v(vicm)
 alter vshp dc = shift
 alter vshn dc = shift
-op
 
-* The output common mode sits off VOCM by the CMFB's static error, so the
-* shift is taken once more from the output common mode itself.
-let shift = (v(outp) + v(outn))/2 - v(vicm)
-alter vshp dc = shift
-alter vshn dc = shift
+* The output common mode sits off VOCM by the CMFB's static error and moves
+* with the input common mode, so the shift follows it for four more steps.
+repeat 4
+  op
+  let shift = (v(outp) + v(outn))/2 - v(vicm)
+  alter vshp dc = shift
+  alter vshn dc = shift
+end
 op
 let input_cm_error_mv = ((v(sump) + v(sumn))/2 - v(vicm)) * 1e3
 print input_cm_error_mv

@@ -50,19 +50,22 @@ op
 let shift = v(xstage.xota.vocm) - v(vicm)
 alter vshp dc = shift
 alter vshn dc = shift
-op
 
-* The output common mode sits off VOCM by the CMFB's static error, so the
-* shift is taken once more from the output common mode itself.
-let shift = (v(outp) + v(outn))/2 - v(vicm)
-alter vshp dc = shift
-alter vshn dc = shift
+* The output common mode sits off VOCM by the CMFB's static error and moves
+* with the input common mode, so the shift follows it for four more steps.
+repeat 4
+  op
+  let shift = (v(outp) + v(outn))/2 - v(vicm)
+  alter vshp dc = shift
+  alter vshn dc = shift
+end
 op
 let input_cm_error_mv = ((v(sump) + v(sumn))/2 - v(vicm)) * 1e3
 print input_cm_error_mv
 
 noise v(outp,outn) vnin dec 20 1k 1g
-setplot noise1
+* the spectrum is the plot made just before the integrated noise
+setplot previous
 wrdata noise.txt inoise_spectrum onoise_spectrum
 quit
 .endc

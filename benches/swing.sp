@@ -22,16 +22,17 @@ vrstb  rstb  0  {vdd}
 vsp    sp    0  {vsrc}
 vsn    sn    0  {vsrc}
 
-* The DC loop holds the summing nodes at VICM as in gain.sp. The shifts move
-* apart by the swept control voltage, so the loop sets the differential output
-* to it while the input common mode stays put.
-.param shift = 0
-.param side  = 1
-vctl   ctl   0  0
+* The DC loop holds the summing nodes at VICM as in gain.sp. The two control
+* voltages move the shifts apart, so the loop sets the differential output to
+* their difference while the input common mode stays put.
+vctlh  ctlh  0  0
+vctll  ctll  0  0
 lfbp   outp  nfbp 1g
 lfbn   outn  nfbn 1g
-eshp   nfbp  sumn vol='shift + side*v(ctl)/2'
-eshn   nfbn  sump vol='shift - side*v(ctl)/2'
+vshp   nfbp  nshp 0
+vshn   nfbn  nshn 0
+eshp   nshp  sumn vol='(v(ctlh) - v(ctll))/2'
+eshn   nshn  sump vol='(v(ctll) - v(ctlh))/2'
 
 xstage vdda 0 sp sn rst rstb iref mode sump sumn sump sumn outp outn outp outn vicm
 +      pemcas_stage
@@ -42,21 +43,27 @@ xstage vdda 0 sp sn rst rstb iref mode sump sumn sump sumn outp outn outp outn v
 set wr_singlescale
 set wr_vecnames
 op
-let first_shift = v(xstage.xota.vocm) - v(vicm)
-alterparam shift = $&first_shift
-reset
+let shift = v(xstage.xota.vocm) - v(vicm)
+alter vshp dc = shift
+alter vshn dc = shift
+
+* The output common mode sits off VOCM by the CMFB's static error and moves
+* with the input common mode, so the shift follows it for four more steps.
+repeat 4
+  op
+  let shift = (v(outp) + v(outn))/2 - v(vicm)
+  alter vshp dc = shift
+  alter vshn dc = shift
+end
 op
 let input_cm_error_mv = ((v(sump) + v(sumn))/2 - v(vicm)) * 1e3
 print input_cm_error_mv
 
 * each half of the range from the operating point outwards
 option reltol=1e-6 vntol=1e-9
-dc vctl 0 0.5 0.0025
+dc vctlh 0 0.5 0.0025
 wrdata swing_high.txt v(outp) v(outn) v(sump) v(sumn)
-alterparam side = -1
-reset
-option reltol=1e-6 vntol=1e-9
-dc vctl 0 0.5 0.0025
+dc vctll 0 0.5 0.0025
 wrdata swing_low.txt v(outp) v(outn) v(sump) v(sumn)
 quit
 .endc

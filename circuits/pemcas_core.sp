@@ -5,16 +5,17 @@
 .subckt pemcas_core VDD VSS INP INN OUTP OUTN TAIL VCN VCP VCMFB VBP
 
 * input pair
-* The NMOS gm*ro is only 18 at L of 0.5 um, so L is 1 um (gm*ro near 22) at
-* the price of a 0.5 pF gate and a feedback factor near 0.24.
-* W of 96 um puts 110 uA in moderate inversion (gm/Id near 17)
-xmin1  dnl  INP  TAIL  VSS  sg13_lv_nmos  w=96u   l=1u    ng=8
-xmin2  dnr  INN  TAIL  VSS  sg13_lv_nmos  w=96u   l=1u    ng=8
+* L of 0.5 um, because the gate-drain overlap sees a Miller gain near 18 at
+* low frequency, so a longer and wider pair loses more feedback factor than
+* its own gm*ro gains
+* W of 48 um puts 110 uA in moderate inversion (gm/Id near 16)
+xmin1  dnl  INP  TAIL  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=8
+xmin2  dnr  INN  TAIL  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=8
 
 * NMOS cascodes
-* L of 2 um for gm*ro near 28, which sets the gain of this side
-xmcn1  OUTN VCN  dnl   VSS  sg13_lv_nmos  w=192u  l=2u    ng=16
-xmcn2  OUTP VCN  dnr   VSS  sg13_lv_nmos  w=192u  l=2u    ng=16
+* L of 3 um for gm*ro near 32, which sets the gain of this side
+xmcn1  OUTN VCN  dnl   VSS  sg13_lv_nmos  w=288u  l=3u    ng=24
+xmcn2  OUTP VCN  dnr   VSS  sg13_lv_nmos  w=288u  l=3u    ng=24
 
 * PMOS cascodes
 * short L keeps the PMOS cascode pole near 0.6 GHz

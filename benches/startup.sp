@@ -1,0 +1,42 @@
+* =============================================================================
+* startup.sp  Supply ramp from 0 V with the stage held in reset
+* =============================================================================
+
+.include sc_stage.sp
+.include ../circuits/pemcas.sp
+
+.param fast    = 1
+.param ramp_us = 1
+.param tramp   = {ramp_us * 1u}
+.param tstop   = {tramp + 40u}
+
+* supply and reference ramp together from 0 V
+vdda   vdda  0  pwl(0 0 {tramp} {vdd})
+iref   vdda  iref pwl(0 0 {tramp} 10u)
+rir    vdda  iref 1meg
+cir    vdda  iref 0.5p
+emode  nmode 0  vdda 0 {fast}
+rmode  nmode mode 1k
+
+* reset held, sources at half the supply
+erst   nrst  0  vdda 0 1
+rrst   nrst  rst  100
+vrstb  nrstb 0  0
+rrstb  nrstb rstb 100
+esp    sp    0  vdda 0 0.5
+esn    sn    0  vdda 0 0.5
+
+xstage vdda 0 sp sn rst rstb iref mode sump sumn sump sumn outp outn outp outn vicm
++      pemcas_stage
+
+.tran 5n {tstop} 0 20n uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.txt v(vdda) v(outp) v(outn) v(xstage.xota.vocm) v(xstage.xota.xbias.MARGIN)
+quit
+.endc
+
+.end
