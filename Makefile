@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # gain-of-two stage at typical, both modes, and its plot
 stage:
 	signoff sim signoff/pemcas.toml settle --corner tt
-	$(PYTHON) -m pemcas.plot build/signoff/pemcas doc/stage_tt.png
+	$(PYTHON) -m pemcas.plot build/signoff/pemcas.sim.settle/spec/settle doc/stage_tt.png
 
 # what CI runs
 test: pytest signoff pending

@@ -35,7 +35,7 @@ xstage vdda 0 sp sn rst rstb iref mode sump sumn sump sumn outp outn outp outn v
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.txt v(vdda) v(outp) v(outn) v(xstage.xota.vocm) v(xstage.xota.xbias.MARGIN)
+wrdata startup.txt v(vdda) v(outp) v(outn) v(xstage.xota.vocm) v(xstage.xota.xbias.tailref)
 quit
 .endc
 

@@ -12,13 +12,15 @@ import numpy as np
 
 from pemcas.saturation import mismatch_pass, saturation_margin
 from pemcas.settle import closed_gain, settle, worst_gain, worst_settle
-from pemcas.startup import abs_error, settled_after, start_time, supply_t90
+from pemcas.startup import abs_error, start_time, supply_t90
 from pemcas.swing import swing
 from pemcas.waveform import MeasurementError, read_show, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["pemcas_core", "pemcas_tail", "pemcas_bias", "pemcas_cmfb"]
 INPUT_CM_LIMIT_MV = 5.0
+TAIL_MARGIN_27C = 0.21
+OUTPUT_CM_BAND_V = 5e-3
 
 # Devices that are switches or off by design, with the reason
 EXCUSED = {
@@ -28,6 +30,12 @@ EXCUSED = {
     "xtail.xmswn": "gate switch of the fast tail fingers, conducts at zero Vds",
     "xtail.xmswp": "gate switch of the fast tail fingers, conducts at zero Vds",
     "xtail.xmoff": "holds the fast gates at VSS in slow mode, at zero Vds",
+    "xbias.xmdup": "start-up detector pull-up, in its linear region once the core runs",
+    "xbias.xmddn": "start-up detector pull-down, in its linear region once the core runs",
+    "xbias.xminvp": "start-up inverter, one half is in its linear region by design",
+    "xbias.xminvn": "start-up inverter, one half is in its linear region by design",
+    "xbias.xmhold": "start-up clamp, off once the core runs",
+    "xbias.xmstart": "start-up device, off once the core runs",
 }
 
 
@@ -109,13 +117,6 @@ def _is_nmos(key):
     return match[1].lower() == "n"
 
 
-def startup_excused():
-    """Start-up devices of the bias generator, marked in its netlist."""
-    text = (ROOT / "circuits" / "pemcas_bias.sp").read_text()
-    names = re.findall(r"(?im)^(x\S+)\s.*\bsg13_lv_[np]mos\b.*\$\s*start-up", text)
-    return {f"xbias.{name.lower()}": "start-up device, off once the bias core conducts" for name in names}
-
-
 # -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
@@ -146,7 +147,7 @@ def gain_bench(folder):
                                f"beyond {INPUT_CM_LIMIT_MV} mV, so the gain is not that of the stage")
     data = read_table(folder / "gain.txt", ["gain"])
     gain_db = 20 * math.log10(abs(data["gain"][0]))
-    margin = margin_of_run(folder / "devices.txt", "n.xstage.xota.", startup_excused())
+    margin = margin_of_run(folder / "devices.txt", "n.xstage.xota.")
     show("gain_db", gain_db)
     show("sat_margin_mv", margin.vsat * 1e3)
     print(f"least margin in {margin.device}")
@@ -169,24 +170,29 @@ def swing_bench(folder):
 
 
 def startup_bench(folder):
-    logged = logged_values(folder, ["margin_expected_v"])
-    data = read_table(folder / "startup.txt", ["v(vdda)", "v(outp)", "v(outn)", "v(vocm)", "v(margin)"])
-    time = data["time"]
-    output_cm = (data["v(outp)"] + data["v(outn)"]) / 2
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise MeasurementError("SIGNOFF_TEMP is not set, so the expected bias level is unknown")
+    margin_expected = TAIL_MARGIN_27C * (float(temperature) + 273.15) / 300.15
 
-    # Output CM against VOCM as the divider gives it, bias margin against its design level
-    signals = [("output_cm", output_cm - data["v(vocm)"], 0.0, 5e-3),
-               ("bias_margin", data["v(margin)"], logged["margin_expected_v"], 0.3 * logged["margin_expected_v"])]
-    result = start_time(time, data["v(vdda)"], signals)
+    names = ["v(vdda)", "v(outp)", "v(outn)", "v(xstage.xota.vocm)", "v(xstage.xota.xbias.tailref)"]
+    data = read_table(folder / "startup.txt", names)
+    time, supply = data["time"], data["v(vdda)"]
+    output_cm = (data["v(outp)"] + data["v(outn)"]) / 2
+    vocm = data["v(xstage.xota.vocm)"]
+
+    # output CM against VOCM as the divider gives it, PTAT tail margin against its design level
+    signals = [("output_cm", output_cm - vocm, 0.0, OUTPUT_CM_BAND_V),
+               ("tail_margin", data["v(xstage.xota.xbias.tailref)"], margin_expected, 0.3 * margin_expected)]
+    result = start_time(time, supply, signals)
     if result.start_s is None:
         # A run that never settles prints its own length after the supply, a lower bound.
-        bound = time[-1] - supply_t90(time, data["v(vdda)"])
         print(f"{result.slowest} never settles within the run", file=sys.stderr)
-        show("start_us", bound * 1e6)
+        show("start_us", (time[-1] - supply_t90(time, supply)) * 1e6)
     else:
         show("start_us", result.start_s * 1e6)
         print(f"slowest signal {result.slowest}")
-    show("ocm_error_mv", abs_error(output_cm[-1], data["v(vocm)"][-1]) * 1e3)
+    show("ocm_error_mv", abs_error(output_cm[-1], vocm[-1]) * 1e3)
 
 
 BENCHES = {"settle": settle_bench, "gain": gain_bench, "swing": swing_bench, "startup": startup_bench}
