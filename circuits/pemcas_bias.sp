@@ -20,12 +20,10 @@ xrcore   VDD        pairsource VSS  rppd  w=1u  l=104u   b=0
 
 * NMOS mirror
 * Every PTAT leg copies this gate. Long 2 um fingers at gm/Id near 8 keep the
-* leg current error near 0.3 %, and the 10 um by 1 um self-cascode on top
-* holds each drain near 0.24 V, so the legs do not follow VDD.
-xmcd     diodelow   ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
-xmcdc    ptat       ptat       diodelow   VSS  sg13_lv_nmos  w=40u   l=1u    ng=4
-xmcm     mirrorlow  ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
-xmcmc    pairgate   ptat       mirrorlow  VSS  sg13_lv_nmos  w=40u   l=1u    ng=4
+* leg current error near 0.3 %. L of 36 um keeps each leg's output conductance
+* low enough that a drain 0.5 V off the diode moves its current by about 2 %.
+xmcd     ptat       ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
+xmcm     pairgate   ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
 
 * dead detector
 * The pull-up is the only current the detector draws once the core runs. A
@@ -64,8 +62,7 @@ xmstart  pairgate   dead       ptat       VSS  sg13_lv_nmos  w=4u    l=0.5u  ng=
 
 * turn-round into a PMOS line for the tail and input-drain legs
 * same fingers as xmcd
-xmtn     turnlow    ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
-xmtnc    ptatp      ptat       turnlow    VSS  sg13_lv_nmos  w=40u   l=1u    ng=4
+xmtn     ptatp      ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
 * W/L of 1 for gm/Id near 8, 256 um2 for 0.2 % leg error
 xmtp     ptatp      ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 
@@ -94,8 +91,9 @@ xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=93.4u  b=0
 xmbt     tailshunt  ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 * twin of xmrt
 xmft     tailshunt  tailgate   tail       VSS  sg13_lv_nmos  w=24u   l=4u    ng=2
-* strong inversion keeps tailshunt above tail by more than vdss of xmft
-xmht     tail       tailshunt  VSS        VSS  sg13_lv_nmos  w=2u    l=2u    ng=1
+* Short L for its higher threshold keeps tailshunt above tail by vdss of xmft
+* plus 50 mV while xmht itself stays in moderate inversion.
+xmht     tail       tailshunt  VSS        VSS  sg13_lv_nmos  w=1.5u  l=0.3u  ng=1
 * 1.5 pF puts the follower crossover near 3 MHz with 50 degrees of margin
 xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 
@@ -104,7 +102,8 @@ xmbd     drainshunt ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=
 * twin of xmrd
 xmfd     drainshunt draingate  drain      VSS  sg13_lv_nmos  w=24u   l=4u    ng=2
 * The shunt returns into tail, which lifts drainshunt clear of drain.
-xmhd     drain      drainshunt tail       VSS  sg13_lv_nmos  w=1u    l=2u    ng=1
+* short L as for xmht
+xmhd     drain      drainshunt tail       VSS  sg13_lv_nmos  w=0.5u  l=0.3u  ng=1
 * 0.7 pF for 55 degrees
 xcfd     drainshunt VSS  cap_cmim  w=21.6u  l=21.6u
 
@@ -121,16 +120,14 @@ xrload4  loadtap3   loadref    VSS  rppd  w=1u  l=101.6u  b=0
 * 32 um2 for 0.67 mV against xmfl, weak inversion
 xmrl     loadgate   loadgate   loadref    VDD  sg13_lv_pmos  w=16u   l=2u    ng=1
 * same fingers as xmcd
-xmsl     loadlow    ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
-xmslc    loadgate   ptat       loadlow    VSS  sg13_lv_nmos  w=40u   l=1u    ng=4
+xmsl     loadgate   ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
 
 * load follower
 * half the current of xmrl in half its width
-xmbl     shuntlow   ptat       VSS        VSS  sg13_lv_nmos  w=4u    l=36u   ng=2
-xmblc    loadshunt  ptat       shuntlow   VSS  sg13_lv_nmos  w=20u   l=1u    ng=2
+xmbl     loadshunt  ptat       VSS        VSS  sg13_lv_nmos  w=4u    l=36u   ng=2
 xmfl     loadshunt  loadgate   load       VDD  sg13_lv_pmos  w=8u    l=2u    ng=1
-* strong inversion keeps loadshunt below load by more than vdss of xmfl
-xmhl     load       loadshunt  VDD        VDD  sg13_lv_pmos  w=2u    l=2u    ng=1
+* short L as for xmht
+xmhl     load       loadshunt  VDD        VDD  sg13_lv_pmos  w=1.2u  l=0.3u  ng=1
 * 0.7 pF for 65 degrees
 xcfl     VDD        loadshunt  cap_cmim  w=21.6u  l=21.6u
 
@@ -154,11 +151,9 @@ xmlnd    legn       legn       VSS        VSS  sg13_lv_nmos  w=10u   l=4u    ng=
 * input device
 * 22 units give 27.5 uA, the current of two 6 um input fingers
 xmsi     vicmint    LEG        VDD        VDD  sg13_lv_pmos  w=88u   l=3u    ng=22
-* two fingers of the input device, 6 um2 for 1.6 mV
-xmri     inputdrain vicmint    tail       VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=2
-* Six fingers of the NMOS cascode on VCN hold the replica drain at the input
-* drain level of the core, since the 0.5 um device shifts with its Vds.
-xmci     vicmint    vcnint     inputdrain VSS  sg13_lv_nmos  w=72u   l=3u    ng=6
+* Two fingers of the input device, 6 um2 for 1.6 mV. As a diode it works at
+* 0.15 V more Vds than the core pair, which puts VICM about 9 mV low.
+xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=2
 * takes 24 uA of the replica current, so xmht carries only the rest
 xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w=96u   l=4u    ng=48
 * Isolation from the 2 pF keeps the tail follower stable.
@@ -185,7 +180,7 @@ xmrp     vcpint     vcpint     load       VDD  sg13_lv_pmos  w=7.5u  l=0.5u  ng=
 * eleven 0.5 uA fingers set the replica current
 xmsp     sinklow    legn       VSS        VSS  sg13_lv_nmos  w=22u   l=4u    ng=11
 * The gate on vicmint holds sinklow near the Vds of xmlnd.
-xmspc    vcpint     vicmint    sinklow    VSS  sg13_lv_nmos  w=44u   l=0.5u  ng=4
+xmspc    vcpint     vicmint    sinklow    VSS  sg13_lv_nmos  w=8u    l=0.5u  ng=1
 * 50 kohm keeps the 1.5 pF of cascode gates off the load follower
 xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
 
@@ -213,11 +208,8 @@ xcw5     VOCM       VSS  cparasitic  c=5f
 xcw6     pairgate   VSS  cparasitic  c=10f
 xcw7     ptat       VSS  cparasitic  c=12f
 xcw8     pairsource VSS  cparasitic  c=2f
-xcw9     diodelow   VSS  cparasitic  c=2f
-xcw10    mirrorlow  VSS  cparasitic  c=2f
 xcw11    dead       VSS  cparasitic  c=3f
 xcw44    alive      VSS  cparasitic  c=2f
-xcw12    turnlow    VSS  cparasitic  c=2f
 xcw13    ptatp      VSS  cparasitic  c=8f
 xcw14    draingate  VSS  cparasitic  c=3f
 xcw15    drainref   VSS  cparasitic  c=2f
@@ -236,14 +228,11 @@ xcw27    loadtap2   VSS  cparasitic  c=2f
 xcw28    loadtap3   VSS  cparasitic  c=2f
 xcw29    loadref    VSS  cparasitic  c=2f
 xcw30    loadgate   VSS  cparasitic  c=3f
-xcw31    loadlow    VSS  cparasitic  c=2f
-xcw32    shuntlow   VSS  cparasitic  c=2f
 xcw33    loadshunt  VSS  cparasitic  c=3f
 xcw34    load       VSS  cparasitic  c=4f
 xcw35    leglift    VSS  cparasitic  c=2f
 xcw36    legn       VSS  cparasitic  c=8f
 xcw37    vicmint    VSS  cparasitic  c=4f
-xcw38    inputdrain VSS  cparasitic  c=2f
 xcw39    vcnint     VSS  cparasitic  c=3f
 xcw40    vcpint     VSS  cparasitic  c=3f
 xcw41    sinklow    VSS  cparasitic  c=2f

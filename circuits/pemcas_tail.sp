@@ -26,6 +26,11 @@ xmswn   IREF  MODE  NGF   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
 xmswp   IREF  MODEB NGF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
 xmoff   NGF   MODEB VSS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
 
+* slow-only gate switch
+xmsw2n  IREF  MODEB NGS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+xmsw2p  IREF  MODE  NGS   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
+xmoff2  NGS   MODE  VSS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+
 * -----------------------------------------------------------------------------
 * Core tail
 * -----------------------------------------------------------------------------
@@ -73,10 +78,20 @@ xmpc    VBP   VBC   nps   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
 xmpr    npr   VBP   VDD   VDD  sg13_lv_pmos  w=31.2u  l=1u    ng=3
 xmprc   VBP   VBPC  npr   VDD  sg13_lv_pmos  w=30u    l=0.5u  ng=2
 
-* cascode gate bias, 41 kohm at 5 uA, replica at the cascode's density
-xmbpi   VBPC  IREF  VSS   VSS  sg13_lv_nmos  w=5u     l=1u    ng=5
-xmbpc   VBPC  VBPC  nbpr  VDD  sg13_lv_pmos  w=13.6u  l=0.5u  ng=1
-xrbp    VDD   nbpr  VSS   rppd  w=1u  l=157u  b=0
+* cascode gate bias
+* The replica diode carries the reference current of either mode, so its Vsg
+* follows xmprc. A slow-only leg tops the resistor current up to 9 uA, so the
+* drop is 0.23 V in fast mode and 0.19 V in slow mode. The smaller slow drop
+* leaves xmprc its margin when the load Vsg falls by 50 mV, at the price of
+* about 1.4 % on the fixed loads.
+xmbpc   VBPC  VBPC  nbpr  VDD  sg13_lv_pmos  w=30u    l=0.5u  ng=2
+xmbpcc  VBPC  VBC   nbps  VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
+xmbps   nbps  IREF  VSS   VSS  sg13_lv_nmos  w=3u     l=1u    ng=3
+xmbpf   nbps  NGF   VSS   VSS  sg13_lv_nmos  w=8u     l=1u    ng=8
+xmbptc  nbpr  VBC   nbpt  VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
+xmbpt   nbpt  NGS   VSS   VSS  sg13_lv_nmos  w=6u     l=1u    ng=6
+* 21 kohm at 11 uA
+xrbp    VDD   nbpr  VSS   rppd  w=1u  l=80u  b=0
 
 * -----------------------------------------------------------------------------
 * VBCM, tail bias of the common-mode amplifier
@@ -104,15 +119,18 @@ xcw6    LEG   VSS  cparasitic  c=5f
 xcw7    VBP   VSS  cparasitic  c=8f
 xcw8    VBCM  VSS  cparasitic  c=5f
 xcw9    VBC   VSS  cparasitic  c=3f
-xcw10   VBPC  VSS  cparasitic  c=2f
 xcw11   nbc   VSS  cparasitic  c=2f
 xcw12   nbr   VSS  cparasitic  c=2f
-xcw13   nbpr  VSS  cparasitic  c=2f
 xcw14   nls   VSS  cparasitic  c=2f
 xcw15   nps   VSS  cparasitic  c=2f
-xcw16   npr   VSS  cparasitic  c=2f
 xcw17   ncs   VSS  cparasitic  c=2f
 xcw18   ncd   VSS  cparasitic  c=2f
 xcw19   ncx   VSS  cparasitic  c=2f
+xcw20   NGS   VSS  cparasitic  c=4f
+xcw21   VBPC  VSS  cparasitic  c=2f
+xcw22   nbpr  VSS  cparasitic  c=2f
+xcw23   npr   VSS  cparasitic  c=2f
+xcw24   nbps  VSS  cparasitic  c=2f
+xcw25   nbpt  VSS  cparasitic  c=2f
 
 .ends pemcas_tail
