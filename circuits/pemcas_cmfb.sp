@@ -5,17 +5,21 @@
 .subckt pemcas_cmfb VDD VSS OUTP OUTN VOCM VBCM VCMFB
 
 * pair tails
-* three times the VBCM diode in its 1 um fingers, 33 uA fast and 9 uA slow
-xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=33u    l=1u    ng=33
-xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=33u    l=1u    ng=33
+* 31 of the VBCM diode's 4 um fingers against its 11, 31 uA fast and 8.5 uA
+* slow. Two fingers fewer than the ratio of three take up, at tt, the pair
+* source sitting 65 mV above the diode and the VCMFB diode's own Vds error.
+* L of 4 um, because the pair's source moves from 0.2 to 0.41 V over the
+* corners while the diode sits near 0.26 V
+xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=124u   l=4u    ng=31
+xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=124u   l=4u    ng=31
 
 * difference pairs, OUTP and OUTN each against VOCM
-* moderate inversion (gm/Id near 12) keeps the CM loop below the VCMFB pole
-* and widens the linear range against weak inversion
-xma1    nout   OUTP  sa    VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
-xma2    VCMFB  VOCM  sa    VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
-xmb1    nout   OUTN  sb    VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
-xmb2    VCMFB  VOCM  sb    VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
+* moderate inversion (gm/Id near 14) keeps the CM loop below the VCMFB pole
+* and the pair's source above 0.15 V at ss, -20 C
+xma1    nout   OUTP  sa    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
+xma2    VCMFB  VOCM  sa    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
+xmb1    nout   OUTN  sb    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
+xmb2    VCMFB  VOCM  sb    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
 
 * VCMFB diode on the VOCM side
 * nine of the load's 10.4 um fingers at the load's density, so k is 10/9

@@ -105,7 +105,8 @@ xmcm1   ncd   ncd   VDD   VDD  sg13_lv_pmos  w=27u    l=1u    ng=2
 xmcm2   ncx   ncd   VDD   VDD  sg13_lv_pmos  w=27u    l=1u    ng=2
 * stacked diode lifts the mirror output to the Vds of its reference
 xmcx    ncx   ncx   VBCM  VSS  sg13_lv_nmos  w=11u    l=1u    ng=2
-xmcd    VBCM  VBCM  VSS   VSS  sg13_lv_nmos  w=11u    l=1u    ng=11
+* 4 um fingers as in the CMFB tails
+xmcd    VBCM  VBCM  VSS   VSS  sg13_lv_nmos  w=44u    l=4u    ng=11
 
 * -----------------------------------------------------------------------------
 * Wire loads

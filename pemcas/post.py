@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["pemcas_core", "pemcas_tail", "pemcas_bias", "pemcas_cmfb"]
 INPUT_CM_LIMIT_MV = 5.0
 TAIL_MARGIN_27C = 0.21
-OUTPUT_CM_BAND_V = 5e-3
+OUTPUT_CM_BAND_V = 10e-3
+SWING_MIN_VPP = 0.6
 
 # Devices that are switches or off by design, with the reason
 EXCUSED = {
@@ -170,6 +171,7 @@ def swing_bench(folder):
     show("swing_low_v", result.low)
     show("swing_high_v", result.high)
     show("cm_shift_mv", result.cm_shift * 1e3)
+    show("swing_pass", 1.0 if result.swing_vpp >= SWING_MIN_VPP else 0.0)
 
 
 def startup_bench(folder):
@@ -184,17 +186,17 @@ def startup_bench(folder):
     output_cm = (data["v(outp)"] + data["v(outn)"]) / 2
     vocm = data["v(xstage.xota.vocm)"]
 
-    # output CM against VOCM as the divider gives it, PTAT tail margin against its design level
+    # output CM within the specification's end-state error of VOCM, PTAT tail margin near its design level
     signals = [("output_cm", output_cm - vocm, 0.0, OUTPUT_CM_BAND_V),
                ("tail_margin", data["v(xstage.xota.xbias.tailref)"], margin_expected, 0.3 * margin_expected)]
-    result = start_time(time, supply, signals)
-    if result.start_s is None:
-        # A run that never settles prints its own length after the supply, a lower bound.
-        print(f"{result.slowest} never settles within the run", file=sys.stderr)
-        show("start_us", (time[-1] - supply_t90(time, supply)) * 1e6)
-    else:
-        show("start_us", result.start_s * 1e6)
-        print(f"slowest signal {result.slowest}")
+    for name, chosen in (("start_us", signals), ("bias_start_us", signals[1:])):
+        result = start_time(time, supply, chosen)
+        if result.start_s is None:
+            # A run that never settles prints its own length after the supply, a lower bound.
+            print(f"{result.slowest} never settles within the run", file=sys.stderr)
+            show(name, (time[-1] - supply_t90(time, supply)) * 1e6)
+        else:
+            show(name, result.start_s * 1e6)
     show("ocm_error_mv", abs_error(output_cm[-1], vocm[-1]) * 1e3)
 
 
