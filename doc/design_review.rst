@@ -2,7 +2,7 @@
 Pemcas design review
 =====================
 
-The plan was reviewed against the specification before design work, and each finding was worked through a concrete case at the worst corner. The table below keeps the result, with the fix and the bench or run that covers it. Rows R1 to R11 come from the review of the plan, rows C1 and C2 from a second review of it. The status column gives what the first-cut transistors showed in ``signoff run signoff/pemcas.toml``.
+The plan was reviewed against the specification before design work, and each finding was worked through a concrete case at the worst corner. The table below keeps the result, with the fix and the bench or run that covers it. Rows R1 to R11 come from the review of the plan, rows C1 and C2 from a second review of it. Figures in the fix column come from ``signoff run signoff/pemcas.toml`` at commit 8967556 on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was reviewed against the specification before design work, and each fin
    * - R4
      - The common-mode loop crossed above the VCMFB pole, leaving 20 to 44 degrees.
      - serious
-     - The difference pairs run in moderate inversion (3 um by 0.5 um), one third of each load is controlled, and k is 10/9. At tt the CM loop crosses at 12.9 MHz fast and 7.0 MHz slow.
+     - The difference pairs run in moderate inversion (6 um by 0.5 um), one third of each load is controlled, and k is 10/9. At tt the CM loop crosses at 17.0 MHz fast and 8.0 MHz slow with 76.7 and 68.9 degrees, and the least margin over the corners is 65.1 degrees.
      - loop bench, cm_phase_margin, both modes, every corner
    * - R5
      - Static CMFB demand of 1 to 3 % of the load current moves the output common mode 50 to 85 mV at the swing ends.
      - serious
-     - Every NMOS mirror leg sits under a cascode at the tail's Vds, the VBP reference under a cascode replica at the load's Vds, and all mirror fingers are of one width. The output common-mode error in reset is 1.7 mV at tt. cm_shift_mv is printed by the swing bench.
+     - Every NMOS mirror leg sits under a cascode at the tail's Vds, the VBP reference under a cascode replica at the load's Vds, and all mirror fingers are of one width. The output common-mode error in reset is 1.9 mV at tt but 14 to 19 mV at the other corners, because the CMFB tail and the VCMFB diode still work away from their references' Vds (pending). cm_shift_mv is printed by the swing bench.
      - startup_state; swing bench cm_shift_mv at ss_cold
    * - R6
      - settle_ns had no defined final value or numerical floor.

@@ -39,7 +39,34 @@ The top-level ports are listed in the following table.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from one run, `signoff run signoff/pemcas.toml` at commit 8967556, on the schematic of all four blocks with the kit's wire-load capacitors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. Nothing is extracted or modelled yet. The results are summarised in the following table.
+
+| Row | Limit | tt fast | tt slow | Worst, where | Status |
+|---|---|---|---|---|---|
+| function_tt, closed-loop gain | 1.98 to 2.01 V/V | 1.9832 | 1.9859 | | met |
+| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.855, ss_hot fast | pending |
+| saturation_tt | at least 50 mV | 60.3 | 55.8 | | met |
+| dc_gain | at least 60 dB | 53.8 | 54.9 | 39.5, ss_hot fast | pending |
+| dm_phase_margin | at least 60 deg | 60.9 | 71.9 | 58.0, ff_hot fast | pending |
+| cm_phase_margin | at least 45 deg | 76.7 | 68.9 | 65.1, ff_cold slow | met |
+| settling_fast | at most 50 ns | 17.6 | | 342, ss_hot | pending |
+| settling_slow | at most 200 ns | | 39.4 | 188, ss_hot | met |
+| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0, ss_cold fast; 0.583 slow | pending |
+| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 0, ss_cold fast; 0.975 ss_cold slow | pending |
+| power_fast | at most 0.8 mW | 0.533 | | | met |
+| startup_time, 1 and 100 us ramps | at most 20 us | 4.7 | | never within 10 mV, four corners | pending |
+| startup_state | at most 10 mV | 1.9 | | 18.8, ss_hot | pending |
+| bias_startup (own row) | at most 20 us | 3.5 | | 14.2, ss_cold 100 us ramp | met |
+| model_settling | at most 15 % | | | model not built | pending |
+| noise_fast (stretch, from .noise) | at most 12 nV/rtHz | 8.49 | | 9.95, ss_hot | met |
+| gain_typical (stretch) | at least 66 dB | 53.8 | 54.9 | | missed |
+| offset_sigma (stretch, 40 samples) | none | 0.94 mV | | | measured |
+
+The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The planted fault startup_disconnected, which removes the bias generator's start-up device, fails bias_startup at every corner in the same run. The reasons for every pending row are in signoff/pending and in doc/notes/.
+
+![Step response of the gain-of-two stage](doc/stage_tt.png)
+
+The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` at commit 8967556 (schematic).
 
 ## 3 Use
 

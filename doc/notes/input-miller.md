@@ -10,4 +10,4 @@ At low frequency the NMOS cascode is loaded by the PMOS side's megaohms, so its 
 
 ## Fix
 
-The input pair went back to 48 um by 0.5 um, which halves the overlap and quarters the gate area. With the NMOS cascode at 3 um the closed-loop gain came to 1.983 at tt in the same sizing run (stub bias, fast mode).
+The input pair went back to 48 um by 0.5 um, which halves the overlap and quarters the gate area. With the NMOS cascode at 3 um the closed-loop gain came to 1.983 at tt in a sizing run with ideal bias sources, and to 1.9832 fast and 1.9859 slow with the real bias generator (signoff run signoff/pemcas.toml, commit 8967556, tt, schematic).

@@ -8,8 +8,8 @@ The first sizing study at tt, 1.2 V, 27 C gave 51 dB of differential gain with t
 
 The sg13_lv_nmos output conductance is far higher than the PMOS one. At a drain-source voltage of 0.24 V and gm/Id near 16, gm/gds of a single device is 18 at L = 0.5 um, 22 at 1 um, 27 at 2 um and 32 at 4 um, while sg13_lv_pmos reaches 55 at 1 um. The NMOS side of the telescopic core then sets the output resistance (324 kohm against 2.5 Mohm on the PMOS side at tt), and the gain cannot exceed gm*ro of the input pair times that of the NMOS cascode, about 56 to 57 dB at tt, and less at ss, 85 C.
 
-The figures come from DC sweeps of single devices with ngspice and the kit's PSP models at tt, 27 C, and from the operating point of the whole OTA with the stub bias used during sizing.
+The device figures come from DC sweeps of single devices with ngspice and the kit's PSP models at tt, 27 C. The split of output resistance comes from the operating point of the whole OTA in a sizing run with ideal bias sources.
 
 ## Fix
 
-Partial. The NMOS cascode was lengthened to 3 um, which raises the gain to about 55 dB at tt. The row dc_gain stays pending. Reaching 60 dB at every corner needs the NMOS cascodes gain-boosted (regulated cascode), which changes the architecture and needs its own review before it is built.
+Partial. The NMOS cascode was lengthened to 3 um. The gain at tt is 53.8 dB fast and 54.9 dB slow (signoff run signoff/pemcas.toml, commit 8967556, schematic), and the row dc_gain stays pending. Reaching 60 dB at every corner needs the NMOS cascodes gain-boosted (regulated cascode), which changes the architecture and needs its own review before it is built.
