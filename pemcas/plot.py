@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from pemcas.post import logged_values
-from pemcas.waveform import MeasurementError, read_table
+from pemcas.runlog import command
+from pemcas.waveform import read_table
 
 MODES = {"tt_fast_1": "fast mode", "tt_fast_0": "slow mode"}
 
@@ -43,12 +44,7 @@ def main(arguments):
     if len(arguments) != 2:
         print("usage: python3 -m pemcas.plot SPEC_SETTLE_FOLDER OUTPUT.png", file=sys.stderr)
         return 2
-    try:
-        plot(load_runs(arguments[0]), arguments[1])
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("pemcas.plot", {"plot": None}, ["plot"], lambda _: plot(load_runs(arguments[0]), arguments[1]))
 
 
 if __name__ == "__main__":

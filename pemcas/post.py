@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pemcas.runlog import command, input_cm_error, logged_value, run_folder
 from pemcas.saturation import mismatch_pass, saturation_margin
 from pemcas.settle import closed_gain, settle, worst_gain, worst_settle
 from pemcas.startup import abs_error, start_time, supply_t90
@@ -18,7 +19,6 @@ from pemcas.waveform import MeasurementError, read_show, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["pemcas_core", "pemcas_tail", "pemcas_bias", "pemcas_cmfb"]
-INPUT_CM_LIMIT_MV = 5.0
 TAIL_MARGIN_27C = 0.21
 OUTPUT_CM_BAND_V = 10e-3
 SWING_MIN_VPP = 0.6
@@ -47,30 +47,8 @@ EXCUSED = {
 # Run folder and log
 # -----------------------------------------------------------------------------
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set, so the run folder is unknown")
-    return Path(folder)
-
-
 def logged_values(folder, names):
-    path = folder / "run.log"
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    text = path.read_text(errors="replace")
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-        if not found:
-            raise MeasurementError(f"{path} prints no {name}")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise MeasurementError(f"{path}: {name} = {found[-1]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise MeasurementError(f"{path}: {name} is not finite")
-    return values
+    return {name: logged_value(folder, name) for name in names}
 
 
 def show(name, value):
@@ -145,10 +123,7 @@ def settle_bench(folder):
 
 
 def gain_bench(folder):
-    logged = logged_values(folder, ["input_cm_error_mv", "offset_mv"])
-    if abs(logged["input_cm_error_mv"]) > INPUT_CM_LIMIT_MV:
-        raise MeasurementError(f"summing-node common mode is {logged['input_cm_error_mv']:.2f} mV from VICM, "
-                               f"beyond {INPUT_CM_LIMIT_MV} mV, so the gain is not that of the stage")
+    input_cm_error(folder)
     data = read_table(folder / "gain.txt", ["gain"])
     gain_db = 20 * math.log10(abs(data["gain"][0]))
     margin = margin_of_run(folder / "devices.txt", "n.xstage.xota.")
@@ -204,15 +179,7 @@ BENCHES = {"settle": settle_bench, "gain": gain_bench, "swing": swing_bench, "st
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m pemcas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[arguments[0]](run_folder())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("pemcas.post", BENCHES, arguments, lambda handler: handler(run_folder()))
 
 
 if __name__ == "__main__":

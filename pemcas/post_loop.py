@@ -3,8 +3,6 @@
 # =============================================================================
 
 import math
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,54 +10,16 @@ import numpy as np
 
 from pemcas.loop import loop_gain, phase_margin
 from pemcas.noise import density_at
-from pemcas.waveform import MeasurementError, finite_number, read_table
+from pemcas.runlog import command, input_cm_error, run_folder
+from pemcas.waveform import MeasurementError, read_table
 
-INPUT_CM_LIMIT_MV = 5.0
-NOISE_AT_HZ       = 1e6
+NOISE_AT_HZ     = 1e6
 
 DM_VOLTAGE_FILE = "loop_dm_voltage.txt"
 DM_CURRENT_FILE = "loop_dm_current.txt"
 CM_VOLTAGE_FILE = "loop_cm_voltage.txt"
 CM_CURRENT_FILE = "loop_cm_current.txt"
 NOISE_FILE      = "noise.txt"
-LOG_FILE        = "run.log"
-
-
-# =============================================================================
-# Run folder and log
-# =============================================================================
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set, so the run folder is unknown")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasurementError(f"run folder {folder} does not exist")
-    return folder
-
-
-def logged_value(folder, name):
-    """The one value that the deck printed as 'name = value' in its log."""
-    path = Path(folder) / LOG_FILE
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"))
-    if not found:
-        raise MeasurementError(f"{path} prints no {name}")
-    if len(found) > 1:
-        raise MeasurementError(f"{path} prints {name} {len(found)} times, the deck ran its analyses more than once")
-    return finite_number(found[0], f"{name} in {path}")
-
-
-def input_cm_error(folder):
-    """Summing-node common mode minus V(VICM) in mV, which must lie within the limit."""
-    error_mv = logged_value(folder, "input_cm_error_mv")
-    if abs(error_mv) > INPUT_CM_LIMIT_MV:
-        raise MeasurementError(
-            f"summing-node common mode is {error_mv:.3g} mV from VICM, beyond {INPUT_CM_LIMIT_MV:g} mV, "
-            "so the loop is measured at a point that the stage never reaches")
-    return error_mv
 
 
 # =============================================================================
@@ -136,18 +96,12 @@ FROM_DECK = {"input_cm_error_mv"}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m pemcas.post_loop {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[arguments[0]](run_folder())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if name not in FROM_DECK:
-            print(f"{name} = {value:.6g}")
-    return 0
+    def show(handler):
+        for name, value in handler(run_folder()).items():
+            if name not in FROM_DECK:
+                print(f"{name} = {value:.6g}")
+
+    return command("pemcas.post_loop", BENCHES, arguments, show)
 
 
 if __name__ == "__main__":

@@ -38,16 +38,6 @@ def true_loop(frequency):
     return internal * parallel(output, load) * input_node / (R1 + input_node)
 
 
-def analytic_margin():
-    low, high = 1e6, 1e10
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(true_loop(middle)) > 1:
-            low = middle
-        else:
-            high = middle
-    ugf = math.sqrt(low * high)
-    return ugf, 180 + math.degrees(np.angle(true_loop(ugf)))
 
 
 # =============================================================================
@@ -140,16 +130,16 @@ def test_loop_gain_matches_true_loop(runs):
     assert np.max(np.abs(loop / true_loop(FREQUENCY) - 1)) < 1e-3
 
 
-def test_phase_margin_matches_analytic(runs):
+def test_phase_margin_matches_analytic(runs, margin_of):
     loop = loop_gain(runs["v_a"], runs["v_b"], runs["i_a"], runs["i_b"])
     ugf, pm = phase_margin(FREQUENCY, loop)
-    expected_ugf, expected_pm = analytic_margin()
+    expected_ugf, expected_pm = margin_of(true_loop)
     assert 55 < expected_pm < 70
     assert ugf == pytest.approx(expected_ugf, rel=2e-3)
     assert pm == pytest.approx(expected_pm, abs=0.5)
 
 
-def test_single_injection_is_wrong(runs):
+def test_single_injection_is_wrong(runs, margin_of):
     voltage_only = -runs["v_a"] / runs["v_b"]
     current_only = runs["i_a"] / runs["i_b"]
     truth = true_loop(FREQUENCY)
@@ -158,7 +148,7 @@ def test_single_injection_is_wrong(runs):
     assert abs(voltage_only[0] / truth[0]) > 1.9
     assert abs(current_only[0] / truth[0]) > 1.9
     _, voltage_pm = phase_margin(FREQUENCY, voltage_only)
-    _, expected_pm = analytic_margin()
+    _, expected_pm = margin_of(true_loop)
     assert abs(voltage_pm - expected_pm) > 1.5
 
 
@@ -170,14 +160,14 @@ def test_swapped_signs_are_wrong(runs):
     assert np.max(np.abs(swapped_nodes / truth - 1)) > 0.1
 
 
-def test_ngspice_runs(cases):
+def test_ngspice_runs(cases, margin_of):
     voltage = read_table(cases / "loop_voltage_run.txt", ["v(a)", "v(b)"])
     current = read_table(cases / "loop_current_run.txt", ["i(vma)", "i(vmb)"])
     frequency = voltage["frequency"]
     assert np.array_equal(frequency, current["frequency"])
     loop = loop_gain(voltage["v(a)"], voltage["v(b)"], current["i(vma)"], current["i(vmb)"])
     assert np.max(np.abs(loop / true_loop(frequency) - 1)) < 1e-3
-    _, expected_pm = analytic_margin()
+    _, expected_pm = margin_of(true_loop)
     assert phase_margin(frequency, loop).pm_deg == pytest.approx(expected_pm, abs=0.5)
 
 

@@ -24,12 +24,12 @@ def figures(text):
 # Log values
 # -----------------------------------------------------------------------------
 
-def test_logged_values_takes_the_last_print(tmp_path):
-    (tmp_path / "run.log").write_text("edge = 1e-9\nother = 2\nedge = 3e-9\n")
-    assert post.logged_values(tmp_path, ["edge", "other"]) == {"edge": 3e-9, "other": 2.0}
+def test_logged_values_reads_each_name(tmp_path):
+    (tmp_path / "run.log").write_text("edge = 1e-9\nother = 2\n")
+    assert post.logged_values(tmp_path, ["edge", "other"]) == {"edge": 1e-9, "other": 2.0}
 
 
-@pytest.mark.parametrize("text", ["edge = failed\n", "nothing here\n", "edge = nan\n"])
+@pytest.mark.parametrize("text", ["edge = failed\n", "nothing here\n", "edge = nan\n", "edge = 1\nedge = 2\n"])
 def test_logged_values_refuses_a_missing_or_garbled_value(tmp_path, text):
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(MeasurementError):

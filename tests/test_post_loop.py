@@ -74,16 +74,6 @@ def true_cm_loop(frequency):
     return GF * GC * output * parallel(diode, gate)
 
 
-def analytic_margin(loop):
-    low, high = 1e5, 1e10
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(loop(middle)) > 1:
-            low = middle
-        else:
-            high = middle
-    ugf = math.sqrt(low * high)
-    return ugf, 180 + math.degrees(np.angle(loop(ugf)))
 
 
 # =============================================================================
@@ -120,10 +110,10 @@ def test_loops_match_analytic(loop_folder):
     assert np.max(np.abs(loop / true_cm_loop(frequency) - 1)) < 1e-4
 
 
-def test_loop_figures(loop_folder):
+def test_loop_figures(loop_folder, margin_of):
     figures = loop_figures(loop_folder)
     for prefix, loop in (("dm", true_dm_loop), ("cm", true_cm_loop)):
-        ugf, pm = analytic_margin(loop)
+        ugf, pm = margin_of(loop)
         assert figures[f"{prefix}_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
         assert figures[f"{prefix}_pm_deg"] == pytest.approx(pm, abs=0.3)
         assert figures[f"{prefix}_loop_low_db"] == pytest.approx(20 * math.log10(abs(loop(1e3))), abs=0.01)
