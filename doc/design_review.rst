@@ -62,11 +62,11 @@ The plan was reviewed against the specification before design work, and each fin
      - An input pair at L of 1 um has 0.45 to 1 pF of gate, which lowers the feedback factor.
      - minor
      - Confirmed and worse at low frequency, where the overlap sees a Miller gain near 18 (1.31 pF per side measured at L of 1 um). The pair is 48 um by 0.5 um.
-     - settle bench, closed_gain; doc/notes/input-miller.md
+     - settle bench, closed_gain; design note on the input pair's Miller capacitance
    * - R11
      - Slew, gain and power budgets were misstated, and gm·ro of 45 gives only 59 dB.
      - minor
-     - Budgets corrected. The kit's NMOS reaches gm·ro of only 18 to 32, so the NMOS side limits the gain to about 54 dB at tt (doc/notes/nmos-gain-ceiling.md).
+     - Budgets corrected. The kit's NMOS reaches gm·ro of only 18 to 32, so the NMOS side limits the gain to about 54 dB at tt (design note on the NMOS gain ceiling).
      - gain bench, dc_gain and gain_typical
    * - C1
      - A 0.9 mV gate error between the VBP reference and the fixed loads shifts their share by 3 %, and at the swing ends the DDA then moves the output common mode by about 70 mV, so parts with ordinary mismatch miss 0.6 Vpp while the nominal swing row passes.

@@ -134,6 +134,7 @@ def gain_bench(folder):
 
 
 def swing_bench(folder):
+    input_cm_error(folder)
     names = ["v(outp)", "v(outn)", "v(sump)", "v(sumn)"]
     low, high = read_table(folder / "swing_low.txt", names), read_table(folder / "swing_high.txt", names)
     data = {name: np.concatenate([low[name][:0:-1], high[name]]) for name in names}

@@ -145,6 +145,7 @@ def swing_run(folder, maximum):
 
 def test_swing_bench_joins_both_halves(tmp_path, capsys):
     swing_run(tmp_path, 0.6)
+    (tmp_path / "run.log").write_text("input_cm_error_mv = 0.02\n")
     post.swing_bench(tmp_path)
     found = figures(capsys.readouterr().out)
     # the slope 1000*sech(x)^2 falls to 55 dB at the same |x| on both sides
@@ -196,3 +197,11 @@ def test_startup_bench_needs_the_temperature(tmp_path, monkeypatch):
     startup_run(tmp_path, alive=True)
     with pytest.raises(MeasurementError):
         post.startup_bench(tmp_path)
+
+
+@pytest.mark.parametrize("error", [6.0, -6.0])
+def test_swing_bench_refuses_a_summing_node_off_vicm(tmp_path, error):
+    swing_run(tmp_path, 0.6)
+    (tmp_path / "run.log").write_text(f"input_cm_error_mv = {error}\n")
+    with pytest.raises(MeasurementError, match="from VICM"):
+        post.swing_bench(tmp_path)
