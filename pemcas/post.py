@@ -19,6 +19,7 @@ from pemcas.waveform import MeasurementError, read_show, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["pemcas_core", "pemcas_tail", "pemcas_bias", "pemcas_cmfb"]
+RESISTOR = r"\.nr\d*$"
 TAIL_MARGIN_27C = 0.21
 OUTPUT_CM_BAND_V = 10e-3
 SWING_MIN_VPP = 0.6
@@ -69,34 +70,19 @@ def schematic_devices():
 
 
 def read_devices(path):
-    """The PSP devices of a show listing. Resistors print no vsat, so their blocks are dropped by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    blocks = re.split(r"\n(?=\S)", path.read_text(errors="replace").strip())
-    mos = [block for block in blocks if not re.match(r"\S+\.nr\d*:", block)]
-    if not mos or not mos[0].strip():
-        raise MeasurementError(f"{path} lists no MOS device")
-    clean = path.with_suffix(".mos.txt")
-    clean.write_text("\n".join(mos) + "\n")
-    return read_show(clean)
+    """The PSP devices of a show listing. Resistors print no vsat, so their blocks are passed over."""
+    return read_show(path, skip=RESISTOR)
 
 
-def margin_of_run(devices_path, prefix, extra_excused=None):
+def margin_of_run(devices_path, prefix):
     devices = read_devices(devices_path)
-    excused = {prefix + key + (".nsg13_lv_nmos" if _is_nmos(key) else ".nsg13_lv_pmos"): reason
-               for key, reason in {**EXCUSED, **(extra_excused or {})}.items()}
-    expected = schematic_devices() - len(excused)
-    return saturation_margin(devices, prefix, excused, expected)
-
-
-def _is_nmos(key):
-    block, device = key.split(".")
-    text = (ROOT / "circuits" / f"pemcas_{block[1:]}.sp").read_text()
-    match = re.search(rf"(?im)^{re.escape(device)}\s.*\bsg13_lv_(n|p)mos\b", text)
-    if not match:
-        raise MeasurementError(f"excused device {key} is not in pemcas_{block[1:]}.sp")
-    return match[1].lower() == "n"
+    excused = {}
+    for key, reason in EXCUSED.items():
+        names = [name for name in devices if name.startswith(f"{prefix}{key}.")]
+        if len(names) != 1:
+            raise MeasurementError(f"{devices_path}: excused device {key} is listed {len(names)} times, not once")
+        excused[names[0]] = reason
+    return saturation_margin(devices, prefix, excused, schematic_devices() - len(excused))
 
 
 # -----------------------------------------------------------------------------

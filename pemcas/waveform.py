@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 from collections import OrderedDict
 
 import numpy as np
@@ -163,17 +164,19 @@ def read_table(path, names):
 # show files
 # =============================================================================
 
-def read_show(path):
+def read_show(path, skip=None):
     """Read the output of ngspice show with altshow set.
 
     Each block opens with the device name and a colon at the start of a line.
     Indented lines below it hold a parameter and its value, with or without an
     equals sign. The model line is the one value that is not a number.
+    Blocks of devices whose name matches the pattern skip are passed over.
     """
     path = os.fspath(path)
     lines = read_lines(path)
     devices = OrderedDict()
     device = None
+    skipping = False
 
     for number, line in enumerate(lines, start=1):
         where = f"{path}:{number}"
@@ -186,12 +189,19 @@ def read_show(path):
             if device is not None and not devices[device]:
                 raise MeasurementError(f"{path}: device {device!r} has no value line")
             device = text[:-1]
+            if skip and re.search(skip, device):
+                device = None
+                skipping = True
+                continue
+            skipping = False
             if device in devices:
                 raise MeasurementError(f"{where}: device {device!r} listed twice")
             devices[device] = OrderedDict()
             continue
 
         # Parameter line
+        if skipping:
+            continue
         if device is None:
             raise MeasurementError(f"{where}: value line before any device line")
         fields = line.split()
@@ -213,8 +223,8 @@ def read_show(path):
             raise MeasurementError(f"{where}: {param} of {device} given twice")
         devices[device][param] = number_value
 
-    if device is None:
+    if not devices:
         raise MeasurementError(f"{path}: no device block")
-    if not devices[device]:
+    if device is not None and not devices[device]:
         raise MeasurementError(f"{path}: device {device!r} has no value line")
     return devices

@@ -85,7 +85,17 @@ def test_every_block_device_is_counted():
 
 def test_excused_devices_are_in_the_schematics():
     for key in post.EXCUSED:
-        post._is_nmos(key)
+        block, device = key.split(".")
+        text = (post.ROOT / "circuits" / f"pemcas_{block[1:]}.sp").read_text()
+        assert re.search(rf"(?m)^{device}\s.*sg13_lv_[np]mos", text), key
+
+
+def test_margin_refuses_a_missing_excused_device(tmp_path, monkeypatch):
+    path = tmp_path / "devices.txt"
+    path.write_text(SHOW)
+    monkeypatch.setattr(post, "EXCUSED", {"xm9": "not in the run"})
+    with pytest.raises(MeasurementError, match="excused device xm9"):
+        post.margin_of_run(path, "n.xdut.")
 
 
 # -----------------------------------------------------------------------------

@@ -138,3 +138,24 @@ def test_show_missing_file(tmp_path):
 def test_garbled_show(write_file, text, message):
     with pytest.raises(MeasurementError, match=message):
         read_show(write_file(text))
+
+
+SKIPPED = """n.x1.xr1.nr1:
+    model              = x1.xr1:res_rppd
+       vsat             ?????????
+n.x1.xm1.nsg13_lv_nmos:
+    model              = x1.xm1:sg13g2_lv_nmos_psp
+       vsat             0.0500000
+"""
+
+
+def test_read_show_passes_over_skipped_blocks(write_file):
+    devices = read_show(write_file(SKIPPED), skip=r"\.nr\d*$")
+    assert list(devices) == ["n.x1.xm1.nsg13_lv_nmos"]
+    with pytest.raises(MeasurementError):
+        read_show(write_file(SKIPPED))
+
+
+def test_read_show_refuses_a_file_of_skipped_blocks_only(write_file):
+    with pytest.raises(MeasurementError, match="no device block"):
+        read_show(write_file(SKIPPED.split("n.x1.xm1")[0]), skip=r"\.nr\d*$")
