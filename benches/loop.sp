@@ -33,9 +33,10 @@ vshn   nfbn  sump 0
 
 * The four blocks are wired as in pemcas.sp except for the break at VCMFB,
 * because VCMFB is internal to the top level and cannot be opened from outside.
-xcore  vdda 0 sump sumn otap otan tail vcn vcp vcmfb_gate vbp  pemcas_core
-xtail  vdda 0 iref mode tail leg vbp vbcm                      pemcas_tail
-xbias  vdda 0 leg vcn vcp vicm vocm                            pemcas_bias
+xcore  vdda 0 sump sumn otap otan tail vdn vcp vcmfb_gate vbp vbb vbf
++      boostp boostn cascp cascn                               pemcas_core
+xtail  vdda 0 iref mode tail leg vbp vbcm vbb vbf              pemcas_tail
+xbias  vdda 0 leg vdn vcp vicm vocm                            pemcas_bias
 xcmfb  vdda 0 otap otan vocm vbcm vcmfb                        pemcas_cmfb
 
 * =============================================================================

@@ -2,7 +2,7 @@
 * pemcas_bias.sp  Cascode gates, input common mode and VOCM
 * =============================================================================
 
-.subckt pemcas_bias VDD VSS LEG VCN VCP VICM VOCM
+.subckt pemcas_bias VDD VSS LEG VDN VCP VICM VOCM
 
 * -----------------------------------------------------------------------------
 * Self-biased PTAT core
@@ -100,10 +100,10 @@ xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 * input-drain follower
 xmbd     drainshunt ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 * twin of xmrd
-xmfd     drainshunt draingate  drain      VSS  sg13_lv_nmos  w=24u   l=4u    ng=2
+xmfd     drainshunt draingate  VDN      VSS  sg13_lv_nmos  w=24u   l=4u    ng=2
 * The shunt returns into tail, which lifts drainshunt clear of drain.
 * short L as for xmht
-xmhd     drain      drainshunt tail       VSS  sg13_lv_nmos  w=0.5u  l=0.3u  ng=1
+xmhd     VDN      drainshunt tail       VSS  sg13_lv_nmos  w=0.5u  l=0.3u  ng=1
 * 0.7 pF for 55 degrees
 xcfd     drainshunt VSS  cap_cmim  w=21.6u  l=21.6u
 
@@ -153,7 +153,7 @@ xmlnd    legn       legn       VSS        VSS  sg13_lv_nmos  w=10u   l=4u    ng=
 xmsi     vicmint    LEG        VDD        VDD  sg13_lv_pmos  w=88u   l=3u    ng=22
 * Two fingers of the input device, 6 um2 for 1.6 mV. As a diode it works at
 * 0.15 V more Vds than the core pair, which puts VICM about 9 mV low.
-xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=2
+xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w=20u   l=0.5u  ng=4
 * takes 24 uA of the replica current, so xmht carries only the rest
 xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w=96u   l=4u    ng=48
 * Isolation from the 2 pF keeps the tail follower stable.
@@ -161,22 +161,11 @@ xrvicm   vicmint    VICM       VSS  rppd  w=1u  l=76.9u  b=0
 * 2 pF against the reset switches
 xcvicm   VICM       VSS  cap_cmim  w=36.5u  l=36.5u
 
-* NMOS cascode
-* 3.67 units give 4.58 uA, the current of one 12 um cascode finger
-xmsn     vcnint     LEG        VDD        VDD  sg13_lv_pmos  w=14.67u l=3u   ng=4
-* one finger of the NMOS cascode, 36 um2 for 0.65 mV
-xmrn     vcnint     vcnint     drain      VSS  sg13_lv_nmos  w=12u   l=3u    ng=1
-* takes 4 uA of the replica current
-xmkn     drain      legn       VSS        VSS  sg13_lv_nmos  w=16u   l=4u    ng=8
-* The cascode gates load VCN with several pF, which 20 kohm keeps off the
-* input-drain follower.
-xrvcn    vcnint     VCN        VSS  rppd  w=1u  l=76.9u  b=0
-
 * PMOS cascode
 * four units give 5 uA of the 5.5 uA replica current into load
 xmkp     load       LEG        VDD        VDD  sg13_lv_pmos  w=16u   l=3u    ng=4
 * half a 15 um cascode finger at 5.5 uA, 3.75 um2 for 1.1 mV
-xmrp     vcpint     vcpint     load       VDD  sg13_lv_pmos  w=7.5u  l=0.5u  ng=1
+xmrp     vcpint     vcpint     load       VDD  sg13_lv_pmos  w=12u   l=0.5u  ng=1
 * eleven 0.5 uA fingers set the replica current
 xmsp     sinklow    legn       VSS        VSS  sg13_lv_nmos  w=22u   l=4u    ng=11
 * The gate on vicmint holds sinklow near the Vds of xmlnd.
@@ -188,11 +177,12 @@ xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
 * VOCM divider
 * -----------------------------------------------------------------------------
 
-* 0.58 of VDD from 198 kohm, about 6 uA
-xrocm1   VDD        ocmtop     VSS  rppd  w=1u  l=160u   b=0
-xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l=160u   b=0
-xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l=221u   b=0
-xrocm4   ocmbottom  VSS        VSS  rppd  w=1u  l=221u   b=0
+* halfway between the load-drain and input-drain levels, the centre of the
+* output window, about 2 uA
+xrocm1   load       ocmtop     VSS  rppd  w=1u  l=240u   b=0
+xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l=240u   b=0
+xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l=240u   b=0
+xrocm4   ocmbottom  VDN        VSS  rppd  w=1u  l=240u   b=0
 * 1 pF
 xcvocm   VOCM       VSS  cap_cmim  w=26u    l=26u
 
@@ -201,7 +191,7 @@ xcvocm   VOCM       VSS  cap_cmim  w=26u    l=26u
 * -----------------------------------------------------------------------------
 
 xcw1     LEG        VSS  cparasitic  c=8f
-xcw2     VCN        VSS  cparasitic  c=5f
+xcw2     VDN        VSS  cparasitic  c=5f
 xcw3     VCP        VSS  cparasitic  c=5f
 xcw4     VICM       VSS  cparasitic  c=8f
 xcw5     VOCM       VSS  cparasitic  c=5f
@@ -222,7 +212,6 @@ xcw21    tailtap    VSS  cparasitic  c=2f
 xcw22    tailshunt  VSS  cparasitic  c=3f
 xcw23    tail       VSS  cparasitic  c=6f
 xcw24    drainshunt VSS  cparasitic  c=3f
-xcw25    drain      VSS  cparasitic  c=4f
 xcw26    loadtap1   VSS  cparasitic  c=2f
 xcw27    loadtap2   VSS  cparasitic  c=2f
 xcw28    loadtap3   VSS  cparasitic  c=2f
@@ -233,7 +222,6 @@ xcw34    load       VSS  cparasitic  c=4f
 xcw35    leglift    VSS  cparasitic  c=2f
 xcw36    legn       VSS  cparasitic  c=8f
 xcw37    vicmint    VSS  cparasitic  c=4f
-xcw39    vcnint     VSS  cparasitic  c=3f
 xcw40    vcpint     VSS  cparasitic  c=3f
 xcw41    sinklow    VSS  cparasitic  c=2f
 xcw42    ocmtop     VSS  cparasitic  c=2f

@@ -1,51 +1,126 @@
 * =============================================================================
-* pemcas_core.sp  Telescopic cascode core of the Pemcas OTA
+* pemcas_core.sp  Telescopic core with boosted NMOS cascodes
 * =============================================================================
 
-.subckt pemcas_core VDD VSS INP INN OUTP OUTN TAIL VCN VCP VCMFB VBP
+* The booster outputs BOOSTP and BOOSTN and the cascode gates CASCP and CASCN
+* are separate ports that the top level joins, so that the loop bench can open
+* each booster loop at its cascode gate.
+
+.subckt pemcas_core VDD VSS INP INN OUTP OUTN TAIL VDN VCP VCMFB VBP VBB VBF
++ BOOSTP BOOSTN CASCP CASCN
+
+* -----------------------------------------------------------------------------
+* Main stack
+* -----------------------------------------------------------------------------
 
 * input pair
-* L of 0.5 um, because the gate-drain overlap sees a Miller gain near 18 at
-* low frequency, so a longer and wider pair loses more feedback factor than
-* its own gm*ro gains
-* W of 48 um puts 110 uA in moderate inversion (gm/Id near 16)
-xmin1  dnl  INP  TAIL  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=8
-xmin2  dnr  INN  TAIL  VSS  sg13_lv_nmos  w=48u   l=0.5u  ng=8
+* 0.8 uA a square at 110 uA, gm/Id near 16 at ss, 85 C; L of 0.5 um keeps the
+* gate capacitance, and so the feedback factor, in budget
+xmin1  dinp  INP    TAIL  VSS  sg13_lv_nmos  w=70u   l=0.5u  ng=14
+xmin2  dinn  INN    TAIL  VSS  sg13_lv_nmos  w=70u   l=0.5u  ng=14
 
-* NMOS cascodes
-* L of 3 um for gm*ro near 32, which sets the gain of this side
-xmcn1  OUTN VCN  dnl   VSS  sg13_lv_nmos  w=288u  l=3u    ng=24
-xmcn2  OUTP VCN  dnr   VSS  sg13_lv_nmos  w=288u  l=3u    ng=24
+* NMOS cascodes, gates from the boosters
+* 0.4 uA a square; L of 0.5 um keeps the cascode-source pole near 1 GHz
+xmcn1  OUTN  CASCP  dinp  VSS  sg13_lv_nmos  w=140u  l=0.5u  ng=14
+xmcn2  OUTP  CASCN  dinn  VSS  sg13_lv_nmos  w=140u  l=0.5u  ng=14
 
 * PMOS cascodes
-* short L keeps the PMOS cascode pole near 0.6 GHz
-xmcp1  OUTN VCP  dpl   VDD  sg13_lv_pmos  w=150u  l=0.5u  ng=10
-xmcp2  OUTP VCP  dpr   VDD  sg13_lv_pmos  w=150u  l=0.5u  ng=10
+* 0.23 uA a square, for the lowest vdss that keeps the source pole high
+xmcp1  OUTN  VCP    dlp   VDD  sg13_lv_pmos  w=240u  l=0.5u  ng=24
+xmcp2  OUTP  VCP    dln   VDD  sg13_lv_pmos  w=240u  l=0.5u  ng=24
 
 * PMOS loads, two thirds fixed on VBP
-* unit of 104 um by 1 um in 10.4 um fingers, gm/Id near 17 so vdss stays near 130 mV
-xmlf1a dpl  VBP  VDD   VDD  sg13_lv_pmos  w=104u  l=1u    ng=10
-xmlf1b dpl  VBP  VDD   VDD  sg13_lv_pmos  w=104u  l=1u    ng=10
-xmlf2a dpr  VBP  VDD   VDD  sg13_lv_pmos  w=104u  l=1u    ng=10
-xmlf2b dpr  VBP  VDD   VDD  sg13_lv_pmos  w=104u  l=1u    ng=10
+* 0.23 uA a square in 10 um fingers at L of 1 um, for gm/gds above 60
+xmlf1  dlp   VBP    VDD   VDD  sg13_lv_pmos  w=320u  l=1u    ng=32
+xmlf2  dln   VBP    VDD   VDD  sg13_lv_pmos  w=320u  l=1u    ng=32
 
 * PMOS loads, one third on VCMFB
-xmlc1  dpl  VCMFB VDD  VDD  sg13_lv_pmos  w=104u  l=1u    ng=10
-xmlc2  dpr  VCMFB VDD  VDD  sg13_lv_pmos  w=104u  l=1u    ng=10
+xmlc1  dlp   VCMFB  VDD   VDD  sg13_lv_pmos  w=160u  l=1u    ng=16
+xmlc2  dln   VCMFB  VDD   VDD  sg13_lv_pmos  w=160u  l=1u    ng=16
 
-* wire loads
-xcw1   INP   VSS  cparasitic  c=5f
-xcw2   INN   VSS  cparasitic  c=5f
-xcw3   OUTP  VSS  cparasitic  c=6f
-xcw4   OUTN  VSS  cparasitic  c=6f
-xcw5   TAIL  VSS  cparasitic  c=3f
-xcw6   dnl   VSS  cparasitic  c=2f
-xcw7   dnr   VSS  cparasitic  c=2f
-xcw8   dpl   VSS  cparasitic  c=3f
-xcw9   dpr   VSS  cparasitic  c=3f
-xcw10  VCN   VSS  cparasitic  c=4f
-xcw11  VCP   VSS  cparasitic  c=4f
-xcw12  VBP   VSS  cparasitic  c=5f
-xcw13  VCMFB VSS  cparasitic  c=4f
+* -----------------------------------------------------------------------------
+* Booster on the INP side
+* -----------------------------------------------------------------------------
+
+* A rising input drain turns xbip1 down, which lifts its fold branch current
+* into BOOSTP against the mirror, so the cascode gate falls.
+
+* tail, 16 uA fast
+xbtp   bsp   VBB    VDD   VDD  sg13_lv_pmos  w=48u   l=0.5u  ng=4
+* inputs in weak inversion, 8 uA each
+xbip1  fip1  dinp   bsp   VDD  sg13_lv_pmos  w=32u   l=0.5u  ng=4
+xbip2  fip2  VDN    bsp   VDD  sg13_lv_pmos  w=32u   l=0.5u  ng=4
+* fold sinks, 23 uA each
+xbsp1  fip1  VBF    VSS   VSS  sg13_lv_nmos  w=24u   l=0.5u  ng=4
+xbsp2  fip2  VBF    VSS   VSS  sg13_lv_nmos  w=24u   l=0.5u  ng=4
+* fold cascodes, short for a fold pole above 1 GHz
+xbcp1  BOOSTP vbfc  fip1  VSS  sg13_lv_nmos  w=8u    l=0.25u ng=2
+xbcp2  mirp  vbfc   fip2  VSS  sg13_lv_nmos  w=8u    l=0.25u ng=2
+* mirror, diode on the VDN side
+xbmp1  BOOSTP mirp  VDD   VDD  sg13_lv_pmos  w=8u    l=0.5u  ng=2
+xbmp2  mirp  mirp   VDD   VDD  sg13_lv_pmos  w=8u    l=0.5u  ng=2
+
+* -----------------------------------------------------------------------------
+* Booster on the INN side
+* -----------------------------------------------------------------------------
+
+xbtn   bsn   VBB    VDD   VDD  sg13_lv_pmos  w=48u   l=0.5u  ng=4
+xbin1  fin1  dinn   bsn   VDD  sg13_lv_pmos  w=32u   l=0.5u  ng=4
+xbin2  fin2  VDN    bsn   VDD  sg13_lv_pmos  w=32u   l=0.5u  ng=4
+xbsn1  fin1  VBF    VSS   VSS  sg13_lv_nmos  w=24u   l=0.5u  ng=4
+xbsn2  fin2  VBF    VSS   VSS  sg13_lv_nmos  w=24u   l=0.5u  ng=4
+xbcn1  BOOSTN vbfc  fin1  VSS  sg13_lv_nmos  w=8u    l=0.25u ng=2
+xbcn2  mirn  vbfc   fin2  VSS  sg13_lv_nmos  w=8u    l=0.25u ng=2
+xbmn1  BOOSTN mirn  VDD   VDD  sg13_lv_pmos  w=8u    l=0.5u  ng=2
+xbmn2  mirn  mirn   VDD   VDD  sg13_lv_pmos  w=8u    l=0.5u  ng=2
+
+* -----------------------------------------------------------------------------
+* Booster compensation and fold cascode bias
+* -----------------------------------------------------------------------------
+
+* 30 fF on each booster output brings its crossover near 100 MHz, between
+* the closed main loop and the cascode-source pole
+xccp   BOOSTP VSS  cap_cmim  w=4.47u  l=4.47u
+xccn   BOOSTN VSS  cap_cmim  w=4.47u  l=4.47u
+
+* A fold-cascode replica at twice the density stands on 39 kohm, so the fold
+* nodes sit near 0.2 V and the sinks keep their margin at ss, 85 C.
+xbfs   vbfc  VBB    VDD   VDD  sg13_lv_pmos  w=12u   l=0.5u  ng=1
+xbfd   vbfc  vbfc   vbfr  VSS  sg13_lv_nmos  w=1u    l=0.25u ng=1
+xbfr   vbfr  VSS    VSS   rppd  w=1u  l=150u  b=0
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+xcw1   INP    VSS  cparasitic  c=5f
+xcw2   INN    VSS  cparasitic  c=5f
+xcw3   OUTP   VSS  cparasitic  c=8f
+xcw4   OUTN   VSS  cparasitic  c=8f
+xcw5   TAIL   VSS  cparasitic  c=4f
+xcw6   dinp   VSS  cparasitic  c=4f
+xcw7   dinn   VSS  cparasitic  c=4f
+xcw8   dlp    VSS  cparasitic  c=4f
+xcw9   dln    VSS  cparasitic  c=4f
+xcw10  VDN    VSS  cparasitic  c=4f
+xcw11  VCP    VSS  cparasitic  c=5f
+xcw12  VBP    VSS  cparasitic  c=6f
+xcw13  VCMFB  VSS  cparasitic  c=5f
+xcw14  VBB    VSS  cparasitic  c=3f
+xcw15  VBF    VSS  cparasitic  c=3f
+xcw16  BOOSTP VSS  cparasitic  c=3f
+xcw17  BOOSTN VSS  cparasitic  c=3f
+xcw18  CASCP  VSS  cparasitic  c=3f
+xcw19  CASCN  VSS  cparasitic  c=3f
+xcw20  bsp    VSS  cparasitic  c=2f
+xcw21  bsn    VSS  cparasitic  c=2f
+xcw22  fip1   VSS  cparasitic  c=2f
+xcw23  fip2   VSS  cparasitic  c=2f
+xcw24  fin1   VSS  cparasitic  c=2f
+xcw25  fin2   VSS  cparasitic  c=2f
+xcw26  mirp   VSS  cparasitic  c=2f
+xcw27  mirn   VSS  cparasitic  c=2f
+xcw28  vbfc   VSS  cparasitic  c=2f
+xcw29  vbfr   VSS  cparasitic  c=1f
 
 .ends pemcas_core

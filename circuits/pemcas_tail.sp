@@ -2,15 +2,16 @@
 * pemcas_tail.sp  Tail mirror with fast and slow legs on MODE
 * =============================================================================
 
-.subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VBP VBCM
+.subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VBP VBCM VBB VBF
 
 * -----------------------------------------------------------------------------
 * Reference and mode control
 * -----------------------------------------------------------------------------
 
 * IREF diode
-* 1 um fingers at 1 uA each for every NMOS mirror, so narrow-width effects cancel
-xmref   IREF  IREF  VSS   VSS  sg13_lv_nmos  w=10u    l=1u    ng=10
+* 3.3 um fingers at 1 uA each for every NMOS mirror, so narrow-width effects
+* cancel and the tail runs at 0.3 uA a square
+xmref   IREF  IREF  VSS   VSS  sg13_lv_nmos  w=33u    l=1u    ng=10
 
 * weak pull-down on MODE
 * about 1 uA at 1.2 V, so a floating pin reads as slow
@@ -36,9 +37,9 @@ xmoff2  NGS   MODE  VSS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
 * -----------------------------------------------------------------------------
 
 * slow part, 60 uA
-xmts    TAIL  IREF  VSS   VSS  sg13_lv_nmos  w=60u    l=1u    ng=60
+xmts    TAIL  IREF  VSS   VSS  sg13_lv_nmos  w=198u   l=1u    ng=60
 * fast part, 160 uA more
-xmtf    TAIL  NGF   VSS   VSS  sg13_lv_nmos  w=160u   l=1u    ng=160
+xmtf    TAIL  NGF   VSS   VSS  sg13_lv_nmos  w=528u   l=1u    ng=160
 
 * -----------------------------------------------------------------------------
 * Leg cascode bias
@@ -46,7 +47,7 @@ xmtf    TAIL  NGF   VSS   VSS  sg13_lv_nmos  w=160u   l=1u    ng=160
 
 * The leg mirrors sit at about 0.21 V, as the core tail does, so that their
 * ratios to the tail hold. The level is the drop of a fixed current on rppd.
-xmbi    nbc   IREF  VSS   VSS  sg13_lv_nmos  w=5u     l=1u    ng=5
+xmbi    nbc   IREF  VSS   VSS  sg13_lv_nmos  w=16.5u  l=1u    ng=5
 xmbm1   nbc   nbc   VDD   VDD  sg13_lv_pmos  w=14u    l=1u    ng=2
 xmbm2   VBC   nbc   VDD   VDD  sg13_lv_pmos  w=14u    l=1u    ng=2
 * replica of a leg cascode at its own density
@@ -59,8 +60,8 @@ xrbc    nbr   VSS   VSS   rppd  w=1u  l=123u  b=0
 * -----------------------------------------------------------------------------
 
 * 1/20 of the tail in both modes, slow and fast fingers in the tail's 3 to 8
-xmls    nls   IREF  VSS   VSS  sg13_lv_nmos  w=3u     l=1u    ng=3
-xmlf    nls   NGF   VSS   VSS  sg13_lv_nmos  w=8u     l=1u    ng=8
+xmls    nls   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
+xmlf    nls   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
 xmlc    LEG   VBC   nls   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
 
 * -----------------------------------------------------------------------------
@@ -68,14 +69,14 @@ xmlc    LEG   VBC   nls   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
 * -----------------------------------------------------------------------------
 
 * 1/20 of the tail, 3/20 of one side's fixed load current
-xmps    nps   IREF  VSS   VSS  sg13_lv_nmos  w=3u     l=1u    ng=3
-xmpf    nps   NGF   VSS   VSS  sg13_lv_nmos  w=8u     l=1u    ng=8
+xmps    nps   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
+xmpf    nps   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
 xmpc    VBP   VBC   nps   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
 
 * The reference load works at the core load's own Vds of about 0.23 V,
 * under a cascode replica whose gate is set one fixed drop below VDD.
-* three of the load's 10.4 um fingers
-xmpr    npr   VBP   VDD   VDD  sg13_lv_pmos  w=31.2u  l=1u    ng=3
+* 11 uA in fingers near the load's 10 um, for 73 uA in each fixed load
+xmpr    npr   VBP   VDD   VDD  sg13_lv_pmos  w=48u    l=1u    ng=5
 xmprc   VBP   VBPC  npr   VDD  sg13_lv_pmos  w=30u    l=0.5u  ng=2
 
 * cascode gate bias
@@ -86,10 +87,10 @@ xmprc   VBP   VBPC  npr   VDD  sg13_lv_pmos  w=30u    l=0.5u  ng=2
 * about 1.4 % on the fixed loads.
 xmbpc   VBPC  VBPC  nbpr  VDD  sg13_lv_pmos  w=30u    l=0.5u  ng=2
 xmbpcc  VBPC  VBC   nbps  VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
-xmbps   nbps  IREF  VSS   VSS  sg13_lv_nmos  w=3u     l=1u    ng=3
-xmbpf   nbps  NGF   VSS   VSS  sg13_lv_nmos  w=8u     l=1u    ng=8
+xmbps   nbps  IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
+xmbpf   nbps  NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
 xmbptc  nbpr  VBC   nbpt  VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
-xmbpt   nbpt  NGS   VSS   VSS  sg13_lv_nmos  w=6u     l=1u    ng=6
+xmbpt   nbpt  NGS   VSS   VSS  sg13_lv_nmos  w=19.8u  l=1u    ng=6
 * 21 kohm at 11 uA
 xrbp    VDD   nbpr  VSS   rppd  w=1u  l=80u  b=0
 
@@ -98,8 +99,8 @@ xrbp    VDD   nbpr  VSS   rppd  w=1u  l=80u  b=0
 * -----------------------------------------------------------------------------
 
 * 1/20 of the tail, turned round by a PMOS mirror into an NMOS diode
-xmcs    ncs   IREF  VSS   VSS  sg13_lv_nmos  w=3u     l=1u    ng=3
-xmcf    ncs   NGF   VSS   VSS  sg13_lv_nmos  w=8u     l=1u    ng=8
+xmcs    ncs   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
+xmcf    ncs   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
 xmcc    ncd   VBC   ncs   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
 xmcm1   ncd   ncd   VDD   VDD  sg13_lv_pmos  w=27u    l=1u    ng=2
 xmcm2   ncx   ncd   VDD   VDD  sg13_lv_pmos  w=27u    l=1u    ng=2
@@ -107,6 +108,24 @@ xmcm2   ncx   ncd   VDD   VDD  sg13_lv_pmos  w=27u    l=1u    ng=2
 xmcx    ncx   ncx   VBCM  VSS  sg13_lv_nmos  w=11u    l=1u    ng=2
 * 4 um fingers as in the CMFB tails
 xmcd    VBCM  VBCM  VSS   VSS  sg13_lv_nmos  w=44u    l=4u    ng=11
+
+* -----------------------------------------------------------------------------
+* VBB and VBF, booster tails and fold sinks
+* -----------------------------------------------------------------------------
+
+* 11 uA fast and 3 uA slow into a PMOS diode of three of the booster tail's
+* four 12 um fingers, so each booster tail carries 14.7 uA fast
+xmvs    nbs   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
+xmvf    nbs   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
+xmvc    VBB   VBC   nbs   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
+xmvb    VBB   VBB   VDD   VDD  sg13_lv_pmos  w=36u    l=0.5u  ng=3
+
+* copy of the VBB diode into an NMOS diode of two of the sinks' four 6 um
+* fingers, so each fold sink carries 22 uA fast
+xmfp    nfc   VBB   VDD   VDD  sg13_lv_pmos  w=36u    l=0.5u  ng=3
+* stacked diode holds xmfp near the Vsd of the booster tails
+xmfx    nfc   nfc   VBF   VSS  sg13_lv_nmos  w=4u     l=0.5u  ng=1
+xmfd    VBF   VBF   VSS   VSS  sg13_lv_nmos  w=12u    l=0.5u  ng=2
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -133,5 +152,9 @@ xcw22   nbpr  VSS  cparasitic  c=2f
 xcw23   npr   VSS  cparasitic  c=2f
 xcw24   nbps  VSS  cparasitic  c=2f
 xcw25   nbpt  VSS  cparasitic  c=2f
+xcw26   VBB   VSS  cparasitic  c=5f
+xcw27   VBF   VSS  cparasitic  c=5f
+xcw28   nbs   VSS  cparasitic  c=2f
+xcw29   nfc   VSS  cparasitic  c=2f
 
 .ends pemcas_tail
