@@ -35,9 +35,9 @@ vshn   nfbn  sump 0
 * because VCMFB is internal to the top level and cannot be opened from outside.
 xcore  vdda 0 sump sumn otap otan tail vdn vcp vcmfb_gate vbp vbb vbf
 +      boostp boostn cascp cascn                               pemcas_core
-xtail  vdda 0 iref mode tail leg vbp vbcm vbb vbf              pemcas_tail
+xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf      pemcas_tail
 xbias  vdda 0 leg vdn vcp vicm vocm                            pemcas_bias
-xcmfb  vdda 0 otap otan vocm vbcm vcmfb                        pemcas_cmfb
+xcmfb  vdda 0 otap otan vocm icm vcmfb                         pemcas_cmfb
 
 * =============================================================================
 * Stage network

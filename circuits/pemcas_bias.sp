@@ -3,6 +3,7 @@
 * =============================================================================
 
 .subckt pemcas_bias VDD VSS LEG VDN VCP VICM VOCM
+.param lflat=346u ltail=116.7u ldrain=124.2u lload=126u locm=124.2u lodiv=380.6u lodiv2=100u whl=8u lhl=0.13u wri=7u wki=42u nki=21
 
 * -----------------------------------------------------------------------------
 * Self-biased PTAT core
@@ -67,67 +68,92 @@ xmtn     ptatp      ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=
 xmtp     ptatp      ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 
 * -----------------------------------------------------------------------------
-* Tail and input-drain margins
+* Temperature-flat current
 * -----------------------------------------------------------------------------
 
-* reference string
-* Both legs of 2.2 uA flow through xrtail, one through xrdrain, so the tail
-* sits 0.21 V and the input drain 0.42 V above VSS at 27 C, both PTAT.
-xmsd     draingate  ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-* 96 um2 for 0.56 mV against xmfd, W/L of 6 for gm/Id near 24
-xmrd     draingate  draingate  drainref   VSS  sg13_lv_nmos  w=24u   l=4u    ng=2
-xrdrain1 drainref   draintap1  VSS  rppd  w=1u  l=93.4u  b=0
-xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=93.4u  b=0
-xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=93.4u  b=0
-xrdrain4 draintap3  tailref    VSS  rppd  w=1u  l=93.4u  b=0
-xmst     tailgate   ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=24u   l=4u    ng=2
-xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=93.4u  b=0
-xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=93.4u  b=0
+* The Vgs of xmga at the PTAT current falls by about 0.5 mV/K, and xmgc
+* copies it onto xrflat. Mixed with the PTAT current, it lets every margin
+* level follow vdss + 60 mV from -20 to 85 C, where a pure PTAT drop would
+* be short at one end.
+xmgb     flaty      ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xmga     flaty      flatx      VSS        VSS  sg13_lv_nmos  w=8u    l=2u    ng=1
+xmgc     flatp      flaty      flatx      VSS  sg13_lv_nmos  w=8u    l=2u    ng=1
+xrflat1  flatx      flattap1   VSS  rppd  w=1u  l={lflat}  b=0
+xrflat2  flattap1   flattap2   VSS  rppd  w=1u  l={lflat}  b=0
+xrflat3  flattap2   flattap3   VSS  rppd  w=1u  l={lflat}  b=0
+xrflat4  flattap3   VSS        VSS  rppd  w=1u  l={lflat}  b=0
+xmgd     flatp      flatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+* 0.5 pF makes flaty the dominant pole of the two-device loop
+xcgf     flaty      VSS  cap_cmim  w=18.3u  l=18.3u
 
-* tail follower
-* The replica currents land on tail and drain, not on the string. Each
-* follower copies its reference node at the same current and absorbs them.
-xmbt     tailshunt  ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+* -----------------------------------------------------------------------------
+* Mixed margin current
+* -----------------------------------------------------------------------------
+
+* PTAT and flat parts summed in one NMOS diode, then turned round into a
+* PMOS line for the levels above VSS
+xmxp     mixn       ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xmxf     mixn       flatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xmxd     mixn       mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
+xmxn     mixp       mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
+xmxq     mixp       mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+
+* -----------------------------------------------------------------------------
+* Tail margin
+* -----------------------------------------------------------------------------
+
+* reference
+xmst     tailgate   mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+* 0.5 uA a square holds the diode's Vgs above its vdss + 60 mV
+xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=12u   l=2u    ng=2
+xrtail1  tailref    tailtap    VSS  rppd  w=1u  l={ltail}  b=0
+xrtail2  tailtap    VSS        VSS  rppd  w=1u  l={ltail}  b=0
+
+* follower
+* The VICM replica current lands on tail, not on the string. xmft copies
+* tailref at the reference current, and xmki and xmht absorb the rest.
+xmbt     tailshunt  mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 * twin of xmrt
-xmft     tailshunt  tailgate   tail       VSS  sg13_lv_nmos  w=24u   l=4u    ng=2
-* Short L for its higher threshold keeps tailshunt above tail by vdss of xmft
-* plus 50 mV while xmht itself stays in moderate inversion.
-xmht     tail       tailshunt  VSS        VSS  sg13_lv_nmos  w=1.5u  l=0.3u  ng=1
+xmft     tailshunt  tailgate   tail       VSS  sg13_lv_nmos  w=12u   l=2u    ng=2
+* The shunt's gate hangs one follower Vgs under tailshunt, which lifts
+* xmft clear of its vdss, so the shunt can run long and at low density.
+xmhf     VDD        tailshunt  shuntgate  VSS  sg13_lv_nmos  w=1u    l=1u    ng=1
+xmhs     shuntgate  legn       VSS        VSS  sg13_lv_nmos  w=4u    l=1u    ng=2
+xmht     tail       shuntgate  VSS        VSS  sg13_lv_nmos  w=16u   l=1u    ng=2
 * 1.5 pF puts the follower crossover near 3 MHz with 50 degrees of margin
 xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 
-* input-drain follower
-xmbd     drainshunt ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-* twin of xmrd
-xmfd     drainshunt draingate  VDN      VSS  sg13_lv_nmos  w=24u   l=4u    ng=2
-* The shunt returns into tail, which lifts drainshunt clear of drain.
-* short L as for xmht
-xmhd     VDN      drainshunt tail       VSS  sg13_lv_nmos  w=0.5u  l=0.3u  ng=1
-* 0.7 pF for 55 degrees
-xcfd     drainshunt VSS  cap_cmim  w=21.6u  l=21.6u
+* -----------------------------------------------------------------------------
+* Input-drain margin, VDN
+* -----------------------------------------------------------------------------
+
+* VDN drives only booster gates, so the string node serves directly.
+xmsd     VDN        mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l={ldrain}  b=0
+xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l={ldrain}  b=0
+xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l={ldrain}  b=0
+xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l={ldrain}  b=0
+* 2 pF keeps the booster inputs' coupling off VDN
+xcvdn    VDN        VSS  cap_cmim  w=36.5u  l=36.5u
 
 * -----------------------------------------------------------------------------
 * Load-drain margin
 * -----------------------------------------------------------------------------
 
 * reference
-* 2.2 uA through xrload sets the load drain 0.23 V below VDD at 27 C
-xrload1  VDD        loadtap1   VSS  rppd  w=1u  l=101.6u  b=0
-xrload2  loadtap1   loadtap2   VSS  rppd  w=1u  l=101.6u  b=0
-xrload3  loadtap2   loadtap3   VSS  rppd  w=1u  l=101.6u  b=0
-xrload4  loadtap3   loadref    VSS  rppd  w=1u  l=101.6u  b=0
-* 32 um2 for 0.67 mV against xmfl, weak inversion
-xmrl     loadgate   loadgate   loadref    VDD  sg13_lv_pmos  w=16u   l=2u    ng=1
-* same fingers as xmcd
-xmsl     loadgate   ptat       VSS        VSS  sg13_lv_nmos  w=8u    l=36u   ng=4
+xrload1  VDD        loadtap1   VSS  rppd  w=1u  l={lload}  b=0
+xrload2  loadtap1   loadref    VSS  rppd  w=1u  l={lload}  b=0
+xmrl     loadgate   loadgate   loadref    VDD  sg13_lv_pmos  w=64u   l=2u    ng=4
+xmsl     loadgate   mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
 
-* load follower
-* half the current of xmrl in half its width
-xmbl     loadshunt  ptat       VSS        VSS  sg13_lv_nmos  w=4u    l=36u   ng=2
-xmfl     loadshunt  loadgate   load       VDD  sg13_lv_pmos  w=8u    l=2u    ng=1
-* short L as for xmht
-xmhl     load       loadshunt  VDD        VDD  sg13_lv_pmos  w=1.2u  l=0.3u  ng=1
+* follower
+xmbl     loadshunt  mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
+* twin of xmrl
+xmfl     loadshunt  loadgate   load       VDD  sg13_lv_pmos  w=64u   l=2u    ng=4
+* as in the tail follower, one follower Vsg between loadshunt and the gate
+xmhg     VSS        loadshunt  loadsg     VDD  sg13_lv_pmos  w=64u   l=0.5u  ng=4
+xmhq     loadsg     legq       VDD        VDD  sg13_lv_pmos  w=40u   l=1u    ng=2
+xmhl     load       loadsg     VDD        VDD  sg13_lv_pmos  w=64u   l=1u    ng=4
 * 0.7 pF for 65 degrees
 xcfl     VDD        loadshunt  cap_cmim  w=21.6u  l=21.6u
 
@@ -135,54 +161,61 @@ xcfl     VDD        loadshunt  cap_cmim  w=21.6u  l=21.6u
 * LEG mirror
 * -----------------------------------------------------------------------------
 
-* eight 1.25 uA units at gm/Id near 12, L of 3 um to hold the copy ratios
+* eight 1.4 uA units at gm/Id near 12, L of 3 um to hold the copy ratios
 xmleg    LEG        LEG        VDD        VDD  sg13_lv_pmos  w=32u   l=3u    ng=8
 * two units into an NMOS line for the replica sinks
 xmln     leglift    LEG        VDD        VDD  sg13_lv_pmos  w=8u    l=3u    ng=2
 * stacked diode lifts xmln to the Vds of xmleg
 xmlnu    leglift    leglift    legn       VSS  sg13_lv_nmos  w=2u    l=1u    ng=1
-* 0.5 uA fingers in weak inversion, so the sinks on tail keep saturation
-xmlnd    legn       legn       VSS        VSS  sg13_lv_nmos  w=10u   l=4u    ng=5
+* 0.55 uA fingers of 2 um by 1 um keep the diode above its vdss + 60 mV
+* and the sinks on tail below the core tail's density
+xmlnd    legn       legn       VSS        VSS  sg13_lv_nmos  w=10u   l=1u    ng=5
 
 * -----------------------------------------------------------------------------
 * Replicas
 * -----------------------------------------------------------------------------
 
 * input device
-* 22 units give 27.5 uA, the current of two 6 um input fingers
-xmsi     vicmint    LEG        VDD        VDD  sg13_lv_pmos  w=88u   l=3u    ng=22
-* Two fingers of the input device, 6 um2 for 1.6 mV. As a diode it works at
-* 0.15 V more Vds than the core pair, which puts VICM about 9 mV low.
-xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w=20u   l=0.5u  ng=4
-* takes 24 uA of the replica current, so xmht carries only the rest
-xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w=96u   l=4u    ng=48
+* eight units, 11 uA
+xmsi     vicmint    LEG        VDD        VDD  sg13_lv_pmos  w=32u   l=3u    ng=8
+* at the input pair's density
+xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w={wri}  l=0.5u  ng=2
+* takes most of the replica current, so xmht carries only the rest
+xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w={wki}  l=1u    ng={nki}
 * Isolation from the 2 pF keeps the tail follower stable.
 xrvicm   vicmint    VICM       VSS  rppd  w=1u  l=76.9u  b=0
 * 2 pF against the reset switches
 xcvicm   VICM       VSS  cap_cmim  w=36.5u  l=36.5u
 
 * PMOS cascode
-* four units give 5 uA of the 5.5 uA replica current into load
-xmkp     load       LEG        VDD        VDD  sg13_lv_pmos  w=16u   l=3u    ng=4
-* half a 15 um cascode finger at 5.5 uA, 3.75 um2 for 1.1 mV
-xmrp     vcpint     vcpint     load       VDD  sg13_lv_pmos  w=12u   l=0.5u  ng=1
-* eleven 0.5 uA fingers set the replica current
-xmsp     sinklow    legn       VSS        VSS  sg13_lv_nmos  w=22u   l=4u    ng=11
-* The gate on vicmint holds sinklow near the Vds of xmlnd.
-xmspc    vcpint     vicmint    sinklow    VSS  sg13_lv_nmos  w=8u    l=0.5u  ng=1
+* A PMOS line at a twentieth of the load's density sources the replica
+* current into load, so its devices keep their margin under the load level.
+xmlqn    legq       legn       VSS        VSS  sg13_lv_nmos  w=4u    l=1u    ng=2
+xmlq     legq       legq       VDD        VDD  sg13_lv_pmos  w=40u   l=1u    ng=2
+xmkp     load       legq       VDD        VDD  sg13_lv_pmos  w=200u  l=1u    ng=10
+* at the PMOS cascode's density
+xmrp     vcpint     vcpint     load       VDD  sg13_lv_pmos  w=12u   l=0.5u  ng=2
+* ten 0.55 uA fingers set the replica current
+xmsp     vcpint     legn       VSS        VSS  sg13_lv_nmos  w=20u   l=1u    ng=10
 * 50 kohm keeps the 1.5 pF of cascode gates off the load follower
 xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
 
 * -----------------------------------------------------------------------------
-* VOCM divider
+* VOCM
 * -----------------------------------------------------------------------------
 
-* halfway between the load-drain and input-drain levels, the centre of the
-* output window, about 2 uA
-xrocm1   load       ocmtop     VSS  rppd  w=1u  l=240u   b=0
-xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l=240u   b=0
-xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l=240u   b=0
-xrocm4   ocmbottom  VDN        VSS  rppd  w=1u  l=240u   b=0
+* A second input-drain string feeds a divider from the load-drain level.
+* Where both ends sit at one level no current flows in the divider, so
+* VOCM is a fixed blend of the two levels, set to their midpoint.
+xmso     ocmref     mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l={locm}  b=0
+xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l={locm}  b=0
+xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l={locm}  b=0
+xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l={locm}  b=0
+xrocm1   load       ocmtop     VSS  rppd  w=1u  l={lodiv}  b=0
+xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l={lodiv}  b=0
+xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l={lodiv2}  b=0
+xrocm4   ocmbottom  ocmref     VSS  rppd  w=1u  l={lodiv2}  b=0
 * 1 pF
 xcvocm   VOCM       VSS  cap_cmim  w=26u    l=26u
 
@@ -198,11 +231,13 @@ xcw5     VOCM       VSS  cparasitic  c=5f
 xcw6     pairgate   VSS  cparasitic  c=10f
 xcw7     ptat       VSS  cparasitic  c=12f
 xcw8     pairsource VSS  cparasitic  c=2f
+xcw9     flatp      VSS  cparasitic  c=4f
+xcw10    mixn       VSS  cparasitic  c=6f
 xcw11    dead       VSS  cparasitic  c=3f
-xcw44    alive      VSS  cparasitic  c=2f
+xcw12    mixp       VSS  cparasitic  c=6f
 xcw13    ptatp      VSS  cparasitic  c=8f
-xcw14    draingate  VSS  cparasitic  c=3f
-xcw15    drainref   VSS  cparasitic  c=2f
+xcw14    flaty      VSS  cparasitic  c=2f
+xcw15    flatx      VSS  cparasitic  c=2f
 xcw16    draintap1  VSS  cparasitic  c=2f
 xcw17    draintap2  VSS  cparasitic  c=2f
 xcw18    draintap3  VSS  cparasitic  c=2f
@@ -211,20 +246,27 @@ xcw20    tailref    VSS  cparasitic  c=2f
 xcw21    tailtap    VSS  cparasitic  c=2f
 xcw22    tailshunt  VSS  cparasitic  c=3f
 xcw23    tail       VSS  cparasitic  c=6f
-xcw24    drainshunt VSS  cparasitic  c=3f
+xcw24    flattap1   VSS  cparasitic  c=2f
+xcw25    flattap2   VSS  cparasitic  c=2f
 xcw26    loadtap1   VSS  cparasitic  c=2f
-xcw27    loadtap2   VSS  cparasitic  c=2f
-xcw28    loadtap3   VSS  cparasitic  c=2f
+xcw27    flattap3   VSS  cparasitic  c=2f
+xcw28    ocmref     VSS  cparasitic  c=2f
 xcw29    loadref    VSS  cparasitic  c=2f
 xcw30    loadgate   VSS  cparasitic  c=3f
+xcw31    ocmtap1    VSS  cparasitic  c=2f
+xcw32    ocmtap2    VSS  cparasitic  c=2f
 xcw33    loadshunt  VSS  cparasitic  c=3f
 xcw34    load       VSS  cparasitic  c=4f
 xcw35    leglift    VSS  cparasitic  c=2f
 xcw36    legn       VSS  cparasitic  c=8f
 xcw37    vicmint    VSS  cparasitic  c=4f
+xcw38    ocmtap3    VSS  cparasitic  c=2f
+xcw39    alive      VSS  cparasitic  c=2f
 xcw40    vcpint     VSS  cparasitic  c=3f
-xcw41    sinklow    VSS  cparasitic  c=2f
 xcw42    ocmtop     VSS  cparasitic  c=2f
 xcw43    ocmbottom  VSS  cparasitic  c=2f
+xcw44    legq       VSS  cparasitic  c=3f
+xcw45    shuntgate  VSS  cparasitic  c=2f
+xcw46    loadsg     VSS  cparasitic  c=2f
 
 .ends pemcas_bias

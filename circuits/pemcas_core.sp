@@ -83,11 +83,11 @@ xbmn2  mirn  mirn   VDD   VDD  sg13_lv_pmos  w=8u    l=0.5u  ng=2
 xccp   BOOSTP VSS  cap_cmim  w=4.47u  l=4.47u
 xccn   BOOSTN VSS  cap_cmim  w=4.47u  l=4.47u
 
-* A fold-cascode replica at twice the density stands on 39 kohm, so the fold
-* nodes sit near 0.2 V and the sinks keep their margin at ss, 85 C.
+* Replicas of a fold cascode and a fold sink, stacked at their own
+* densities, hold each fold node at the sinks' Vgs in both modes.
 xbfs   vbfc  VBB    VDD   VDD  sg13_lv_pmos  w=12u   l=0.5u  ng=1
-xbfd   vbfc  vbfc   vbfr  VSS  sg13_lv_nmos  w=1u    l=0.25u ng=1
-xbfr   vbfr  VSS    VSS   rppd  w=1u  l=150u  b=0
+xbfd   vbfc  vbfc   vbfm  VSS  sg13_lv_nmos  w=2u    l=0.25u ng=1
+xbfm   vbfm  vbfm   VSS   VSS  sg13_lv_nmos  w=8u    l=0.5u  ng=1
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -121,6 +121,6 @@ xcw25  fin2   VSS  cparasitic  c=2f
 xcw26  mirp   VSS  cparasitic  c=2f
 xcw27  mirn   VSS  cparasitic  c=2f
 xcw28  vbfc   VSS  cparasitic  c=2f
-xcw29  vbfr   VSS  cparasitic  c=1f
+xcw29  vbfm   VSS  cparasitic  c=1f
 
 .ends pemcas_core

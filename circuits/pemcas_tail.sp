@@ -2,7 +2,7 @@
 * pemcas_tail.sp  Tail mirror with fast and slow legs on MODE
 * =============================================================================
 
-.subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VBP VBCM VBB VBF
+.subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VICM VCP VBP ICM VBB VBF
 
 * -----------------------------------------------------------------------------
 * Reference and mode control
@@ -27,11 +27,6 @@ xmswn   IREF  MODE  NGF   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
 xmswp   IREF  MODEB NGF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
 xmoff   NGF   MODEB VSS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
 
-* slow-only gate switch
-xmsw2n  IREF  MODEB NGS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
-xmsw2p  IREF  MODE  NGS   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
-xmoff2  NGS   MODE  VSS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
-
 * -----------------------------------------------------------------------------
 * Core tail
 * -----------------------------------------------------------------------------
@@ -42,18 +37,22 @@ xmts    TAIL  IREF  VSS   VSS  sg13_lv_nmos  w=198u   l=1u    ng=60
 xmtf    TAIL  NGF   VSS   VSS  sg13_lv_nmos  w=528u   l=1u    ng=160
 
 * -----------------------------------------------------------------------------
-* Leg cascode bias
+* Leg cascodes
 * -----------------------------------------------------------------------------
 
-* The leg mirrors sit at about 0.21 V, as the core tail does, so that their
-* ratios to the tail hold. The level is the drop of a fixed current on rppd.
+* Every leg cascode runs at the input pair's density with its gate on VICM,
+* so its source sits at the core tail's own Vds in both modes and at every
+* corner, and the leg ratios to the tail hold.
+
+* LEG itself feeds VICM, so its cascode takes a fixed level instead, the
+* drop of an IREF copy on rppd. A loop through VICM could rest at zero.
 xmbi    nbc   IREF  VSS   VSS  sg13_lv_nmos  w=16.5u  l=1u    ng=5
 xmbm1   nbc   nbc   VDD   VDD  sg13_lv_pmos  w=14u    l=1u    ng=2
 xmbm2   VBC   nbc   VDD   VDD  sg13_lv_pmos  w=14u    l=1u    ng=2
-* replica of a leg cascode at its own density
-xmbc    VBC   VBC   nbr   VSS  sg13_lv_nmos  w=5u     l=0.5u  ng=1
-* 42 kohm at 5 uA
-xrbc    nbr   VSS   VSS   rppd  w=1u  l=123u  b=0
+* replica of the LEG cascode at its own density
+xmbc    VBC   VBC   nbr   VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
+* 36 kohm at 5 uA
+xrbc    nbr   VSS   VSS   rppd  w=1u  l=138u  b=0
 
 * -----------------------------------------------------------------------------
 * LEG, replica current for the bias generator
@@ -62,7 +61,7 @@ xrbc    nbr   VSS   VSS   rppd  w=1u  l=123u  b=0
 * 1/20 of the tail in both modes, slow and fast fingers in the tail's 3 to 8
 xmls    nls   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
 xmlf    nls   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
-xmlc    LEG   VBC   nls   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
+xmlc    LEG   VBC   nls   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
 
 * -----------------------------------------------------------------------------
 * VBP, fixed part of the PMOS loads
@@ -71,43 +70,36 @@ xmlc    LEG   VBC   nls   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
 * 1/20 of the tail, 3/20 of one side's fixed load current
 xmps    nps   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
 xmpf    nps   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
-xmpc    VBP   VBC   nps   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
+xmpc    vbpx  VICM   nps   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
 
-* The reference load works at the core load's own Vds of about 0.23 V,
-* under a cascode replica whose gate is set one fixed drop below VDD.
+* The reference load works at the core load's own Vds, under a replica of
+* the core's PMOS cascode on VCP at the same density.
 * 11 uA in fingers near the load's 10 um, for 73 uA in each fixed load
 xmpr    npr   VBP   VDD   VDD  sg13_lv_pmos  w=48u    l=1u    ng=5
-xmprc   VBP   VBPC  npr   VDD  sg13_lv_pmos  w=30u    l=0.5u  ng=2
+xmprc   vbpx  VCP   npr   VDD  sg13_lv_pmos  w=24u    l=0.5u  ng=2
 
-* cascode gate bias
-* The replica diode carries the reference current of either mode, so its Vsg
-* follows xmprc. A slow-only leg tops the resistor current up to 9 uA, so the
-* drop is 0.23 V in fast mode and 0.19 V in slow mode. The smaller slow drop
-* leaves xmprc its margin when the load Vsg falls by 50 mV, at the price of
-* about 1.4 % on the fixed loads.
-xmbpc   VBPC  VBPC  nbpr  VDD  sg13_lv_pmos  w=30u    l=0.5u  ng=2
-xmbpcc  VBPC  VBC   nbps  VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
-xmbps   nbps  IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
-xmbpf   nbps  NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
-xmbptc  nbpr  VBC   nbpt  VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
-xmbpt   nbpt  NGS   VSS   VSS  sg13_lv_nmos  w=19.8u  l=1u    ng=6
-* 21 kohm at 11 uA
-xrbp    VDD   nbpr  VSS   rppd  w=1u  l=80u  b=0
+* level shift
+* The cascode's drain sits 80 mV under VBP, because in slow mode the load's
+* Vsg falls by 70 mV and a plain diode connection would leave the cascode
+* in triode at ss, 85 C. 1 uA from IREF in both modes flows through xrss
+* and leaves again by xmsk, so the reference current is not changed.
+xmsnc   nss   VICM  nsn   VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
+xmsn    nsn   IREF  VSS   VSS  sg13_lv_nmos  w=3.3u   l=1u    ng=1
+xmsdp   nss   nss   VDD   VDD  sg13_lv_pmos  w=4u     l=2u    ng=1
+xmsp    VBP   nss   VDD   VDD  sg13_lv_pmos  w=4u     l=2u    ng=1
+xrss    VBP   vbpx  VSS   rppd  w=1u  l=308u  b=0
+xmskc   vbpx  VICM  nsk   VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
+xmsk    nsk   IREF  VSS   VSS  sg13_lv_nmos  w=3.3u   l=1u    ng=1
 
 * -----------------------------------------------------------------------------
-* VBCM, tail bias of the common-mode amplifier
+* ICM, tail reference of the common-mode amplifier
 * -----------------------------------------------------------------------------
 
-* 1/20 of the tail, turned round by a PMOS mirror into an NMOS diode
+* 1/20 of the tail, which the CMFB amplifier balances its tail reference
+* against
 xmcs    ncs   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
 xmcf    ncs   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
-xmcc    ncd   VBC   ncs   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
-xmcm1   ncd   ncd   VDD   VDD  sg13_lv_pmos  w=27u    l=1u    ng=2
-xmcm2   ncx   ncd   VDD   VDD  sg13_lv_pmos  w=27u    l=1u    ng=2
-* stacked diode lifts the mirror output to the Vds of its reference
-xmcx    ncx   ncx   VBCM  VSS  sg13_lv_nmos  w=11u    l=1u    ng=2
-* 4 um fingers as in the CMFB tails
-xmcd    VBCM  VBCM  VSS   VSS  sg13_lv_nmos  w=44u    l=4u    ng=11
+xmcc    ICM   VICM  ncs   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
 
 * -----------------------------------------------------------------------------
 * VBB and VBF, booster tails and fold sinks
@@ -117,7 +109,7 @@ xmcd    VBCM  VBCM  VSS   VSS  sg13_lv_nmos  w=44u    l=4u    ng=11
 * four 12 um fingers, so each booster tail carries 14.7 uA fast
 xmvs    nbs   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
 xmvf    nbs   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
-xmvc    VBB   VBC   nbs   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=2
+xmvc    VBB   VICM   nbs   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
 xmvb    VBB   VBB   VDD   VDD  sg13_lv_pmos  w=36u    l=0.5u  ng=3
 
 * copy of the VBB diode into an NMOS diode of two of the sinks' four 6 um
@@ -137,24 +129,21 @@ xcw4    MODEB VSS  cparasitic  c=2f
 xcw5    TAIL  VSS  cparasitic  c=5f
 xcw6    LEG   VSS  cparasitic  c=5f
 xcw7    VBP   VSS  cparasitic  c=8f
-xcw8    VBCM  VSS  cparasitic  c=5f
-xcw9    VBC   VSS  cparasitic  c=3f
-xcw11   nbc   VSS  cparasitic  c=2f
-xcw12   nbr   VSS  cparasitic  c=2f
+xcw8    ICM   VSS  cparasitic  c=5f
 xcw14   nls   VSS  cparasitic  c=2f
 xcw15   nps   VSS  cparasitic  c=2f
 xcw17   ncs   VSS  cparasitic  c=2f
-xcw18   ncd   VSS  cparasitic  c=2f
-xcw19   ncx   VSS  cparasitic  c=2f
-xcw20   NGS   VSS  cparasitic  c=4f
-xcw21   VBPC  VSS  cparasitic  c=2f
-xcw22   nbpr  VSS  cparasitic  c=2f
 xcw23   npr   VSS  cparasitic  c=2f
-xcw24   nbps  VSS  cparasitic  c=2f
-xcw25   nbpt  VSS  cparasitic  c=2f
 xcw26   VBB   VSS  cparasitic  c=5f
 xcw27   VBF   VSS  cparasitic  c=5f
 xcw28   nbs   VSS  cparasitic  c=2f
 xcw29   nfc   VSS  cparasitic  c=2f
+xcw30   vbpx  VSS  cparasitic  c=3f
+xcw31   nss   VSS  cparasitic  c=2f
+xcw32   nsk   VSS  cparasitic  c=1f
+xcw33   nsn   VSS  cparasitic  c=1f
+xcw34   VBC   VSS  cparasitic  c=3f
+xcw35   nbc   VSS  cparasitic  c=2f
+xcw36   nbr   VSS  cparasitic  c=2f
 
 .ends pemcas_tail
