@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt pemcas_bias VDD VSS LEG VDN VCP VICM VOCM
-.param lflat=346u ltail=116.7u ldrain=124.2u lload=126u locm=124.2u lodiv=380.6u lodiv2=100u whl=8u lhl=0.13u wri=7u wki=42u nki=21
+.param lflat=346u ltail=116.7u ldrain=126.3u lload=126u locm=126.3u lodiv=380.6u lodiv2=100u whl=8u lhl=0.13u wri=7u wki=42u nki=21
 
 * -----------------------------------------------------------------------------
 * Self-biased PTAT core
