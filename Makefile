@@ -2,11 +2,13 @@
 # Makefile  Pemcas benches, tests and sign-off
 # =============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON       ?= python3
+PYTHON_EXE   ?= /opt/eda/bin/python3
+CONFIGS      := $(wildcard signoff/*.toml)
+CONFIGS      := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUT_CELLS := pemcas_core pemcas_cmfb
 
-.PHONY: stage test pytest signoff pending clean
+.PHONY: stage test pytest signoff pending layout-rules clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage:
@@ -28,6 +30,15 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# LU.b and wide-metal spacing on the built GDS, one run a cell
+layout-rules:
+	@status=0; \
+	for cell in $(LAYOUT_CELLS); do \
+	  echo "== layout rules build/gds/$$cell.gds $$cell"; \
+	  $(PYTHON_EXE) pemcas/layout_rules.py build/gds/$$cell.gds $$cell || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -77,11 +77,17 @@ make stage
 make test
 ```
 
+A third command measures two layout rules of the kit on the built GDS of pemcas_core and pemcas_cmfb under build/gds. The rules are LU.b, which keeps every part of N+ active outside NWell within 20 um of a substrate tie, and the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints one `name = value` line for each rule and every violation with its layer and place in um, and it fails on a violation or on a file, cell or kit layer that it cannot read. The layouts are not built yet, so it fails for now, and it is not part of `make test`.
+
+```
+make layout-rules
+```
+
 `.ci/run` installs what the project uses (make from Debian, numpy, pytest and matplotlib from PyPI) and then calls `make test`.
 
 ## 4 Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
 
 ## 5 Files
 
@@ -89,7 +95,7 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 |---|---|
 | circuits/ | the four blocks and the top level, hand-written SPICE |
 | benches/ | the stage subcircuit and one ngspice deck for each bench |
-| pemcas/ | measurements in Python, run after the decks |
+| pemcas/ | measurements in Python, run after the decks, and the layout rule script |
 | tests/ | pytest cases, with the project's own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and the notes on design failures |
