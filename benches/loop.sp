@@ -1,5 +1,5 @@
 * =============================================================================
-* loop.sp  Differential and common-mode loop gain by double injection
+* loop.sp  Differential, common-mode and booster loop gain by double injection
 * =============================================================================
 
 .param fast = 1
@@ -31,8 +31,8 @@ vshn   nfbn  sump 0
 * OTA
 * =============================================================================
 
-* The four blocks are wired as in pemcas.sp except for the break at VCMFB,
-* because VCMFB is internal to the top level and cannot be opened from outside.
+* The four blocks are wired as in pemcas.sp except for the breaks at VCMFB
+* and at the two cascode gates, which the top level joins inside.
 xcore  vdda 0 sump sumn otap otan tail vdn vcp vcmfb_gate vbp vbb vbf
 +      boostp boostn cascp cascn                               pemcas_core
 xtail  vdda 0 iref mode tail leg vbp vbcm vbb vbf              pemcas_tail
@@ -92,6 +92,17 @@ vcmb   cmj   cmm         0
 vcmv   vcmfb_gate  cmm   dc 0 ac 0
 icmi   0     cmj         dc 0 ac 0
 
+* booster breaks, booster outputs BOOSTP and BOOSTN against the cascode gates
+* CASCP and CASCN, one side injected at a time with the other loop closed
+vbpa   bpj   boostp      0
+vbpb   bpj   bpm         0
+vbpv   cascp bpm         dc 0 ac 0
+ibpi   0     bpj         dc 0 ac 0
+vbna   bnj   boostn      0
+vbnb   bnj   bnm         0
+vbnv   cascn bnm         dc 0 ac 0
+ibni   0     bnj         dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -114,6 +125,10 @@ end
 op
 let input_cm_error_mv = ((v(sump) + v(sumn))/2 - v(vicm)) * 1e3
 print input_cm_error_mv
+
+* Every sweep starts at 1 kHz, where the inductors of the DC loop no longer
+* lift the booster loop phase (they add up to 6 degrees at 10 Hz) and every
+* loop is still flat.
 
 * differential voltage injection
 alter vdvp acmag = 0.5
@@ -141,6 +156,30 @@ alter vcmv acmag = 0
 alter icmi acmag = 1
 ac dec 40 1k 10g
 wrdata loop_cm_current.txt i(vcma) i(vcmb)
+
+* INP booster voltage injection
+alter icmi acmag = 0
+alter vbpv acmag = 1
+ac dec 40 1k 10g
+wrdata loop_boostp_voltage.txt v(boostp) v(cascp)
+
+* INP booster current injection
+alter vbpv acmag = 0
+alter ibpi acmag = 1
+ac dec 40 1k 10g
+wrdata loop_boostp_current.txt i(vbpa) i(vbpb)
+
+* INN booster voltage injection
+alter ibpi acmag = 0
+alter vbnv acmag = 1
+ac dec 40 1k 10g
+wrdata loop_boostn_voltage.txt v(boostn) v(cascn)
+
+* INN booster current injection
+alter vbnv acmag = 0
+alter ibni acmag = 1
+ac dec 40 1k 10g
+wrdata loop_boostn_current.txt i(vbna) i(vbnb)
 quit
 .endc
 

@@ -4,6 +4,7 @@
 
 import math
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,8 @@ DM_CURRENT_FILE = "loop_dm_current.txt"
 CM_VOLTAGE_FILE = "loop_cm_voltage.txt"
 CM_CURRENT_FILE = "loop_cm_current.txt"
 NOISE_FILE      = "noise.txt"
+
+BOOSTERS        = ("boostp", "boostn")
 
 
 # =============================================================================
@@ -59,17 +62,47 @@ def common_mode_loop(folder):
     return frequency, loop
 
 
+def booster_loop(folder, booster):
+    """Loop gain at one cascode gate, booster output against the gate, the other booster closed."""
+    side = booster[-1]
+    frequency, voltage, current = injection_runs(
+        folder,
+        f"loop_{booster}_voltage.txt", [f"v({booster})", f"v(casc{side})"],
+        f"loop_{booster}_current.txt", [f"i(vb{side}a)", f"i(vb{side}b)"])
+    loop = loop_gain(voltage[f"v({booster})"], voltage[f"v(casc{side})"],
+                     current[f"i(vb{side}a)"], current[f"i(vb{side}b)"])
+    return frequency, loop
+
+
+def least_margin(margins):
+    """Name and margin of the loop with the least phase margin; the first listed wins a tie."""
+    margins = list(margins)
+    if not margins:
+        raise MeasurementError("no loop margins to compare")
+    return min(margins, key=lambda item: item[1].pm_deg)
+
+
 def loop_figures(folder):
     figures = {"input_cm_error_mv": input_cm_error(folder)}
-    for prefix, measure in (("dm", differential_loop), ("cm", common_mode_loop)):
-        frequency, loop = measure(folder)
+    measures = [("dm", differential_loop), ("cm", common_mode_loop)]
+    measures += [(booster, partial(booster_loop, booster=booster)) for booster in BOOSTERS]
+
+    margins = {}
+    for prefix, measure in measures:
         try:
+            frequency, loop = measure(folder)
             margin = phase_margin(frequency, loop)
         except MeasurementError as error:
             raise MeasurementError(f"{prefix} loop: {error}") from None
+        margins[prefix] = margin
         figures[f"{prefix}_pm_deg"] = margin.pm_deg
         figures[f"{prefix}_ugf_mhz"] = margin.ugf_hz / 1e6
         figures[f"{prefix}_loop_low_db"] = 20 * math.log10(abs(loop[0]))
+
+    # Worst booster
+    _, worst = least_margin((booster, margins[booster]) for booster in BOOSTERS)
+    figures["boost_pm_deg"] = worst.pm_deg
+    figures["boost_ugf_mhz"] = worst.ugf_hz / 1e6
     return figures
 
 

@@ -77,10 +77,14 @@ def test_read_devices_refuses_an_unknown_garbled_block(tmp_path):
 
 
 def test_every_block_device_is_counted():
-    text = (post.ROOT / "circuits" / "pemcas_core.sp").read_text()
-    core = len(re.findall(r"(?m)^x\S+\s.*sg13_lv_[np]mos", text))
-    assert core == 12
-    assert post.schematic_devices() > core
+    count = 0
+    for name in post.CIRCUITS:
+        for line in (post.ROOT / "circuits" / f"{name}.sp").read_text().splitlines():
+            words = line.split()
+            if len(words) > 5 and words[0].lower().startswith("x") and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                count += 1
+    assert count > 12
+    assert post.schematic_devices() == count
 
 
 def test_excused_devices_are_in_the_schematics():

@@ -12,13 +12,16 @@ import pytest
 
 from pemcas import post_loop
 from pemcas.loop import phase_margin
-from pemcas.post_loop import (common_mode_loop, differential_loop, input_cm_error, loop_figures,
-                              noise_figures)
+from pemcas.loop import PhaseMargin
+from pemcas.post_loop import (booster_loop, common_mode_loop, differential_loop, input_cm_error,
+                              least_margin, loop_figures, noise_figures)
 from pemcas.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-LOOP_FILES = ["loop_dm_voltage.txt", "loop_dm_current.txt", "loop_cm_voltage.txt", "loop_cm_current.txt"]
+LOOP_FILES = ["loop_dm_voltage.txt", "loop_dm_current.txt", "loop_cm_voltage.txt", "loop_cm_current.txt",
+              "loop_boostp_voltage.txt", "loop_boostp_current.txt",
+              "loop_boostn_voltage.txt", "loop_boostn_current.txt"]
 
 # Parameters of tests/cases/loop_bench/loop_bench.sp
 G0   = 1e-3
@@ -36,6 +39,13 @@ CS   = 1.5e-12
 CF   = 0.5e-12
 CL   = 1e-12
 RSUM = 1e12
+BGM  = 0.2e-3
+BRO  = 200e3
+BCO  = 30e-15
+BCG  = 100e-15
+BGS  = 1e-3
+BRX  = 10e3
+BCX  = {"boostp": 0.7e-12, "boostn": 0.25e-12}
 
 # ngspice's Boltzmann constant at 27 C, and the resistor of noise_bench.sp
 BOLTZMANN = 1.38064852e-23
@@ -74,6 +84,15 @@ def true_cm_loop(frequency):
     return GF * GC * output * parallel(diode, gate)
 
 
+def true_booster_loop(booster):
+    def loop(frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        output = 1 / (1 / BRO + s * (BCO + BCG))
+        follower = BGS / (BGS + 1 / BRX + s * BCX[booster])
+        return BGM * output * follower
+    return loop
+
+
 
 
 # =============================================================================
@@ -108,6 +127,9 @@ def test_loops_match_analytic(loop_folder):
     assert np.max(np.abs(loop / true_dm_loop(frequency) - 1)) < 1e-4
     frequency, loop = common_mode_loop(loop_folder)
     assert np.max(np.abs(loop / true_cm_loop(frequency) - 1)) < 1e-4
+    for booster in ("boostp", "boostn"):
+        frequency, loop = booster_loop(loop_folder, booster)
+        assert np.max(np.abs(loop / true_booster_loop(booster)(frequency) - 1)) < 1e-4
 
 
 def test_loop_figures(loop_folder, margin_of):
@@ -122,6 +144,62 @@ def test_loop_figures(loop_folder, margin_of):
     assert figures["input_cm_error_mv"] == 0.25
 
 
+def test_booster_figures(loop_folder, margin_of):
+    figures = loop_figures(loop_folder)
+    for booster in ("boostp", "boostn"):
+        ugf, pm = margin_of(true_booster_loop(booster))
+        assert figures[f"{booster}_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
+        assert figures[f"{booster}_pm_deg"] == pytest.approx(pm, abs=0.3)
+        low = abs(true_booster_loop(booster)(1e3))
+        assert figures[f"{booster}_loop_low_db"] == pytest.approx(20 * math.log10(low), abs=0.01)
+
+    # A loop gain of only 31 dB still passes the low-frequency rules
+    assert 30 < figures["boostp_loop_low_db"] < 32
+    assert 50 < figures["boostp_pm_deg"] < 60
+    assert 70 < figures["boostn_pm_deg"] < 80
+    assert figures["boost_pm_deg"] == figures["boostp_pm_deg"]
+    assert figures["boost_ugf_mhz"] == figures["boostp_ugf_mhz"]
+
+
+def swap_boosters(folder):
+    """Exchange the two boosters' runs, names and all, so that the worse loop sits on the other side."""
+    pairs = [("boostp", "boostn"), ("cascp", "cascn"), ("vbpa", "vbna"), ("vbpb", "vbnb")]
+    texts = {}
+    for kind in ("voltage", "current"):
+        for booster in ("boostp", "boostn"):
+            texts[f"loop_{booster}_{kind}.txt"] = (folder / f"loop_{booster}_{kind}.txt").read_text()
+    for name, text in texts.items():
+        for first, second in pairs:
+            text = text.replace(first, "@").replace(second, first).replace("@", second)
+        other = name.replace("boostp", "@").replace("boostn", "boostp").replace("@", "boostn")
+        (folder / other).write_text(text)
+
+
+def test_worst_booster_on_either_side(loop_folder):
+    before = loop_figures(loop_folder)
+    swap_boosters(loop_folder)
+    after = loop_figures(loop_folder)
+    assert after["boostn_pm_deg"] == before["boostp_pm_deg"]
+    assert after["boostp_pm_deg"] == before["boostn_pm_deg"]
+    assert after["boostn_pm_deg"] < after["boostp_pm_deg"]
+    assert after["boost_pm_deg"] == after["boostn_pm_deg"]
+    assert after["boost_ugf_mhz"] == after["boostn_ugf_mhz"]
+    assert after["boost_pm_deg"] == before["boost_pm_deg"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_both_orders(order):
+    margins = [("boostp", PhaseMargin(95e6, 58.0)), ("boostn", PhaseMargin(120e6, 71.0))][::order]
+    assert least_margin(margins) == ("boostp", PhaseMargin(95e6, 58.0))
+    margins = [("boostp", PhaseMargin(95e6, 72.0)), ("boostn", PhaseMargin(120e6, 61.5))][::order]
+    assert least_margin(margins) == ("boostn", PhaseMargin(120e6, 61.5))
+
+
+def test_least_margin_of_nothing():
+    with pytest.raises(MeasurementError, match="no loop margins"):
+        least_margin([])
+
+
 def test_noise_of_resistor(noise_folder):
     figures = noise_figures(noise_folder)
     expected = math.sqrt(4 * BOLTZMANN * KELVIN * RSER) * 1e9
@@ -133,7 +211,9 @@ def test_main_prints_figures(loop_folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(loop_folder))
     assert post_loop.main(["loop"]) == 0
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
-    assert set(printed) == {"dm_pm_deg", "dm_ugf_mhz", "dm_loop_low_db", "cm_pm_deg", "cm_ugf_mhz", "cm_loop_low_db"}
+    loops = ["dm", "cm", "boostp", "boostn"]
+    expected = {f"{loop}_{figure}" for loop in loops for figure in ("pm_deg", "ugf_mhz", "loop_low_db")}
+    assert set(printed) == expected | {"boost_pm_deg", "boost_ugf_mhz"}
     assert all(math.isfinite(float(value)) for value in printed.values())
 
 
@@ -190,6 +270,33 @@ def test_missing_noise_file(noise_folder):
     (noise_folder / "noise.txt").unlink()
     with pytest.raises(MeasurementError, match="not found"):
         noise_figures(noise_folder)
+
+
+def test_garbled_booster_row(loop_folder):
+    path = loop_folder / "loop_boostn_voltage.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="boostn loop: .*non-numeric"):
+        loop_figures(loop_folder)
+
+
+def test_booster_runs_on_other_frequencies(loop_folder):
+    path = loop_folder / "loop_boostp_current.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasurementError, match="boostp loop: .*different frequencies"):
+        loop_figures(loop_folder)
+
+
+def test_booster_with_swapped_break_is_positive_feedback(loop_folder):
+    path = loop_folder / "loop_boostp_voltage.txt"
+    text = path.read_text()
+    header, body = text.split("\n", 1)
+    header = header.replace("v(boostp)", "swap").replace("v(cascp)", "v(boostp)").replace("swap", "v(cascp)")
+    path.write_text(header + "\n" + body)
+    with pytest.raises(MeasurementError, match="boostp loop: .*below 1"):
+        loop_figures(loop_folder)
 
 
 def test_garbled_row(loop_folder):
@@ -310,6 +417,8 @@ def test_blocks_wired_as_top_level():
         expected = [nets.get(node, node) for node in nodes]
         if name == "xcore":
             expected[core_ports.index("vcmfb")] = "vcmfb_gate"
+            expected[core_ports.index("cascp")] = "cascp"
+            expected[core_ports.index("cascn")] = "cascn"
         assert deck[name] == expected + [model] + parameters, name
 
 
@@ -317,7 +426,8 @@ def test_case_breaks_match_bench(cases):
     bench = loop_deck()
     case = elements(re.sub(r"(?ims)^\.control.*?^\.endc", "",
                            (cases / "loop_bench" / "loop_bench.sp").read_text()))
-    breaks = [name for name in bench if name[0] in "vi" and name[1:3] in ("da", "db", "dv", "di", "cm")]
-    assert len(breaks) == 12
+    kinds = ("da", "db", "dv", "di", "cm", "bp", "bn")
+    breaks = [name for name in bench if name[0] in "vi" and name[1:3] in kinds]
+    assert len(breaks) == 20
     for name in breaks:
         assert case[name] == bench[name], name
