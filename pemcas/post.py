@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from pemcas.runlog import command, input_cm_error, logged_value, run_folder
-from pemcas.saturation import mismatch_pass, saturation_margin
+from pemcas.saturation import level_margin, mismatch_pass, saturation_margin
 from pemcas.settle import closed_gain, settle, worst_gain, worst_settle
 from pemcas.startup import abs_error, start_time, supply_t90
 from pemcas.swing import swing
@@ -23,6 +23,14 @@ RESISTOR = r"\.nr\d*$"
 TAIL_MARGIN_27C = 0.21
 OUTPUT_CM_BAND_V = 10e-3
 SWING_MIN_VPP = 0.6
+LEVEL_TARGET_MV = 60.0
+
+# Devices that each margin level sets, and whether only the conducting ones count
+LEVELS = {
+    "tail":  (("xtail.xmts", "xtail.xmtf"), True),
+    "input": (("xcore.xmin1", "xcore.xmin2"), False),
+    "load":  (("xcore.xmlf1", "xcore.xmlf2"), False),
+}
 
 # Devices that are switches or off by design, with the reason
 EXCUSED = {
@@ -85,6 +93,17 @@ def margin_of_run(devices_path, prefix):
     return saturation_margin(devices, prefix, excused, schematic_devices() - len(excused))
 
 
+def level_figures(devices_path, prefix):
+    """Margin of each level's devices above their vdss, and its error from the 60 mV target, in mV."""
+    devices = read_devices(devices_path)
+    margins, errors = {}, {}
+    for level, (keys, conducting_only) in LEVELS.items():
+        margin = level_margin(devices, prefix, keys, conducting_only)
+        margins[f"{level}_margin_mv"] = margin.vsat * 1e3
+        errors[f"{level}_level_error_mv"] = margin.vsat * 1e3 - LEVEL_TARGET_MV
+    return {**margins, **errors}
+
+
 # -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
@@ -113,9 +132,12 @@ def gain_bench(folder):
     data = read_table(folder / "gain.txt", ["gain"])
     gain_db = 20 * math.log10(abs(data["gain"][0]))
     margin = margin_of_run(folder / "devices.txt", "n.xstage.xota.")
+    levels = level_figures(folder / "devices.txt", "n.xstage.xota.")
     show("gain_db", gain_db)
     show("sat_margin_mv", margin.vsat * 1e3)
     print(f"least margin in {margin.device}")
+    for name, value in levels.items():
+        show(name, value)
     show("yield_56db", mismatch_pass(gain_db, margin.vsat * 1e3))
 
 

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from pemcas import post
+from pemcas import post, saturation
 from pemcas.waveform import MeasurementError
 
 
@@ -100,6 +100,77 @@ def test_margin_refuses_a_missing_excused_device(tmp_path, monkeypatch):
     monkeypatch.setattr(post, "EXCUSED", {"xm9": "not in the run"})
     with pytest.raises(MeasurementError, match="excused device xm9"):
         post.margin_of_run(path, "n.xdut.")
+
+
+# -----------------------------------------------------------------------------
+# Margin levels
+# -----------------------------------------------------------------------------
+
+PREFIX = "n.xstage.xota."
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("level_devices_fast.txt", {"tail": 95.3, "input": 87.9, "load": 109.0}),
+    ("level_devices_slow.txt", {"tail": 72.0, "input": 52.8, "load": 78.0}),
+])
+def test_level_figures_of_known_listings(cases, case, expected):
+    found = post.level_figures(cases / case, PREFIX)
+    assert set(found) == {f"{level}_{kind}" for level in expected for kind in ("margin_mv", "level_error_mv")}
+    for level, margin_mv in expected.items():
+        assert found[f"{level}_margin_mv"] == pytest.approx(margin_mv, abs=1e-6)
+        assert found[f"{level}_level_error_mv"] == pytest.approx(margin_mv - 60.0, abs=1e-6)
+
+
+def test_off_tail_fingers_do_not_count(cases):
+    # In the slow listing the fast fingers leak 0.1 uA with a vsat below the slow part's
+    devices = post.read_devices(cases / "level_devices_slow.txt")
+    everything = saturation.level_margin(devices, PREFIX, ["xtail.xmts", "xtail.xmtf"])
+    conducting = saturation.level_margin(devices, PREFIX, ["xtail.xmts", "xtail.xmtf"], conducting_only=True)
+    assert everything.device == PREFIX + "xtail.xmtf.nsg13_lv_nmos"
+    assert conducting == (pytest.approx(0.072), PREFIX + "xtail.xmts.nsg13_lv_nmos")
+
+
+def remove_block(text, device):
+    lines = text.splitlines()
+    start = lines.index(f"{PREFIX}{device}.nsg13_lv_nmos:")
+    end = next((k for k in range(start + 1, len(lines)) if not lines[k][0].isspace()), len(lines))
+    return "\n".join(lines[:start] + lines[end:]) + "\n"
+
+
+@pytest.mark.parametrize("device", ["xcore.xmin2", "xtail.xmtf", "xtail.xmts"])
+def test_level_figures_refuse_a_missing_device(cases, tmp_path, device):
+    path = tmp_path / "devices.txt"
+    path.write_text(remove_block((cases / "level_devices_fast.txt").read_text(), device))
+    with pytest.raises(MeasurementError, match=f"{device} is listed 0 times"):
+        post.level_figures(path, PREFIX)
+
+
+def test_level_figures_refuse_a_listing_without_currents(cases, tmp_path):
+    path = tmp_path / "devices.txt"
+    text = (cases / "level_devices_fast.txt").read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.strip().startswith("ids")) + "\n")
+    with pytest.raises(MeasurementError, match="has no ids"):
+        post.level_figures(path, PREFIX)
+
+
+def test_level_refuses_a_dead_tail(cases):
+    devices = post.read_devices(cases / "level_devices_fast.txt")
+    for key in ("xtail.xmts", "xtail.xmtf"):
+        devices[f"{PREFIX}{key}.nsg13_lv_nmos"]["ids"] = 0.0
+    with pytest.raises(MeasurementError, match="conducts"):
+        saturation.level_margin(devices, PREFIX, ["xtail.xmts", "xtail.xmtf"], conducting_only=True)
+
+
+def test_level_refuses_a_garbled_vsat(cases, tmp_path):
+    path = tmp_path / "devices.txt"
+    path.write_text((cases / "level_devices_fast.txt").read_text().replace("0.0879", "0.0979", 1))
+    with pytest.raises(MeasurementError, match="differs from vds - vdss"):
+        post.level_figures(path, PREFIX)
+
+
+def test_level_refuses_a_missing_listing(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        post.level_figures(tmp_path / "devices.txt", PREFIX)
 
 
 # -----------------------------------------------------------------------------
