@@ -3,7 +3,6 @@
 # =============================================================================
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,17 +12,28 @@ import numpy as np
 from pemcas.runlog import command, input_cm_error, logged_value, run_folder
 from pemcas.saturation import level_margin, mismatch_pass, saturation_margin
 from pemcas.settle import closed_gain, settle, worst_gain, worst_settle
-from pemcas.startup import abs_error, start_time, supply_t90
+from pemcas.startup import abs_error, level_error, start_time, supply_t90
 from pemcas.swing import swing
 from pemcas.waveform import MeasurementError, read_show, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["pemcas_core", "pemcas_tail", "pemcas_bias", "pemcas_cmfb"]
 RESISTOR = r"\.nr\d*$"
-TAIL_MARGIN_27C = 0.21
 OUTPUT_CM_BAND_V = 10e-3
+LEVEL_BAND_V = 20e-3
 SWING_MIN_VPP = 0.6
 LEVEL_TARGET_MV = 60.0
+
+# Start-up waveforms. The slow tail part conducts in both modes and shares
+# its gate and density with the fast part, so its vdss stands for the tail.
+SUPPLY      = "v(vdda)"
+OUTPUTS     = ("v(outp)", "v(outn)")
+VOCM        = "v(xstage.xota.vocm)"
+TAIL        = "v(xstage.xota.tail)"
+VDN         = "v(xstage.xota.vdn)"
+TAIL_VDSS   = "@n.xstage.xota.xtail.xmts.nsg13_lv_nmos[vdss]"
+INPUT_VDSS  = ("@n.xstage.xota.xcore.xmin1.nsg13_lv_nmos[vdss]",
+               "@n.xstage.xota.xcore.xmin2.nsg13_lv_nmos[vdss]")
 
 # Devices that each margin level sets, and whether only the conducting ones count
 LEVELS = {
@@ -159,20 +169,21 @@ def swing_bench(folder):
 
 
 def startup_bench(folder):
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if temperature is None:
-        raise MeasurementError("SIGNOFF_TEMP is not set, so the expected bias level is unknown")
-    margin_expected = TAIL_MARGIN_27C * (float(temperature) + 273.15) / 300.15
+    data = read_table(folder / "startup.txt", [SUPPLY, *OUTPUTS, VOCM, TAIL, VDN, TAIL_VDSS, *INPUT_VDSS])
+    time, supply = data["time"], data[SUPPLY]
+    output_cm = (data[OUTPUTS[0]] + data[OUTPUTS[1]]) / 2
+    vocm = data[VOCM]
 
-    names = ["v(vdda)", "v(outp)", "v(outn)", "v(xstage.xota.vocm)", "v(xstage.xota.xbias.tailref)"]
-    data = read_table(folder / "startup.txt", names)
-    time, supply = data["time"], data["v(vdda)"]
-    output_cm = (data["v(outp)"] + data["v(outn)"]) / 2
-    vocm = data["v(xstage.xota.vocm)"]
+    # Design levels from the saved vdss, the larger of the pair's for VDN
+    margin = LEVEL_TARGET_MV * 1e-3
+    tail_error = level_error(data[TAIL], 0.0, data[TAIL_VDSS], margin, "TAIL")
+    vdn_errors = [level_error(data[VDN], data[TAIL], data[name], margin, "VDN") for name in INPUT_VDSS]
+    vdn_error = np.minimum(*vdn_errors)
 
-    # output CM within the specification's end-state error of VOCM, PTAT tail margin near its design level
+    # output CM within the specification's end-state error of VOCM, both bias levels near their design levels
     signals = [("output_cm", output_cm - vocm, 0.0, OUTPUT_CM_BAND_V),
-               ("tail_margin", data["v(xstage.xota.xbias.tailref)"], margin_expected, 0.3 * margin_expected)]
+               ("tail_level", tail_error, 0.0, LEVEL_BAND_V),
+               ("vdn_level", vdn_error, 0.0, LEVEL_BAND_V)]
     for name, chosen in (("start_us", signals), ("bias_start_us", signals[1:])):
         result = start_time(time, supply, chosen)
         if result.start_s is None:
@@ -182,6 +193,8 @@ def startup_bench(folder):
         else:
             show(name, result.start_s * 1e6)
     show("ocm_error_mv", abs_error(output_cm[-1], vocm[-1]) * 1e3)
+    show("tail_level_end_mv", tail_error[-1] * 1e3)
+    show("vdn_level_end_mv", vdn_error[-1] * 1e3)
 
 
 BENCHES = {"settle": settle_bench, "gain": gain_bench, "swing": swing_bench, "startup": startup_bench}

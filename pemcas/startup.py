@@ -7,7 +7,7 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 from pemcas.settle import last_exit, sampled_waveform
-from pemcas.waveform import MeasurementError, finite_number
+from pemcas.waveform import MeasurementError, finite_array, finite_number, same_length
 
 SUPPLY_FRACTION = 0.9
 
@@ -67,6 +67,27 @@ def start_time(time, supply, signals):
         if slowest is None or start_s > slowest.start_s:
             slowest = StartTime(start_s, name)
     return slowest
+
+
+def level_error(node, reference, vdss, margin, name):
+    """Node minus its design level, reference + vdss + margin, at each time point.
+
+    vdss is the saved saturation voltage of the device that the level serves,
+    so the level follows the corner and temperature of the run, never the
+    node's own end value.
+    """
+    node = finite_array(node, name)
+    vdss = finite_array(vdss, f"vdss under {name}")
+    same_length(node, vdss, name, f"vdss under {name}")
+    if np.ndim(reference) == 0:
+        reference = np.full(node.size, finite_number(reference, f"reference of {name}"))
+    reference = finite_array(reference, f"reference of {name}")
+    same_length(node, reference, name, f"reference of {name}")
+    margin = finite_number(margin, "margin")
+    if np.any(vdss <= 0):
+        index = int(np.flatnonzero(vdss <= 0)[0])
+        raise MeasurementError(f"vdss under {name} is {vdss[index]} V at point {index}, not positive")
+    return node - (reference + vdss + margin)
 
 
 def abs_error(measured, expected):

@@ -245,30 +245,78 @@ def test_swing_bench_joins_both_halves(tmp_path, capsys):
 # Startup bench
 # -----------------------------------------------------------------------------
 
-def startup_run(folder, alive):
-    time = np.linspace(0, 41e-6, 4101)
-    supply = np.minimum(time / 1e-6, 1.0) * 1.2
-    after = np.clip(time - 1e-6, 0, None)
-    margin = 0.21 * (1 - np.exp(-after / 2e-6)) if alive else np.zeros_like(time)
-    output_cm = 0.696 - (0.3 * np.exp(-after / 3e-6) if alive else np.full_like(time, 0.5))
-    write_table(folder / "startup.txt",
-                ["time", "v(vdda)", "v(outp)", "v(outn)", "v(xstage.xota.vocm)", "v(xstage.xota.xbias.tailref)"],
-                [time, supply, output_cm, output_cm, np.full_like(time, 0.696), margin])
+STARTUP_NAMES = ["time", "v(vdda)", "v(outp)", "v(outn)", "v(xstage.xota.vocm)", "v(xstage.xota.tail)",
+                 "v(xstage.xota.vdn)", "@n.xstage.xota.xtail.xmts.nsg13_lv_nmos[vdss]",
+                 "@n.xstage.xota.xcore.xmin1.nsg13_lv_nmos[vdss]", "@n.xstage.xota.xcore.xmin2.nsg13_lv_nmos[vdss]"]
+
+# vdss of the tail and input devices at ss, -20 C and 85 C, from the headroom budget
+VDSS_AT = {-20: (0.100, 0.113), 85: (0.137, 0.152)}
+
+RUN_S   = 41e-6
+RAMP_S  = 1e-6
+T90_S   = 0.9e-6
+TAU_TAIL, TAU_VDN, TAU_OCM = 2e-6, 2.5e-6, 3e-6
 
 
-def test_startup_bench_times_a_live_circuit(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    startup_run(tmp_path, alive=True)
+def startup_run(folder, alive=True, vdss=(0.117, 0.131), tail_offset=0.0, fixed=None, tau_tail=TAU_TAIL):
+    """A supply ramp whose bias levels approach vdss + 60 mV as single exponentials.
+
+    The devices' vdss starts from its weak-inversion value and settles four
+    times faster than the levels. fixed = (TAIL, VDN) holds the levels at
+    given end values whatever vdss is, and tail_offset lifts TAIL off its level.
+    """
+    time = np.linspace(0, RUN_S, 4101)
+    supply = np.minimum(time / RAMP_S, 1.0) * 1.2
+    after = np.clip(time - RAMP_S, 0, None)
+    vdss_tail = vdss[0] - (vdss[0] - 0.108) * np.exp(-after / 0.5e-6)
+    vdss_input = vdss[1] - (vdss[1] - 0.110) * np.exp(-after / 0.5e-6)
+
+    tail_level = vdss_tail + 0.06 if fixed is None else np.full_like(time, fixed[0])
+    tail = tail_level + tail_offset - (tail_level[0] + tail_offset) * np.exp(-after / tau_tail)
+    vdn_level = tail + vdss_input + 0.06 if fixed is None else np.full_like(time, fixed[1])
+    vdn = vdn_level - 0.4 * np.exp(-after / TAU_VDN)
+    output_cm = 0.696 - 0.3 * np.exp(-after / TAU_OCM)
+    if not alive:
+        tail, vdn, output_cm = np.zeros_like(time), np.zeros_like(time), np.full_like(time, 0.196)
+    write_table(folder / "startup.txt", STARTUP_NAMES,
+                [time, supply, output_cm, output_cm, np.full_like(time, 0.696), tail, vdn,
+                 vdss_tail, vdss_input, vdss_input])
+
+
+def test_startup_bench_times_a_live_circuit(tmp_path, capsys):
+    startup_run(tmp_path)
     post.startup_bench(tmp_path)
     found = figures(capsys.readouterr().out)
-    t90 = 0.9e-6
-    expected = 1e-6 + 3e-6 * np.log(0.3 / 10e-3) - t90
-    assert found["start_us"] == pytest.approx(expected * 1e6, rel=0.02)
+    after_ramp = RAMP_S - T90_S
+    assert found["bias_start_us"] == pytest.approx((after_ramp + TAU_VDN * np.log(0.4 / 20e-3)) * 1e6, rel=0.01)
+    assert found["start_us"] == pytest.approx((after_ramp + TAU_OCM * np.log(0.3 / 10e-3)) * 1e6, rel=0.01)
+    assert abs(found["tail_level_end_mv"]) < 1e-3
+    assert abs(found["vdn_level_end_mv"]) < 1e-3
     assert found["ocm_error_mv"] < 1e-3
 
 
-def test_startup_bench_fails_a_dead_circuit(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+def test_startup_bench_times_the_slower_level(tmp_path, capsys):
+    # TAIL starts 0.168 V below its level and now settles after VDN
+    startup_run(tmp_path, tau_tail=5e-6)
+    post.startup_bench(tmp_path)
+    found = figures(capsys.readouterr().out)
+    tail_s = RAMP_S - T90_S + 5e-6 * np.log(0.168 / 20e-3)
+    assert found["bias_start_us"] == pytest.approx(tail_s * 1e6, rel=0.01)
+    assert found["start_us"] == pytest.approx(found["bias_start_us"])
+
+
+def test_startup_bench_level_never_reached(tmp_path, capsys):
+    startup_run(tmp_path, tail_offset=25e-3)
+    post.startup_bench(tmp_path)
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert found["bias_start_us"] == pytest.approx((RUN_S - T90_S) * 1e6)
+    assert found["start_us"] == pytest.approx((RUN_S - T90_S) * 1e6)
+    assert found["tail_level_end_mv"] == pytest.approx(25.0, abs=1e-3)
+    assert "tail_level never settles" in captured.err
+
+
+def test_startup_bench_fails_a_dead_circuit(tmp_path, capsys):
     startup_run(tmp_path, alive=False)
     post.startup_bench(tmp_path)
     found = figures(capsys.readouterr().out)
@@ -277,10 +325,60 @@ def test_startup_bench_fails_a_dead_circuit(tmp_path, capsys, monkeypatch):
     assert found["ocm_error_mv"] == pytest.approx(500, rel=1e-6)
 
 
-def test_startup_bench_needs_the_temperature(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    startup_run(tmp_path, alive=True)
-    with pytest.raises(MeasurementError):
+@pytest.mark.parametrize("temperature", sorted(VDSS_AT))
+def test_startup_target_follows_temperature(tmp_path, capsys, temperature):
+    startup_run(tmp_path, vdss=VDSS_AT[temperature])
+    post.startup_bench(tmp_path)
+    assert figures(capsys.readouterr().out)["bias_start_us"] < 10
+
+
+@pytest.mark.parametrize("temperature, started", [(85, True), (-20, False)])
+def test_startup_fixed_levels_miss_the_cold_end(tmp_path, capsys, temperature, started):
+    # Levels that are right at 85 C sit 37 mV high at -20 C
+    tail_hot, input_hot = VDSS_AT[85]
+    startup_run(tmp_path, vdss=VDSS_AT[temperature],
+                fixed=(tail_hot + 0.06, tail_hot + 0.06 + input_hot + 0.06))
+    post.startup_bench(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert (found["bias_start_us"] < 10) == started
+    expected_error = 0.0 if started else (tail_hot - VDSS_AT[-20][0]) * 1e3
+    assert found["tail_level_end_mv"] == pytest.approx(expected_error, abs=0.01)
+
+
+def test_startup_bench_refuses_a_missing_vdss(tmp_path):
+    startup_run(tmp_path)
+    path = tmp_path / "startup.txt"
+    path.write_text(path.read_text().replace("xmin2.nsg13_lv_nmos[vdss]", "xmin3.nsg13_lv_nmos[vdss]", 1))
+    with pytest.raises(MeasurementError, match="no column '@n.xstage.xota.xcore.xmin2"):
+        post.startup_bench(tmp_path)
+
+
+def test_startup_bench_refuses_a_garbled_vdss(tmp_path):
+    startup_run(tmp_path)
+    path = tmp_path / "startup.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[200].split()
+    fields[7] = "nan"
+    lines[200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="NaN"):
+        post.startup_bench(tmp_path)
+
+
+def test_startup_bench_refuses_a_zero_vdss(tmp_path):
+    startup_run(tmp_path, vdss=(0.117, 0.131))
+    path = tmp_path / "startup.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[300].split()
+    fields[8] = "0.0"
+    lines[300] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="vdss under VDN .* not positive"):
+        post.startup_bench(tmp_path)
+
+
+def test_startup_bench_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
         post.startup_bench(tmp_path)
 
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from pemcas.startup import abs_error, settled_after, start_time
+from pemcas.startup import abs_error, level_error, settled_after, start_time
 from pemcas.waveform import MeasurementError, read_table
 
 VDD    = 1.2
@@ -86,6 +86,48 @@ def test_error_magnitude():
     assert abs_error(0.595, 0.6) == pytest.approx(0.005)
     with pytest.raises(MeasurementError):
         abs_error(float("nan"), 0.6)
+
+
+# =============================================================================
+# Margin levels
+# =============================================================================
+
+def test_level_error_against_a_moving_target():
+    time = sample_times(seed=7)
+    vdss = 0.108 + 0.02 * (1 - np.exp(-time / 5e-6))
+    tail = vdss + 0.06 + 0.005
+    error = level_error(tail, 0.0, vdss, 0.06, "TAIL")
+    assert np.allclose(error, 0.005)
+    vdn = tail + 0.131 + 0.06
+    assert np.allclose(level_error(vdn, tail, np.full(time.size, 0.131), 0.06, "VDN"), 0.0)
+
+
+def test_level_error_settles_with_its_target():
+    time = sample_times(seed=8)
+    vdss = 0.117 - 0.009 * np.exp(-time / 1e-6)
+    level = 0.117 + 0.06
+    tail = level * (1 - np.exp(-time / 2e-6))
+    error = level_error(tail, 0.0, vdss, 0.06, "TAIL")
+    settled = settled_after(time, error, 0.0, 20e-3)
+    assert settled == pytest.approx(2e-6 * math.log(level / 20e-3), rel=0.01)
+
+
+def test_level_error_refuses_garbled_input():
+    time = sample_times(seed=9)
+    vdss = np.full(time.size, 0.117)
+    tail = np.full(time.size, 0.177)
+    with pytest.raises(MeasurementError, match="points"):
+        level_error(tail, 0.0, vdss[:-1], 0.06, "TAIL")
+    broken = vdss.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        level_error(tail, 0.0, broken, 0.06, "TAIL")
+    broken = vdss.copy()
+    broken[5] = -0.01
+    with pytest.raises(MeasurementError, match="not positive"):
+        level_error(tail, 0.0, broken, 0.06, "TAIL")
+    with pytest.raises(MeasurementError, match="reference of VDN"):
+        level_error(tail, tail[:-1], vdss, 0.06, "VDN")
 
 
 # =============================================================================
