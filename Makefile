@@ -6,7 +6,12 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: stage test pytest signoff pending clean
+CROSSINGS_CONFIG  := crossings/pemcas_crossings.toml
+CROSSINGS_BENCHES := gain settle startup
+CROSSINGS_OPTIONS := -j 2 --samples 0
+CROSSINGS_RUNS    := build/crossings
+
+.PHONY: stage test pytest signoff pending crossings clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage:
@@ -28,6 +33,20 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# shortest benches at the crossing corners, outside CI, and their table
+# signoff sim exits with 1 when a row misses, which the table records, and
+# with more than 1 when it cannot run.
+crossings:
+	@corners="$$($(PYTHON) -m pemcas.crossings corners $(CROSSINGS_CONFIG))" || exit 1; \
+	for corner in $$corners; do \
+	  echo "== crossing $$corner"; \
+	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner $(CROSSINGS_OPTIONS) \
+	    --out $(CROSSINGS_RUNS)/$$corner; \
+	  status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	done
+	$(PYTHON) -m pemcas.crossings table $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.md $(CROSSINGS_BENCHES)
 
 clean:
 	rm -rf build spec

@@ -79,6 +79,14 @@ make test
 
 `.ci/run` installs what the project uses (make from Debian, numpy, pytest and matplotlib from PyPI) and then calls `make test`.
 
+A third command runs the crossing corners, which CI never runs.
+
+```
+make crossings
+```
+
+It runs the gain, settle and startup benches once at each corner that crossings/pemcas_crossings.toml adds to the sign-off configuration, two cores at a time, and writes doc/crossings.md with each corner, bench, row, value and result and the commit that made them. The corners are the fast process at 85 C and 1.08 V, the skewed processes sf and fs at -20 C and 85 C at 1.08 V, where the stack has the least headroom, and the slow and fast processes with the passives of the opposite corner at both temperature ends. These three benches are the shortest that show each block failing. The gain bench lists every device's saturation margin and the margin levels of the bias generator, the settle bench runs the whole stage with its CMFB loop, and the startup bench is the only one that starts the bias generator.
+
 ## 4 Tools
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
@@ -92,4 +100,5 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 | pemcas/ | measurements in Python, run after the decks |
 | tests/ | pytest cases, with the project's own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | the crossing corners, run by `make crossings` and never by CI |
 | doc/ | the design review table and the notes on design failures |
