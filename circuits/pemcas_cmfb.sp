@@ -9,33 +9,38 @@
 * -----------------------------------------------------------------------------
 
 * A replica pair device on VOCM puts the reference tail at the pair tails'
-* own Vds, which moves with VOCM - Vgs over the corners. Its current is
-* copied into ICM against the tail block's leg, and xmrv turns the
-* difference into VBCM, so the replica carries exactly the leg current.
+* own Vds, which moves with VOCM - Vgs over the corners. A tenth of its
+* current is turned round against ICM, and xmrf follows the difference
+* onto VBCM, so the replica carries ten times ICM.
 xmrr    rp     VOCM  cr    VSS  sg13_lv_nmos  w=11.25u l=0.5u  ng=3
 xmrt    cr     VBCM  VSS   VSS  sg13_lv_nmos  w=96u    l=2u    ng=24
 xmrp    rp     rp    VDD   VDD  sg13_lv_pmos  w=32u    l=4u    ng=4
-xmrq    ICM    rp    VDD   VDD  sg13_lv_pmos  w=32u    l=4u    ng=4
-* ICM sits one Vsg under VDD, as the mirror diode does, so both mirrors
-* keep their Vds. 200 kohm loads VBCM, which sits too low for a diode.
-xmrv    VBCM   ICM   VDD   VDD  sg13_lv_pmos  w=8u     l=2u    ng=1
-xrrd1   VBCM   rd1   VSS   rppd  w=1u  l=192u  b=0
-xrrd2   rd1    rd2   VSS   rppd  w=1u  l=192u  b=0
-xrrd3   rd2    rd3   VSS   rppd  w=1u  l=192u  b=0
-xrrd4   rd3    VSS   VSS   rppd  w=1u  l=192u  b=0
-* Miller capacitor, dominant pole on ICM
-xcrm    VDD    ICM   cap_cmim  w=12u    l=12u
+xmrq    rn     rp    VDD   VDD  sg13_lv_pmos  w=8u     l=4u    ng=1
+xmrn    rn     rn    VSS   VSS  sg13_lv_nmos  w=10u    l=4u    ng=1
+xmrk    ICM    rn    VSS   VSS  sg13_lv_nmos  w=4u     l=4u    ng=1
+
+* follower
+* VBCM sits at the follower's low impedance, so the pair tails' kickback
+* leaves the tail bias in place.
+xmrf    VDD    ICM   VBCM  VSS  sg13_lv_nmos  w=4u     l=1u    ng=1
+xrrd1   VBCM   rd1   VSS   rppd  w=1u  l=60u  b=0
+xrrd2   rd1    rd2   VSS   rppd  w=1u  l=60u  b=0
+xrrd3   rd2    rd3   VSS   rppd  w=1u  l=60u  b=0
+xrrd4   rd3    VSS   VSS   rppd  w=1u  l=60u  b=0
+
+* 3 pF on ICM, the one high-impedance node of the loop, for a 1 MHz crossover
+xcrc    ICM    VSS   cap_cmim  w=44.7u  l=44.7u
 
 * -----------------------------------------------------------------------------
 * Difference pairs
 * -----------------------------------------------------------------------------
 
 * pair tails
-* 39 of the reference's 4 um fingers against its 24, 17.9 uA fast and
-* 4.9 uA slow each, the third of a side's load current that VCMFB controls
-* over k
-xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=156u   l=2u    ng=39
-xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=156u   l=2u    ng=39
+* 31 of the reference's 4 um fingers against its 24, 19 uA fast and 5.2 uA
+* slow each, the third of a side's load current that VCMFB controls over k.
+* The count takes up the 30 % that the 0.4 mirror into ICM gives over.
+xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=124u   l=2u    ng=31
+xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=124u   l=2u    ng=31
 
 * OUTP and OUTN each against VOCM
 * at the replica's density

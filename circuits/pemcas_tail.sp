@@ -95,11 +95,13 @@ xmsk    nsk   IREF  VSS   VSS  sg13_lv_nmos  w=3.3u   l=1u    ng=1
 * ICM, tail reference of the common-mode amplifier
 * -----------------------------------------------------------------------------
 
-* 1/20 of the tail, which the CMFB amplifier balances its tail reference
-* against
+* 1/20 of the tail, turned round into 1.1 uA fast and 0.3 uA slow, which
+* the CMFB amplifier balances its tail reference against
 xmcs    ncs   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
 xmcf    ncs   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
-xmcc    ICM   VICM  ncs   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
+xmcc    ncd   VICM  ncs   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
+xmcm1   ncd   ncd   VDD   VDD  sg13_lv_pmos  w=110u   l=2u    ng=10
+xmcm2   ICM   ncd   VDD   VDD  sg13_lv_pmos  w=11u    l=2u    ng=1
 
 * -----------------------------------------------------------------------------
 * VBB and VBF, booster tails and fold sinks
@@ -130,6 +132,7 @@ xcw5    TAIL  VSS  cparasitic  c=5f
 xcw6    LEG   VSS  cparasitic  c=5f
 xcw7    VBP   VSS  cparasitic  c=8f
 xcw8    ICM   VSS  cparasitic  c=5f
+xcw18   ncd   VSS  cparasitic  c=2f
 xcw14   nls   VSS  cparasitic  c=2f
 xcw15   nps   VSS  cparasitic  c=2f
 xcw17   ncs   VSS  cparasitic  c=2f
