@@ -55,12 +55,12 @@ xcfn   sumn  outp  cap_cmim  w=18.26u  l=18.26u
 xclp   outp  0     cap_cmim  w=25.82u  l=25.82u
 xcln   outn  0     cap_cmim  w=25.82u  l=25.82u
 
-xmrpn  sump  rst   vicm  0     sg13_lv_nmos  w=1u   l=0.13u  ng=1
-xmrpp  sump  rstb  vicm  vdda  sg13_lv_pmos  w=4u   l=0.25u  ng=1
-xmrnn  sumn  rst   vicm  0     sg13_lv_nmos  w=1u   l=0.13u  ng=1
-xmrnp  sumn  rstb  vicm  vdda  sg13_lv_pmos  w=4u   l=0.25u  ng=1
-xmron  outp  rst   outn  0     sg13_lv_nmos  w=2u   l=0.13u  ng=1
-xmrop  outp  rstb  outn  vdda  sg13_lv_pmos  w=4u   l=0.13u  ng=1
+xmrpn  sump  rst   vicm  0     sg13_lv_nmos  w=4u   l=0.13u  ng=1
+xmrpp  sump  rstb  vicm  vdda  sg13_lv_pmos  w=16u  l=0.25u  ng=4
+xmrnn  sumn  rst   vicm  0     sg13_lv_nmos  w=4u   l=0.13u  ng=1
+xmrnp  sumn  rstb  vicm  vdda  sg13_lv_pmos  w=16u  l=0.25u  ng=4
+xmron  outp  rst   outn  0     sg13_lv_nmos  w=8u   l=0.13u  ng=2
+xmrop  outp  rstb  outn  vdda  sg13_lv_pmos  w=16u  l=0.13u  ng=4
 
 xcw1   sump  0  cparasitic  c=10f
 xcw2   sumn  0  cparasitic  c=10f

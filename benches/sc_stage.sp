@@ -23,13 +23,15 @@ xclp   OUTP  VSS   cap_cmim  w=25.82u  l=25.82u
 xcln   OUTN  VSS   cap_cmim  w=25.82u  l=25.82u
 
 * reset gates
-* PMOS-led, because at 1.08 V the NMOS half barely conducts near 0.6 V
-xmrpn  SUMP  RST   VICM  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1
-xmrpp  SUMP  RSTB  VICM  VDD  sg13_lv_pmos  w=4u   l=0.25u  ng=1
-xmrnn  SUMN  RST   VICM  VSS  sg13_lv_nmos  w=1u   l=0.13u  ng=1
-xmrnp  SUMN  RSTB  VICM  VDD  sg13_lv_pmos  w=4u   l=0.25u  ng=1
-xmron  OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u  ng=1
-xmrop  OUTP  RSTB  OUTN  VDD  sg13_lv_pmos  w=4u   l=0.13u  ng=1
+* PMOS-led, because at 1.08 V the NMOS half barely conducts near 0.6 V.
+* Sized at ss, -20 C, where the source edge at the start of reset kicks the
+* summing nodes by 30 mV, which must fall under 0.05 mV within the 100 ns.
+xmrpn  SUMP  RST   VICM  VSS  sg13_lv_nmos  w=4u   l=0.13u  ng=1
+xmrpp  SUMP  RSTB  VICM  VDD  sg13_lv_pmos  w=16u  l=0.25u  ng=4
+xmrnn  SUMN  RST   VICM  VSS  sg13_lv_nmos  w=4u   l=0.13u  ng=1
+xmrnp  SUMN  RSTB  VICM  VDD  sg13_lv_pmos  w=16u  l=0.25u  ng=4
+xmron  OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=2
+xmrop  OUTP  RSTB  OUTN  VDD  sg13_lv_pmos  w=16u  l=0.13u  ng=4
 
 * wire loads
 xcw1   SUMP  VSS  cparasitic  c=10f

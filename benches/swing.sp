@@ -61,9 +61,9 @@ print input_cm_error_mv
 
 * each half of the range from the operating point outwards
 option reltol=1e-6 vntol=1e-9
-dc vctlh 0 0.5 0.0025
+dc vctlh 0 0.8 0.0025
 wrdata swing_high.txt v(outp) v(outn) v(sump) v(sumn)
-dc vctll 0 0.5 0.0025
+dc vctll 0 0.8 0.0025
 wrdata swing_low.txt v(outp) v(outn) v(sump) v(sumn)
 quit
 .endc
