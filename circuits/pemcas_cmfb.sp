@@ -16,8 +16,8 @@ xmrr    rp     VOCM  cr    VSS  sg13_lv_nmos  w=11.25u l=0.5u  ng=3
 xmrt    cr     VBCM  VSS   VSS  sg13_lv_nmos  w=96u    l=2u    ng=24
 xmrp    rp     rp    VDD   VDD  sg13_lv_pmos  w=32u    l=4u    ng=4
 xmrq    rn     rp    VDD   VDD  sg13_lv_pmos  w=8u     l=4u    ng=1
-xmrn    rn     rn    VSS   VSS  sg13_lv_nmos  w=10u    l=4u    ng=1
-xmrk    ICM    rn    VSS   VSS  sg13_lv_nmos  w=4u     l=4u    ng=1
+xmrn    rn     rn    VSS   VSS  sg13_lv_nmos  w=2.5u   l=4u    ng=1
+xmrk    ICM    rn    VSS   VSS  sg13_lv_nmos  w=1u     l=4u    ng=1
 
 * follower
 * VBCM sits at the follower's low impedance, so the pair tails' kickback
@@ -36,11 +36,11 @@ xcrc    ICM    VSS   cap_cmim  w=44.7u  l=44.7u
 * -----------------------------------------------------------------------------
 
 * pair tails
-* 31 of the reference's 4 um fingers against its 24, 19 uA fast and 5.2 uA
+* 37 of the reference's 4 um fingers against its 24, 19 uA fast and 5.2 uA
 * slow each, the third of a side's load current that VCMFB controls over k.
-* The count takes up the 30 % that the 0.4 mirror into ICM gives over.
-xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=124u   l=2u    ng=31
-xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=124u   l=2u    ng=31
+* The count takes up what the narrow 0.4 mirror into ICM gives over.
+xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=148u   l=2u    ng=37
+xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=148u   l=2u    ng=37
 
 * OUTP and OUTN each against VOCM
 * at the replica's density
