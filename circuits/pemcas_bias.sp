@@ -3,7 +3,6 @@
 * =============================================================================
 
 .subckt pemcas_bias VDD VSS LEG VDN VCP VICM VOCM
-.param lflat=346u ltail=116.7u ldrain=126.3u lload=126u locm=126.3u lodiv=380.6u lodiv2=100u whl=8u lhl=0.13u wri=7u wki=42u nki=21
 
 * -----------------------------------------------------------------------------
 * Self-biased PTAT core
@@ -78,10 +77,10 @@ xmtp     ptatp      ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=
 xmgb     flaty      ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 xmga     flaty      flatx      VSS        VSS  sg13_lv_nmos  w=8u    l=2u    ng=1
 xmgc     flatp      flaty      flatx      VSS  sg13_lv_nmos  w=8u    l=2u    ng=1
-xrflat1  flatx      flattap1   VSS  rppd  w=1u  l={lflat}  b=0
-xrflat2  flattap1   flattap2   VSS  rppd  w=1u  l={lflat}  b=0
-xrflat3  flattap2   flattap3   VSS  rppd  w=1u  l={lflat}  b=0
-xrflat4  flattap3   VSS        VSS  rppd  w=1u  l={lflat}  b=0
+xrflat1  flatx      flattap1   VSS  rppd  w=1u  l=346u  b=0
+xrflat2  flattap1   flattap2   VSS  rppd  w=1u  l=346u  b=0
+xrflat3  flattap2   flattap3   VSS  rppd  w=1u  l=346u  b=0
+xrflat4  flattap3   VSS        VSS  rppd  w=1u  l=346u  b=0
 xmgd     flatp      flatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 * 0.5 pF makes flaty the dominant pole of the two-device loop
 xcgf     flaty      VSS  cap_cmim  w=18.3u  l=18.3u
@@ -106,8 +105,8 @@ xmxq     mixp       mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=
 xmst     tailgate   mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 * 0.5 uA a square holds the diode's Vgs above its vdss + 60 mV
 xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=12u   l=2u    ng=2
-xrtail1  tailref    tailtap    VSS  rppd  w=1u  l={ltail}  b=0
-xrtail2  tailtap    VSS        VSS  rppd  w=1u  l={ltail}  b=0
+xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=116.7u  b=0
+xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=116.7u  b=0
 
 * follower
 * The VICM replica current lands on tail, not on the string. xmft copies
@@ -129,10 +128,10 @@ xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 
 * VDN drives only booster gates, so the string node serves directly.
 xmsd     VDN        mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l={ldrain}  b=0
-xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l={ldrain}  b=0
-xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l={ldrain}  b=0
-xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l={ldrain}  b=0
+xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l=126.3u  b=0
+xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=126.3u  b=0
+xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=126.3u  b=0
+xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=126.3u  b=0
 * 2 pF keeps the booster inputs' coupling off VDN
 xcvdn    VDN        VSS  cap_cmim  w=36.5u  l=36.5u
 
@@ -141,8 +140,8 @@ xcvdn    VDN        VSS  cap_cmim  w=36.5u  l=36.5u
 * -----------------------------------------------------------------------------
 
 * reference
-xrload1  VDD        loadtap1   VSS  rppd  w=1u  l={lload}  b=0
-xrload2  loadtap1   loadref    VSS  rppd  w=1u  l={lload}  b=0
+xrload1  VDD        loadtap1   VSS  rppd  w=1u  l=126u  b=0
+xrload2  loadtap1   loadref    VSS  rppd  w=1u  l=126u  b=0
 xmrl     loadgate   loadgate   loadref    VDD  sg13_lv_pmos  w=64u   l=2u    ng=4
 xmsl     loadgate   mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
 
@@ -179,9 +178,9 @@ xmlnd    legn       legn       VSS        VSS  sg13_lv_nmos  w=10u   l=1u    ng=
 * eight units, 11 uA
 xmsi     vicmint    LEG        VDD        VDD  sg13_lv_pmos  w=32u   l=3u    ng=8
 * at the input pair's density
-xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w={wri}  l=0.5u  ng=2
+xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w=7u  l=0.5u  ng=2
 * takes most of the replica current, so xmht carries only the rest
-xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w={wki}  l=1u    ng={nki}
+xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w=42u  l=1u    ng=21
 * Isolation from the 2 pF keeps the tail follower stable.
 xrvicm   vicmint    VICM       VSS  rppd  w=1u  l=76.9u  b=0
 * 2 pF against the reset switches
@@ -206,16 +205,18 @@ xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
 
 * A second input-drain string feeds a divider from the load-drain level.
 * Where both ends sit at one level no current flows in the divider, so
-* VOCM is a fixed blend of the two levels, set to their midpoint.
+* VOCM is a fixed blend of the two levels. It sits 10 mV under their
+* midpoint, the centre of the output window once the PMOS cascode's larger
+* vdss and the input drains' offset from their levels are counted.
 xmso     ocmref     mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l={locm}  b=0
-xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l={locm}  b=0
-xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l={locm}  b=0
-xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l={locm}  b=0
-xrocm1   load       ocmtop     VSS  rppd  w=1u  l={lodiv}  b=0
-xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l={lodiv}  b=0
-xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l={lodiv2}  b=0
-xrocm4   ocmbottom  ocmref     VSS  rppd  w=1u  l={lodiv2}  b=0
+xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l=126.3u  b=0
+xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l=126.3u  b=0
+xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l=126.3u  b=0
+xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l=126.3u  b=0
+xrocm1   load       ocmtop     VSS  rppd  w=1u  l=380.6u  b=0
+xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l=380.6u  b=0
+xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l=100u  b=0
+xrocm4   ocmbottom  ocmref     VSS  rppd  w=1u  l=100u  b=0
 * 1 pF
 xcvocm   VOCM       VSS  cap_cmim  w=26u    l=26u
 

@@ -10,4 +10,4 @@ The difference pairs share a tail whose source follows VOCM minus their Vgs, fro
 
 ## Fix
 
-Partial. The CMFB tails and their diode moved to L = 4 um, the pair to 6 um by 0.5 um so its source stays higher at ss_cold, and the tail count was trimmed from 33 to 31 fingers to centre tt. The corner spread stays, and startup_state and startup_time are pending. The remedy is a VCMFB diode and a CMFB tail reference that work at the Vds of the devices they bias, as the plan's section on static demand asks.
+Partial in the first cut, where the CMFB tails went to L = 4 um and were trimmed at tt. The remedy is now in place: the CMFB amplifier carries a replica reference at its tails' own Vds, and every leg cascode sits at the core tail's Vds (design notes on the CMFB tail reference and on the leg cascode density). startup_state is at most 4.1 mV over the corners (signoff run signoff/pemcas.toml, commit 8d4c471, schematic).

@@ -12,4 +12,4 @@ The device figures come from DC sweeps of single devices with ngspice and the ki
 
 ## Fix
 
-Partial. The NMOS cascode was lengthened to 3 um. The gain at tt is 53.8 dB fast and 54.9 dB slow (signoff run signoff/pemcas.toml, commit 8967556, schematic), and the row dc_gain stays pending. Reaching 60 dB at every corner needs the NMOS cascodes gain-boosted (regulated cascode), which changes the architecture and needs its own review before it is built.
+Partial in the first cut, where the NMOS cascode was lengthened to 3 um and gave 53.8 dB at tt (signoff run signoff/pemcas.toml, commit 8967556, schematic). Each NMOS cascode is now regulated by a folded-cascode booster inside pemcas_core, with the cascode back at L = 0.5 um. The PMOS side then sets the gain, and dc_gain is 67.9 dB at worst (ss_hot fast) and 72.9 dB at tt fast (signoff run signoff/pemcas.toml, commit 8d4c471, schematic).

@@ -10,4 +10,4 @@ The reference load and its cascode share the load's Vsg, 0.42 V fast but 0.37 V 
 
 ## Fix
 
-The cascode-gate replica carries the reference current of the active mode, its NMOS legs are cascoded, and a slow-only leg sets the resistor drop to 0.23 V fast and 0.19 V slow. The smaller slow drop costs about 1.4 % on the fixed loads. The xmprc margin is 55.8 mV slow and above 60 mV fast at tt, and the output common-mode error in reset is 1.9 mV (signoff run signoff/pemcas.toml, commit 8967556, tt, schematic).
+In the first cut the cascode-gate replica carried the reference current of the active mode, and a slow-only leg set the resistor drop to 0.23 V fast and 0.19 V slow (signoff run signoff/pemcas.toml, commit 8967556, tt, schematic). With the margin levels of the boosted design that scheme left the cascode at 0.3 mV at ss_hot fast. The reference cascode now sits on VCP itself at the core cascode's density, so the reference load works at the core load's own Vds, and its drain hangs 80 mV under VBP through 80 kohm carrying 1 uA of IREF, which enters and leaves the node so the reference current is unchanged. The cascode keeps more than 60 mV at tt and at both slow corners in both modes (signoff run signoff/pemcas.toml, commit 8d4c471, schematic).
