@@ -2,28 +2,33 @@
 
 Pemcas is a fully differential telescopic cascode OTA on IHP SG13G2 sg13_lv devices. It runs from one supply of 1.08 to 1.32 V between -20 and 85 C and drives the gain-of-two switched-capacitor sampling stage of a sensor or audio front end. Gain comes from a single stage whose output resistance is near gm·ro², so the load capacitance alone compensates the loop. A static pin (MODE) selects a fast or a slow tail current.
 
-This release is the first cut. All four blocks are transistors, wired into the top level and run in the gain-of-two stage. Corners, mismatch, layout, the Verilog-A model and the datasheet come next, and every figure not met yet stands in signoff/pending.
+Each NMOS cascode is regulated by a small folded-cascode booster that holds its source at the reference VDN, because the kit's NMOS devices reach gm/gds of only 15 to 35 where the stack lets them work. The PMOS side then sets the gain. Every bias margin follows the devices' saturation voltage plus 60 mV over temperature, and the output common mode is held at the centre of the output window.
+
+This release closes every row of the specification over the five corners, both modes and the fixed-seed mismatch run on the schematic, except model_settling, which waits for the Verilog-A model. The core and the CMFB amplifier are being drawn, and every part not built yet stands in signoff/pending.
 
 ## 1 Block diagram
 
 The top level pemcas contains four blocks, each one SPICE subcircuit in its own file.
 
 ```
-   IREF  MODE                                              VDD
-    |     |                                                 |
- +--v-----v-------+  TAIL                      +------------+-----------+
- |  pemcas_tail   |--------------------------->|      pemcas_core       |
- |  IREF mirror,  |  VBP (fixed load part) --->|  PMOS loads  <---------+---- VCMFB ----+
- |  fast and slow |  VBCM ---------------+     |  PMOS cascodes <- VCP  |               |
- |  legs on MODE  |  LEG --+             |     |  NMOS cascodes <- VCN  |               |
- +----------------+        |             |     |  NMOS input pair       |--OUTP, OUTN---+
-                  +--------v---------+   |     +-----^------------------+               |
-                  |   pemcas_bias    |   |           | INP, INN                         |
-                  |  self-biased     |   |     +-----+-------------------------+        |
-                  |  PTAT margins,   |   +---->|        pemcas_cmfb            |<-------+
-                  |  replicas on LEG |-VOCM--->|  two NMOS pairs against VOCM  |
-                  +---------+--------+         +-------------------------------+
-                            +--> VCN, VCP, VICM (pin)
+   IREF  MODE                                                  VDD
+    |     |                                                     |
+ +--v-----v-------+  TAIL                      +----------------+----------+
+ |  pemcas_tail   |--------------------------->|        pemcas_core        |
+ |  IREF mirror,  |  VBP (fixed load part) --->|  PMOS loads   <-----------+--- VCMFB ---+
+ |  fast and slow |  VBB, VBF (boosters) ----->|  PMOS cascodes <- VCP     |             |
+ |  legs on MODE  |  ICM ----------------+     |  NMOS cascodes <- boosters|             |
+ +----------------+  LEG --+             |     |  boosters hold the input  |             |
+                           |             |     |  drains at VDN            |             |
+                  +--------v---------+   |     |  NMOS input pair          |-OUTP, OUTN--+
+                  |   pemcas_bias    |   |     +-----^---------------------+             |
+                  |  self-biased     |   |           | INP, INN                          |
+                  |  margin levels,  |   |     +-----+-------------------------+         |
+                  |  VDN, VCP, VICM, |   +---->|        pemcas_cmfb            |<--------+
+                  |  VOCM, start-up  |-VOCM--->|  NMOS pairs against VOCM,     |
+                  +---------+--------+         |  replica tail reference       |
+                            +--> VDN, VCP,     +-------------------------------+
+                                 VICM (pin)
 ```
 
 The top-level ports are listed in the following table.
@@ -39,34 +44,36 @@ The top-level ports are listed in the following table.
 
 ## 2 Results
 
-Every figure below comes from one run, `signoff run signoff/pemcas.toml` at commit 8967556, on the schematic of all four blocks with the kit's wire-load capacitors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. Nothing is extracted or modelled yet. The results are summarised in the following table.
+Every figure below comes from one run, `signoff run signoff/pemcas.toml` at commit 8d4c471, on the schematic of all four blocks with the kit's wire-load capacitors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. Nothing is extracted or modelled yet. The results are summarised in the following table.
 
 | Row | Limit | tt fast | tt slow | Worst, where | Status |
 |---|---|---|---|---|---|
-| function_tt, closed-loop gain | 1.98 to 2.01 V/V | 1.9832 | 1.9859 | | met |
-| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.855, ss_hot fast | pending |
-| saturation_tt | at least 50 mV | 60.3 | 55.8 | | met |
-| dc_gain | at least 60 dB | 53.8 | 54.9 | 39.5, ss_hot fast | pending |
-| dm_phase_margin | at least 60 deg | 60.9 | 71.9 | 58.0, ff_hot fast | pending |
-| cm_phase_margin | at least 45 deg | 76.7 | 68.9 | 65.1, ff_cold slow | met |
-| settling_fast | at most 50 ns | 17.6 | | 342, ss_hot | pending |
-| settling_slow | at most 200 ns | | 39.4 | 188, ss_hot | met |
-| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0, ss_cold fast; 0.583 slow | pending |
-| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 0, ss_cold fast; 0.975 ss_cold slow | pending |
-| power_fast | at most 0.8 mW | 0.533 | | | met |
-| startup_time, 1 and 100 us ramps | at most 20 us | 4.7 | | never within 10 mV, four corners | pending |
-| startup_state | at most 10 mV | 1.9 | | 18.8, ss_hot | pending |
-| bias_startup (own row) | at most 20 us | 3.5 | | 14.2, ss_cold 100 us ramp | met |
+| function_tt, closed-loop gain | 1.98 to 2.01 V/V | 1.9982 | 1.9992 | | met |
+| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.9959 and 1.9995 | met |
+| saturation_tt | at least 50 mV | 65.7 | 66.6 | | met |
+| dc_gain | at least 60 dB | 72.9 | 80.2 | 67.9, ss_hot fast | met |
+| dm_phase_margin | at least 60 deg | 85.1 | 86.3 | 84.6, ff_cold fast | met |
+| cm_phase_margin | at least 45 deg | 66.5 | 55.5 | 52.7, ff_cold slow | met |
+| booster_phase_margin | at least 60 deg | 69.9 | 73.6 | 66.9, ff_cold fast | met |
+| settling_fast | at most 50 ns | 21.6 | | 28.4, ss_hot | met |
+| settling_slow | at most 200 ns | | 52.1 | 66.7, ss_hot | met |
+| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0.893, ss_cold fast | met |
+| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 1 at both corners, both modes | met |
+| power_fast | at most 0.8 mW | 0.638 | | | met |
+| startup_time, 1 and 100 us ramps | at most 20 us | 6.4 | | 15.4, ss_cold 100 us ramp | met |
+| startup_state | at most 10 mV | 2.2 | | 4.1, ff_cold | met |
+| bias_startup (own row) | at most 20 us | 6.4 | | 15.4, ss_cold 100 us ramp | met |
+| output_swing_mismatch (own row, ss_cold, 40 samples) | at least 0.95 | | | 0.975, ss_cold slow | met |
 | model_settling | at most 15 % | | | model not built | pending |
-| noise_fast (stretch, from .noise) | at most 12 nV/rtHz | 8.49 | | 9.95, ss_hot | met |
-| gain_typical (stretch) | at least 66 dB | 53.8 | 54.9 | | missed |
-| offset_sigma (stretch, 40 samples) | none | 0.94 mV | | | measured |
+| noise_fast (stretch, from .noise) | at most 12 nV/rtHz | 9.13 | | 10.85, ss_hot | met |
+| gain_typical (stretch) | at least 66 dB | 72.9 | 80.2 | | met |
+| offset_sigma (stretch, 40 samples) | none | 0.90 mV | | | measured |
 
-The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The planted fault startup_disconnected, which removes the bias generator's start-up device, fails bias_startup at every corner in the same run. The reasons for every pending row are in signoff/pending and in doc/notes/.
+The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 37 and 100 MHz at tt, slow and fast, against 21 and 55 MHz for the differential loop. The planted fault startup_disconnected, which removes the bias generator's start-up device, fails bias_startup at every corner in the same run. The crossing corners outside CI are recorded in doc/crossings.md. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 
-The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` at commit 8967556 (schematic).
+The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` at commit 8d4c471 (schematic).
 
 ## 3 Use
 
