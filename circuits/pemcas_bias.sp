@@ -105,8 +105,8 @@ xmxq     mixp       mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=
 xmst     tailgate   mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 * 0.5 uA a square holds the diode's Vgs above its vdss + 60 mV
 xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=12u   l=2u    ng=2
-xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=116.7u  b=0
-xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=116.7u  b=0
+xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=113.2u  b=0
+xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=113.2u  b=0
 
 * follower
 * The VICM replica current lands on tail, not on the string. xmft copies
@@ -128,10 +128,10 @@ xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 
 * VDN drives only booster gates, so the string node serves directly.
 xmsd     VDN        mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l=126.3u  b=0
-xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=126.3u  b=0
-xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=126.3u  b=0
-xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=126.3u  b=0
+xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l=125u  b=0
+xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=125u  b=0
+xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=125u  b=0
+xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=125u  b=0
 * 2 pF keeps the booster inputs' coupling off VDN
 xcvdn    VDN        VSS  cap_cmim  w=36.5u  l=36.5u
 
@@ -140,8 +140,8 @@ xcvdn    VDN        VSS  cap_cmim  w=36.5u  l=36.5u
 * -----------------------------------------------------------------------------
 
 * reference
-xrload1  VDD        loadtap1   VSS  rppd  w=1u  l=126u  b=0
-xrload2  loadtap1   loadref    VSS  rppd  w=1u  l=126u  b=0
+xrload1  VDD        loadtap1   VSS  rppd  w=1u  l=119.7u  b=0
+xrload2  loadtap1   loadref    VSS  rppd  w=1u  l=119.7u  b=0
 xmrl     loadgate   loadgate   loadref    VDD  sg13_lv_pmos  w=64u   l=2u    ng=4
 xmsl     loadgate   mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
 
@@ -209,12 +209,12 @@ xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
 * midpoint, the centre of the output window once the PMOS cascode's larger
 * vdss and the input drains' offset from their levels are counted.
 xmso     ocmref     mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l=126.3u  b=0
-xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l=126.3u  b=0
-xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l=126.3u  b=0
-xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l=126.3u  b=0
-xrocm1   load       ocmtop     VSS  rppd  w=1u  l=380.6u  b=0
-xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l=380.6u  b=0
+xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l=125u  b=0
+xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l=125u  b=0
+xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l=125u  b=0
+xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l=125u  b=0
+xrocm1   load       ocmtop     VSS  rppd  w=1u  l=400.8u  b=0
+xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l=400.8u  b=0
 xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l=100u  b=0
 xrocm4   ocmbottom  ocmref     VSS  rppd  w=1u  l=100u  b=0
 * 1 pF
