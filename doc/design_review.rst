@@ -2,7 +2,7 @@
 Pemcas design review
 =====================
 
-The plan was reviewed against the specification before design work, and each finding was worked through a concrete case at the worst corner. The table below keeps the result, with the fix and the bench or run that covers it. Rows R1 to R11 come from the review of the plan, rows C1 and C2 from a second review of it, and rows R12 to R17 from the review of the boosted design that followed the first-cut measurements. Figures in the fix column come from ``signoff run signoff/pemcas.toml`` at commit 8d4c471 on the schematic, unless a row names another run.
+The plan was reviewed against the specification before design work, and each finding was worked through a concrete case at the worst corner. The table below keeps the result, with the fix and the bench or run that covers it. Rows R1 to R11 come from the review of the plan, rows C1 and C2 from a second review of it, and rows R12 to R17 from the review of the boosted design that followed the first-cut measurements. Figures in the fix column come from ``signoff run signoff/pemcas.toml`` at commit bdefe28 on the schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work, and each fin
    * - R2
      - With Vds fixed at 0.13 V the tail margin is at most 29 mV at tt, because PSP's vdss never falls below 3.912 kT/q.
      - serious
-     - Every quiescent Vds is vdss plus 50 mV plus three sigma of its node. The tail, input-drain and load-drain levels are drops on rppd of a current that mixes the self-biased PTAT current with a Vgs/R current (R13). sat_margin_mv is PSP's vsat over every OTA device, with the device count taken from the run's cells. The least margin at tt is 65.7 mV.
+     - Every quiescent Vds is vdss plus 50 mV plus three sigma of its node. The tail, input-drain and load-drain levels are drops on rppd of a current that mixes the self-biased PTAT current with a Vgs/R current (R13). sat_margin_mv is PSP's vsat over every OTA device, with the device count taken from the run's cells. The least margin at tt is 60.5 mV.
      - gain bench, saturation_tt at tt; mismatch_yield at ss_cold and ss_hot
    * - R3
      - Replica legs rescaled by MODE twice run at 1/13.7 of the core density in slow mode, and a constant-gm core that sets cascode gates drifts with the resistor corner.
@@ -36,7 +36,7 @@ The plan was reviewed against the specification before design work, and each fin
    * - R5
      - Static CMFB demand of 1 to 3 % of the load current moves the output common mode 50 to 85 mV at the swing ends.
      - serious
-     - Every NMOS mirror leg sits under a cascode at the core tail's Vds, the VBP reference under a replica of the PMOS cascode on VCP, and the CMFB tails take their bias from a replica at their own Vds (design note on the CMFB tail reference). startup_state is at most 4.1 mV over the corners. cm_shift_mv is printed by the swing bench.
+     - Every NMOS mirror leg sits under a cascode at the core tail's Vds, the VBP reference under a replica of the PMOS cascode on VCP, and the CMFB tails take their bias from a replica at their own Vds (design note on the CMFB tail reference). startup_state is at most 4.3 mV over the corners. cm_shift_mv is printed by the swing bench.
      - startup_state; swing bench cm_shift_mv at ss_cold
    * - R6
      - settle_ns had no defined final value or numerical floor.
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before design work, and each fin
    * - R8
      - At ss, -20 C and 1.08 V a reset gate passing 0.6 V conducts only in subthreshold.
      - minor
-     - PMOS-led transmission gates, 16 um by 0.25 um, sized so that the kick of the source edge clears within the reset at ss_cold (design note on the reset gates). Their capacitance is part of the feedback factor. closed_gain is 1.9959 to 1.9995 over the corners.
+     - PMOS-led transmission gates, 16 um by 0.25 um, sized so that the kick of the source edge clears within the reset at ss_cold (design note on the reset gates). Their capacitance is part of the feedback factor. closed_gain is 1.9962 to 1.9995 over the corners.
      - settle bench at ss_cold
    * - R9
      - A MODE change while running leaves the outputs at a rail for about 1 us, and a floating MODE leaves the switches half on.
@@ -66,12 +66,12 @@ The plan was reviewed against the specification before design work, and each fin
    * - R11
      - Slew, gain and power budgets were misstated, and gm·ro of 45 gives only 59 dB.
      - minor
-     - Budgets corrected. The kit's NMOS reaches gm·ro of only 18 to 32, so the plain NMOS side limited the first cut to 53.8 dB at tt (design note on the NMOS gain ceiling). The boosted cascodes (R14) give 67.9 dB at worst.
+     - Budgets corrected. The kit's NMOS reaches gm·ro of only 18 to 32, so the plain NMOS side limited the first cut to 53.8 dB at tt (design note on the NMOS gain ceiling). The boosted cascodes (R14) give 68.1 dB at worst.
      - gain bench, dc_gain and gain_typical
    * - C1
      - A 0.9 mV gate error between the VBP reference and the fixed loads shifts their share by 3 %, and at the swing ends the DDA then moves the output common mode by about 70 mV, so parts with ordinary mismatch miss 0.6 Vpp while the nominal swing row passes.
      - serious
-     - The project's own row output_swing_mismatch runs the swing bench on 40 fixed-seed samples at ss_cold and prints swing_pass, 1 where the swing reaches 0.6 Vpp. With the static demand near zero it is 0.975 at ss_cold slow and 1 fast. The DDA's linear range is not widened beyond moderate inversion.
+     - The project's own row output_swing_mismatch runs the swing bench on 40 fixed-seed samples at ss_cold and prints swing_pass, 1 where the swing reaches 0.6 Vpp. With the static demand near zero it is 1 in both modes, and cm_shift_mv is 19.0 mV at the swing ends in fast mode. The DDA's linear range is not widened beyond moderate inversion.
      - swing bench, output_swing_mismatch
    * - C2
      - Signed error figures would pass rows that have only an upper limit, and a start-up timed to the run's own final value counts a dead circuit as settled.
@@ -81,12 +81,12 @@ The plan was reviewed against the specification before design work, and each fin
    * - R12
      - VCP pins the load's Vsd as VDN pins the input drain, so at the swing ends only the cascodes give up margin, and a VOCM fixed at 0.59 of VDD leaves 0.55 Vpp at ss, -20 C.
      - serious
-     - VOCM is a fixed blend of the load-drain and input-drain levels, 10 mV under their midpoint, so it follows the centre of the output window at both slow corners. output_swing is 0.893 Vpp at ss_cold fast and 0.996 Vpp slow.
+     - VOCM is a fixed blend of the load-drain and input-drain levels, 10 mV under their midpoint, so it follows the centre of the output window at both slow corners. output_swing is 0.892 Vpp at ss_cold fast and 1.002 Vpp slow.
      - swing bench at ss_cold, output_swing and output_swing_mismatch
    * - R13
      - A systematic error of a margin level adds linearly to the 3 sigma of mismatch, and a pure PTAT drop is short at one end of the temperature range.
      - serious
-     - Each level is R times a current that mixes the PTAT current with the Vgs of a weak-inversion device over rppd, so it follows vdss + 60 mV from -20 to 85 C. At the slow corners the tail level is 61 to 68 mV above vdss and the input-pair level about 66 mV, which includes the boosters' 5.2 mV of sigma.
+     - Each level is R times a current that mixes the PTAT current with the Vgs of a weak-inversion device over rppd, so it follows vdss + 60 mV from -20 to 85 C. At the slow corners in fast mode the tail level sits 61.5 to 64.1 mV above its device's vdss, the load level 64.2 to 65.4 mV, and the input-pair level 65.9 to 66.9 mV, which includes the boosters' 5.2 mV of sigma. Slow mode adds 15 to 25 mV on the input pair and the loads, whose density is lower.
      - gain bench margin levels (tail_margin_mv, input_margin_mv, load_margin_mv and their errors) at ss_cold and ss_hot; mismatch_yield at both slow corners
    * - R14
      - With a 1 um NMOS cascode the booster crossover falls below the main loop's, and fold-node and mirror poles near 0.3 GHz cost 30 to 45 degrees.
@@ -96,7 +96,7 @@ The plan was reviewed against the specification before design work, and each fin
    * - R15
      - Only TAIL and VDN tracked vdss, so reference cascodes such as the VBP one fell to 15 to 20 mV under mismatch at the slow corner.
      - serious
-     - The VBP reference cascode sits on VCP at the core cascode's density with its drain 80 mV under VBP, the leg cascodes on VICM, and every follower, replica and diode of the bias generator, the tail mirror and the CMFB reference is sized at ss, 85 C (design notes on the bias followers and on weak-inversion diodes). The least margin over every device at both slow corners is 52.6 mV under mismatch.
+     - The VBP reference cascode sits on VCP at the core cascode's density with its drain 80 mV under VBP, the leg cascodes on VICM, and every follower, replica and diode of the bias generator, the tail mirror and the CMFB reference is sized at ss, 85 C (design notes on the bias followers and on weak-inversion diodes). The least margin over every device at both slow corners is 52.8 mV under mismatch.
      - mismatch_yield at ss_cold and ss_hot; sat_margin_mv over every device
    * - R16
      - The booster's input pair, sinks and mirror add 30 to 45 % to the input pair's noise power, not under 5 %.
@@ -106,5 +106,5 @@ The plan was reviewed against the specification before design work, and each fin
    * - R17
      - One recipe for both margin levels falls 14 to 17 mV short on the input-pair level.
      - minor
-     - The input-drain level has its own string, sized separately from the tail's, and sits at about 66 mV above the input pair's vdss at both slow corners.
+     - The input-drain level has its own string, sized separately from the tail's, and sits 65.9 to 66.9 mV above the input pair's vdss at both slow corners in fast mode.
      - gain bench margin levels at ss_cold and ss_hot

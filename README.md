@@ -44,32 +44,32 @@ The top-level ports are listed in the following table.
 
 ## 2 Results
 
-Every figure below comes from one run, `signoff run signoff/pemcas.toml` at commit 8d4c471, on the schematic of all four blocks with the kit's wire-load capacitors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. Nothing is extracted or modelled yet. The results are summarised in the following table.
+Every figure below comes from one run, `signoff run signoff/pemcas.toml` at commit bdefe28, on the schematic of all four blocks with the kit's wire-load capacitors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. Nothing is extracted or modelled yet. The results are summarised in the following table.
 
 | Row | Limit | tt fast | tt slow | Worst, where | Status |
 |---|---|---|---|---|---|
 | function_tt, closed-loop gain | 1.98 to 2.01 V/V | 1.9982 | 1.9992 | | met |
-| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.9959 and 1.9995 | met |
-| saturation_tt | at least 50 mV | 65.7 | 66.6 | | met |
-| dc_gain | at least 60 dB | 72.9 | 80.2 | 67.9, ss_hot fast | met |
+| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.9962 and 1.9995 | met |
+| saturation_tt | at least 50 mV | 60.5 | 61.4 | | met |
+| dc_gain | at least 60 dB | 72.9 | 80.2 | 68.1, ss_hot fast | met |
 | dm_phase_margin | at least 60 deg | 85.1 | 86.3 | 84.6, ff_cold fast | met |
-| cm_phase_margin | at least 45 deg | 66.5 | 55.5 | 52.7, ff_cold slow | met |
+| cm_phase_margin | at least 45 deg | 66.7 | 55.5 | 52.8, ff_cold slow | met |
 | booster_phase_margin | at least 60 deg | 69.9 | 73.6 | 66.9, ff_cold fast | met |
-| settling_fast | at most 50 ns | 21.6 | | 28.4, ss_hot | met |
-| settling_slow | at most 200 ns | | 52.1 | 66.7, ss_hot | met |
-| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0.893, ss_cold fast | met |
+| settling_fast | at most 50 ns | 21.6 | | 28.2, ss_hot | met |
+| settling_slow | at most 200 ns | | 52.3 | 66.1, ss_hot | met |
+| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0.892, ss_cold fast | met |
 | mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 1 at both corners, both modes | met |
-| power_fast | at most 0.8 mW | 0.638 | | | met |
+| power_fast | at most 0.8 mW | 0.636 | | | met |
 | startup_time, 1 and 100 us ramps | at most 20 us | 6.4 | | 15.4, ss_cold 100 us ramp | met |
-| startup_state | at most 10 mV | 2.2 | | 4.1, ff_cold | met |
+| startup_state | at most 10 mV | 2.4 | | 4.3, ff_cold | met |
 | bias_startup (own row) | at most 20 us | 6.4 | | 15.4, ss_cold 100 us ramp | met |
-| output_swing_mismatch (own row, ss_cold, 40 samples) | at least 0.95 | | | 0.975, ss_cold slow | met |
+| output_swing_mismatch (own row, ss_cold, 40 samples) | at least 0.95 | | | 1, both modes | met |
 | model_settling | at most 15 % | | | model not built | pending |
 | noise_fast (stretch, from .noise) | at most 12 nV/rtHz | 9.13 | | 10.85, ss_hot | met |
 | gain_typical (stretch) | at least 66 dB | 72.9 | 80.2 | | met |
 | offset_sigma (stretch, 40 samples) | none | 0.90 mV | | | measured |
 
-The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 37 and 100 MHz at tt, slow and fast, against 21 and 55 MHz for the differential loop. The planted fault startup_disconnected, which removes the bias generator's start-up device, fails bias_startup at every corner in the same run. The crossing corners outside CI are recorded in doc/crossings.md. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
+The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 37 and 100 MHz at tt, slow and fast, against 21 and 55 MHz for the differential loop. At both slow corners the tail, input-pair and load margin levels sit 61 to 67 mV above their devices' vdss in fast mode, and the least margin of any device over 40 mismatch samples is 52.8 mV. The planted fault startup_disconnected, which removes the bias generator's start-up device, fails bias_startup at every corner in the same run. The crossing corners outside CI are recorded in doc/crossings.md. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 
