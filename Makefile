@@ -57,7 +57,7 @@ crossings:
 	  status=$$?; \
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	done
-	$(PYTHON) -m pemcas.crossings table $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.md $(CROSSINGS_BENCHES)
+	CROSSINGS_OPTIONS="$(CROSSINGS_OPTIONS)" $(PYTHON) -m pemcas.crossings table $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.md $(CROSSINGS_BENCHES)
 
 clean:
 	rm -rf build spec

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import csv
+import os
 import subprocess
 import sys
 import tomllib
@@ -12,7 +13,6 @@ from pemcas.waveform import MeasurementError, finite_number
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-SIM_OPTIONS = "-j 2 --samples 0"
 WORST_AGREEMENT = 1e-3
 
 
@@ -191,7 +191,10 @@ def document(config_path, runs, benches, commit, root=None):
             lines.append(f"| {name} | {row['figure'].split('.')[0]} | {row['name']} | {row['figure']} "
                          f"| {value_words(result['values'])} | {result['limit']} | {verdict} |")
 
-    command = (f"signoff sim {config_path} {' '.join(benches)} --corner CORNER {SIM_OPTIONS} "
+    options = os.environ.get("CROSSINGS_OPTIONS")
+    if not options:
+        raise MeasurementError("CROSSINGS_OPTIONS is not set, so the command of the runs is unknown")
+    command = (f"signoff sim {config_path} {' '.join(benches)} --corner CORNER {options} "
                f"--out {runs}/CORNER")
     netlist = ", ".join(sorted(netlists)) or "none"
     text = [

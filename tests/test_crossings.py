@@ -13,6 +13,11 @@ from pemcas.waveform import MeasurementError
 BENCHES = ["gain", "settle"]
 
 
+@pytest.fixture(autouse=True)
+def sim_options(monkeypatch):
+    monkeypatch.setenv("CROSSINGS_OPTIONS", "-j 3 --samples 0")
+
+
 @pytest.fixture
 def case(cases):
     return cases / "crossings"
@@ -60,9 +65,10 @@ def test_project_crossings_add_only_new_corners():
     assert sorted(processes[name] for name in added) == ["ff", "ff", "ff", "fs", "fs", "sf", "sf", "ss", "ss"]
 
 
-def test_makefile_runs_the_documented_options():
+def test_makefile_documents_the_options_it_runs():
     text = (crossings.ROOT / "Makefile").read_text()
-    assert re.search(rf"(?m)^CROSSINGS_OPTIONS\s*:=\s*{re.escape(crossings.SIM_OPTIONS)}\s*$", text)
+    assert re.search(r"--corner \$\$corner \$\(CROSSINGS_OPTIONS\)", text)
+    assert re.search(r'CROSSINGS_OPTIONS="\$\(CROSSINGS_OPTIONS\)" \$\(PYTHON\) -m pemcas.crossings table', text)
 
 
 # =============================================================================
@@ -80,7 +86,7 @@ def test_document_of_known_runs(case, runs):
     ]
     assert "2 of 4 results pass." in text
     assert "at commit abc1234, on the schematic netlists" in text
-    assert f"--corner CORNER {crossings.SIM_OPTIONS} --out {runs}/CORNER" in text
+    assert f"--corner CORNER -j 3 --samples 0 --out {runs}/CORNER" in text
     assert "| hot | ff | 1.08 V | 85 C | res bcs, cap bcs |" in text
     assert "| cold | sf | 1.08 V | -20 C | typical |" in text
 
@@ -155,3 +161,9 @@ def test_command_line_errors(case, tmp_path, capsys):
     bare.write_text('include = [\n')
     assert crossings.main(["corners", str(bare)]) == 1
     assert "bare.toml" in capsys.readouterr().err
+
+
+def test_missing_sim_options(case, runs, monkeypatch):
+    monkeypatch.delenv("CROSSINGS_OPTIONS")
+    with pytest.raises(MeasurementError, match="CROSSINGS_OPTIONS is not set"):
+        crossings.document(case / "crossings.toml", runs, BENCHES, "abc1234", case)
