@@ -28,14 +28,4 @@ xmd     VCMFB  VCMFB VDD   VDD  sg13_lv_pmos  w=93.6u  l=1u    ng=9
 * output-side diode
 xmo     nout   nout  VDD   VDD  sg13_lv_pmos  w=93.6u  l=1u    ng=9
 
-* wire loads
-xcw1    sa     VSS  cparasitic  c=2f
-xcw2    sb     VSS  cparasitic  c=2f
-xcw3    nout   VSS  cparasitic  c=3f
-xcw4    VCMFB  VSS  cparasitic  c=5f
-xcw5    VOCM   VSS  cparasitic  c=4f
-xcw6    VBCM   VSS  cparasitic  c=3f
-xcw7    OUTP   VSS  cparasitic  c=3f
-xcw8    OUTN   VSS  cparasitic  c=3f
-
 .ends pemcas_cmfb

@@ -20,6 +20,8 @@ from pemcas.waveform import MeasurementError, read_show, read_table
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["pemcas_core", "pemcas_tail", "pemcas_bias", "pemcas_cmfb"]
 RESISTOR = r"\.nr\d*$"
+RUN_CELLS = "cells.spice"
+SHORTED_DUMMY = "dummy at a row end, drain, gate and source on one net"
 TAIL_MARGIN_27C = 0.21
 OUTPUT_CM_BAND_V = 10e-3
 SWING_MIN_VPP = 0.6
@@ -60,13 +62,43 @@ def show(name, value):
 # Saturation margin
 # -----------------------------------------------------------------------------
 
-def schematic_devices():
-    """Count the MOS instances of the four blocks, which every run must list."""
-    count = 0
-    for name in CIRCUITS:
-        text = (ROOT / "circuits" / f"{name}.sp").read_text()
-        count += len(re.findall(r"(?im)^x\S+\s.*\bsg13_lv_[np]mos\b", text))
-    return count
+def block_instances():
+    """Instance name of each block in the top level, by subcircuit."""
+    text = (ROOT / "circuits" / "pemcas.sp").read_text()
+    found = {model: name.lower() for name, model in re.findall(r"(?im)^(x\S+)\s.*?\b(pemcas_\w+)\s*$", text)}
+    if sorted(found) != sorted(CIRCUITS):
+        raise MeasurementError(f"the top level instantiates {sorted(found)}, not {sorted(CIRCUITS)}")
+    return found
+
+
+def run_devices(folder):
+    """MOS devices of the blocks as the run simulated them, schematic or extracted, and the shorted dummies.
+
+    Names are the block instance and the device, as in the EXCUSED keys. A
+    dummy has its drain, gate and source on one net, so it is off by design.
+    """
+    path = Path(folder) / RUN_CELLS
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    instances = block_instances()
+    devices, dummies, seen, block = [], [], set(), None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            block = instances.get(words[1])
+            seen.add(words[1])
+        elif words[0] == ".ends":
+            block = None
+        elif block and words[0].startswith("x") and len(words) > 5 and re.fullmatch(r"sg13_lv_[np]mos", words[5]):
+            devices.append(f"{block}.{words[0]}")
+            if len(set(words[1:4])) == 1:
+                dummies.append(devices[-1])
+    missing = sorted(set(instances) - seen)
+    if missing:
+        raise MeasurementError(f"{path} has no subcircuit {', '.join(missing)}")
+    return devices, dummies
 
 
 def read_devices(path):
@@ -75,14 +107,17 @@ def read_devices(path):
 
 
 def margin_of_run(devices_path, prefix):
+    """Least saturation margin of a run, whose cells lie beside its show listing."""
     devices = read_devices(devices_path)
+    listed, dummies = run_devices(Path(devices_path).parent)
+    reasons = {**EXCUSED, **{name: SHORTED_DUMMY for name in dummies}}
     excused = {}
-    for key, reason in EXCUSED.items():
+    for key, reason in reasons.items():
         names = [name for name in devices if name.startswith(f"{prefix}{key}.")]
         if len(names) != 1:
             raise MeasurementError(f"{devices_path}: excused device {key} is listed {len(names)} times, not once")
         excused[names[0]] = reason
-    return saturation_margin(devices, prefix, excused, schematic_devices() - len(excused))
+    return saturation_margin(devices, prefix, excused, len(listed) - len(excused))
 
 
 # -----------------------------------------------------------------------------

@@ -76,11 +76,80 @@ def test_read_devices_refuses_an_unknown_garbled_block(tmp_path):
         post.read_devices(path)
 
 
-def test_every_block_device_is_counted():
-    text = (post.ROOT / "circuits" / "pemcas_core.sp").read_text()
-    core = len(re.findall(r"(?m)^x\S+\s.*sg13_lv_[np]mos", text))
-    assert core == 12
-    assert post.schematic_devices() > core
+def test_run_devices_counts_each_block_as_the_schematics_list_it(tmp_path):
+    text = "".join((post.ROOT / "circuits" / f"{name}.sp").read_text() for name in post.CIRCUITS)
+    (tmp_path / post.RUN_CELLS).write_text(text)
+    devices, dummies = post.run_devices(tmp_path)
+    assert len(devices) == len(re.findall(r"(?im)^x\S+\s.*\bsg13_lv_[np]mos\b", text))
+    assert "xcmfb.xmta" in devices and "xcore.xmin1" in devices
+    assert dummies == []
+
+
+def run_cells(folder, cases, drop=None):
+    text = (cases / "run_cells.spice").read_text()
+    if drop:
+        text = re.sub(rf"(?s)\.subckt {drop} .*?\.ends {drop}\n", "", text)
+    (folder / post.RUN_CELLS).write_text(text)
+
+
+def test_run_devices_names_extracted_fingers_and_shorted_dummies(tmp_path, cases):
+    run_cells(tmp_path, cases)
+    devices, dummies = post.run_devices(tmp_path)
+    assert devices == ["xcmfb.x0", "xcmfb.x1", "xcmfb.x2", "xcmfb.x3", "xcmfb.x4",
+                       "xcore.xmin1", "xtail.xmref", "xbias.xmhold"]
+    assert dummies == ["xcmfb.x1", "xcmfb.x4"]
+
+
+def test_run_devices_refuses_missing_cells(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        post.run_devices(tmp_path)
+
+
+def test_run_devices_refuses_cells_without_a_block(tmp_path, cases):
+    run_cells(tmp_path, cases, drop="pemcas_bias")
+    with pytest.raises(MeasurementError, match="no subcircuit pemcas_bias"):
+        post.run_devices(tmp_path)
+
+
+RUN_SHOW = {
+    "xcmfb.x0": (0.080, 0.200, 0.120),
+    "xcmfb.x1": (-0.110, 0.000, 0.110),
+    "xcmfb.x2": (0.070, 0.190, 0.120),
+    "xcmfb.x3": (0.300, 0.420, 0.120),
+    "xcmfb.x4": (-0.105, 0.000, 0.105),
+    "xcore.xmin1": (0.065, 0.195, 0.130),
+    "xtail.xmref": (0.150, 0.280, 0.130),
+    "xbias.xmhold": (0.090, 0.200, 0.110),
+}
+
+
+def write_run_show(path, values):
+    blocks = []
+    for name, (vsat, vds, vdss) in values.items():
+        kind = "pmos" if name == "xcmfb.x3" else "nmos"
+        blocks.append(f"n.xota.{name}.nsg13_lv_{kind}:\n"
+                      f"    model              = xota.{name}:sg13g2_lv_{kind}_psp\n"
+                      f"       vsat             {vsat:.7f}\n"
+                      f"        vds             {vds:.7f}\n"
+                      f"       vdss             {vdss:.7f}\n")
+    path.write_text("".join(blocks))
+
+
+def test_margin_passes_over_shorted_dummies(tmp_path, cases, monkeypatch):
+    run_cells(tmp_path, cases)
+    write_run_show(tmp_path / "devices.txt", RUN_SHOW)
+    monkeypatch.setattr(post, "EXCUSED", {})
+    margin = post.margin_of_run(tmp_path / "devices.txt", "n.xota.")
+    assert margin.vsat == pytest.approx(0.065)
+    assert margin.device == "n.xota.xcore.xmin1.nsg13_lv_nmos"
+
+
+def test_margin_refuses_a_device_missing_from_the_listing(tmp_path, cases, monkeypatch):
+    run_cells(tmp_path, cases)
+    write_run_show(tmp_path / "devices.txt", {key: value for key, value in RUN_SHOW.items() if key != "xcmfb.x2"})
+    monkeypatch.setattr(post, "EXCUSED", {})
+    with pytest.raises(MeasurementError, match="expected 6"):
+        post.margin_of_run(tmp_path / "devices.txt", "n.xota.")
 
 
 def test_excused_devices_are_in_the_schematics():
@@ -90,7 +159,8 @@ def test_excused_devices_are_in_the_schematics():
         assert re.search(rf"(?m)^{device}\s.*sg13_lv_[np]mos", text), key
 
 
-def test_margin_refuses_a_missing_excused_device(tmp_path, monkeypatch):
+def test_margin_refuses_a_missing_excused_device(tmp_path, cases, monkeypatch):
+    run_cells(tmp_path, cases)
     path = tmp_path / "devices.txt"
     path.write_text(SHOW)
     monkeypatch.setattr(post, "EXCUSED", {"xm9": "not in the run"})
