@@ -16,10 +16,11 @@ xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=124u   l=4u    ng=31
 * difference pairs, OUTP and OUTN each against VOCM
 * moderate inversion (gm/Id near 14) keeps the CM loop below the VCMFB pole
 * and the pair's source above 0.15 V at ss, -20 C
-xma1    nout   OUTP  sa    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
-xma2    VCMFB  VOCM  sa    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
-xmb1    nout   OUTN  sb    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
-xmb2    VCMFB  VOCM  sb    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=1
+* two 3 um fingers each, so that each pair shares one centroid in the layout
+xma1    nout   OUTP  sa    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=2
+xma2    VCMFB  VOCM  sa    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=2
+xmb1    nout   OUTN  sb    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=2
+xmb2    VCMFB  VOCM  sb    VSS  sg13_lv_nmos  w=6u     l=0.5u  ng=2
 
 * VCMFB diode on the VOCM side
 * nine of the load's 10.4 um fingers at the load's density, so k is 10/9

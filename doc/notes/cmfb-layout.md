@@ -24,6 +24,12 @@ Every row is one shared diffusion, and a dummy finger at each end shares its str
 
 Odd counts also rule out an exact common centroid. The tails reach one in x and miss by 1/31 of the row pitch in y, and the diodes miss by 1/9 of a finger pitch along their row.
 
+## Slow settling at ss_hot after the pairs were split
+
+With the CMFB extracted, settling_slow missed its 200 ns at ss_hot with 236.6 ns, where the schematic had given 188.1 ns. Taking the extracted wiring capacitors or the dummies out of the netlist moved the figure by less than 7 ns, so the cause lay in the devices. The common centroid needs each pair device as two 3 um fingers in place of one 6 um finger. With ng=2 in the schematic as well, the output common mode in reset at ss_hot in slow mode falls by 0.74 mV to 0.6397 V, as in the extracted run, and the schematic settles in 226 ns. At ss, 85 C the NMOS cascode is already in triode and the stage creeps towards its final value, so this small shift moves the last crossing of the 0.1 % band by a fifth.
+
+The schematic now gives the drawn fingers (ng=2), and settling_slow fails at ss_hot. It is not listed as pending, because the row was met before. The remedy in view is the gain-boosted core of the architecture, since the creep comes from the core's low gain at that corner.
+
 ## Area alone is no row
 
 A configuration of kind analog with only the area row stopped with "no binding row is measured by a bench". The block configuration therefore also runs benches/cmfb.sp, the CMFB at balance under the tail and bias blocks, and holds its supply current to the power budget.
