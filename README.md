@@ -2,7 +2,7 @@
 
 Pemcas is a fully differential telescopic cascode OTA on IHP SG13G2 sg13_lv devices. It runs from one supply of 1.08 to 1.32 V between -20 and 85 C and drives the gain-of-two switched-capacitor sampling stage of a sensor or audio front end. Gain comes from a single stage whose output resistance is near gm·ro², so the load capacitance alone compensates the loop. A static pin (MODE) selects a fast or a slow tail current.
 
-This release is the first cut. All four blocks are transistors, wired into the top level and run in the gain-of-two stage. Corners, mismatch, layout, the Verilog-A model and the datasheet come next, and every figure not met yet stands in signoff/pending.
+This release is the first cut. All four blocks are transistors, wired into the top level and run in the gain-of-two stage. The CMFB amplifier is drawn, and the sign-off simulates it from its extracted layout. Corners, mismatch, the layout of the core, the Verilog-A model and the datasheet come next, and every figure not met yet stands in signoff/pending.
 
 ## 1 Block diagram
 
@@ -68,28 +68,58 @@ The noise figure is an estimate from .noise in the amplify state, because ngspic
 
 The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` at commit 8967556 (schematic).
 
-## 3 Use
+## 3 Layout
 
-Two commands cover normal work. The first runs the gain-of-two stage at typical in both modes and writes doc/stage_tt.png. The second runs the tests as CI does: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending.
+The CMFB amplifier is drawn by layout/pemcas_cmfb.tcl, a Magic script that places the kit's sg13_lv_nmos and sg13_lv_pmos generators row by row and wires them with Metal2 stubs, Metal3 tracks and Metal4 trunks. Each row is one generated device in its own guard ring, with a dummy finger at each end. The difference pairs are interdigitated about one centroid in the order xma1, xma2, xmb2, xmb1, xmb1, xmb2, xma2, xma1, and the tails and the two PMOS diodes are interleaved in pairs of fingers. The drawn block has no wire-load capacitors, and signoff/pemcas.toml simulates it from its layout with capacitance-only extraction. signoff/pemcas_cmfb.toml judges it alone, and the design note on the CMFB layout lists what failed on the way.
+
+The results of `signoff run signoff/pemcas_cmfb.toml` at commit 8885344 are given in the following table. The current row comes from benches/cmfb.sp on the extracted layout at tt, ss_hot and ff_cold.
+
+| Check | Result | Limit |
+|---|---|---|
+| DRC, the kit's KLayout decks | no violation | none |
+| LVS | 8 devices and 7 ports match | match |
+| area | 4,862.7 um2, 90.8 by 53.6 um | at most 6,000 um2 |
+| supply current at balance, fast mode | 61.8 to 73.4 uA, highest at ff_cold | at most 80 uA |
+
+The gain bench at tt, `signoff sim signoff/pemcas.toml gain --corner tt` at the same commit, gives the figures below with the extracted CMFB and, with `--schematic`, with its schematic. The schematic gives each pair device the two 3 um fingers that the layout draws.
+
+| Figure | Mode | Extracted CMFB | Schematic CMFB |
+|---|---|---|---|
+| gain_db | fast | 53.830 | 53.830 |
+| gain_db | slow | 54.947 | 54.947 |
+| sat_margin_mv | fast | 60.262 | 60.262 |
+| sat_margin_mv | slow | 55.835 | 55.835 |
+
+In the whole run of signoff/pemcas.toml at the same commit, settling_slow now misses at ss_hot with 236.6 ns against 200 ns, where the schematic with one 6 um finger a pair device gave 188 ns. The split fingers lower the output common mode by 0.74 mV at that corner, where the stage already creeps with its NMOS cascode in triode. The row is not listed as pending, so that run ends in SIGNOFF FAIL. The design note on the CMFB layout gives the runs that found the cause.
+
+![Layout of pemcas_cmfb](doc/pemcas_cmfb_layout.png)
+
+The picture comes from `make plot`, which runs layout/plot_layout.py on the built GDS with wells, implants and labels hidden. The four tail rows are at the bottom, the difference pairs above them and the PMOS diodes at the top, with the trunks on the left.
+
+## 4 Use
+
+Three commands cover normal work. The first runs the gain-of-two stage at typical in both modes and writes doc/stage_tt.png. The second builds the drawn blocks' GDS under build/gds. The third runs the tests as CI does: pytest, then the layouts, then `signoff run` on every configuration in signoff/, then prints signoff/pending.
 
 ```
 make stage
+make layout
 make test
 ```
 
 `.ci/run` installs what the project uses (make from Debian, numpy, pytest and matplotlib from PyPI) and then calls `make test`.
 
-## 4 Tools
+## 5 Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, Magic 8.3 with the kit's magicrc for the layouts, KLayout 0.30 for the layout picture, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
 
-## 5 Files
+## 6 Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | the four blocks and the top level, hand-written SPICE |
 | benches/ | the stage subcircuit and one ngspice deck for each bench |
+| layout/ | the Magic script of each drawn block and the layout plot script |
 | pemcas/ | measurements in Python, run after the decks |
 | tests/ | pytest cases, with the project's own inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, the notes on design failures and the generated plots |
