@@ -27,12 +27,14 @@ stage:
 layout: $(LAYOUTS)
 
 # Magic ends a failed script with exit status 0, so the GDS is removed first
-# and its absence afterwards is the failure.
-build/gds/%.gds: layout/%.tcl
+# and its absence afterwards is the failure. Magic writes rppd without
+# EXTBlock, which the kit's rules and Magic's own GDS reader need.
+build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	@mkdir -p build/gds
 	@rm -f $@
 	$(MAGIC) $< > build/$*.magic.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error build/$*.magic.log; echo "no $@" >&2; exit 1; }
+	$(PYTHON_EXE) layout/add_extblock.py $@ || { rm -f $@; exit 1; }
 
 # layout picture for the documents
 plot: doc/pemcas_cmfb_layout.png
