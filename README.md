@@ -70,31 +70,38 @@ The plot shows the differential output of the gain-of-two stage for the first st
 
 ## 3 Layout
 
-The CMFB amplifier is drawn by layout/pemcas_cmfb.tcl, a Magic script that places the kit's sg13_lv_nmos and sg13_lv_pmos generators row by row and wires them with Metal2 stubs, Metal3 tracks and Metal4 trunks. Each row is one generated device in its own guard ring, with a dummy finger at each end. The difference pairs are interdigitated about one centroid in the order xma1, xma2, xmb2, xmb1, xmb1, xmb2, xma2, xma1, and the tails and the two PMOS diodes are interleaved in pairs of fingers. The drawn block has no wire-load capacitors, and signoff/pemcas.toml simulates it from its layout with capacitance-only extraction. signoff/pemcas_cmfb.toml judges it alone, and the design note on the CMFB layout lists what failed on the way.
+The CMFB amplifier is drawn by layout/pemcas_cmfb.tcl, a Magic script that places the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim generators and wires them with Metal2 stubs, Metal3 tracks and Metal4 trunks. Each transistor row is one generated device in its own guard ring. The tails xmta and xmtb and the replica tail xmrt share one array of nine rows, whose finger pairs meet one centroid in x and y, and the difference pairs are interdigitated about one centroid in the order xma1, xmb1, xmb2, xma2, xma2, xmb2, xmb1, xma1 with a dummy at each end. The diodes xmd and xmo are interleaved in pairs of fingers, and the mirror devices sit in one row (xmrp, xmrq) or in neighbouring rows (xmrn, xmrk). The four 60 um rppd stand in their own ring beside the upper rows, and the 3 pF capacitor is four MIM units above the tail array. Magic writes the rppd without EXTBlock, so `make layout` adds it with layout/add_extblock.py. The drawn block has no wire-load capacitors, and signoff/pemcas.toml simulates it from its layout with capacitance-only extraction. signoff/pemcas_cmfb.toml judges it alone, and the design note on the CMFB layout lists what failed or changed on the way.
 
-The results of `signoff run signoff/pemcas_cmfb.toml` at commit 8885344 are given in the following table. The current row comes from benches/cmfb.sp on the extracted layout at tt, ss_hot and ff_cold.
+The results of `signoff run signoff/pemcas_cmfb.toml -j 2` at commit d17bdaf are given in the following table. The current row comes from benches/cmfb.sp on the extracted layout at tt, ss_hot and ff_cold.
 
 | Check | Result | Limit |
 |---|---|---|
 | DRC, the kit's KLayout decks | no violation | none |
-| LVS | 8 devices and 7 ports match | match |
-| area | 4,862.7 um2, 90.8 by 53.6 um | at most 6,000 um2 |
-| supply current at balance, fast mode | 61.8 to 73.4 uA, highest at ff_cold | at most 80 uA |
+| LVS | 23 devices and 7 ports match | match |
+| area | 8,475.3 um2, 73.1 by 115.9 um | at most 9,000 um2 |
+| supply current at balance, fast mode | 54.9 to 57.0 uA, highest at ss_hot | at most 80 uA |
 
-The gain bench at tt, `signoff sim signoff/pemcas.toml gain --corner tt` at the same commit, gives the figures below with the extracted CMFB and, with `--schematic`, with its schematic. The schematic gives each pair device the two 3 um fingers that the layout draws.
+`make layout-rules` finds no LU.b or wide-metal violation in pemcas_cmfb. The benches below ran at tt at the same commit, `signoff sim signoff/pemcas.toml gain settle loop startup --corner tt --samples 0 -j 2`, with the extracted CMFB and, with `--schematic`, with its schematic. Slow is fast=0, and ocm_error_mv is from the 1 us supply ramp.
 
 | Figure | Mode | Extracted CMFB | Schematic CMFB |
 |---|---|---|---|
-| gain_db | fast | 53.830 | 53.830 |
-| gain_db | slow | 54.947 | 54.947 |
-| sat_margin_mv | fast | 60.262 | 60.262 |
-| sat_margin_mv | slow | 55.835 | 55.835 |
+| gain_db | fast | 72.883 | 72.883 |
+| gain_db | slow | 80.178 | 80.178 |
+| sat_margin_mv | fast | 65.662 | 65.662 |
+| sat_margin_mv | slow | 66.612 | 66.612 |
+| cm_pm_deg | fast | 64.531 | 66.635 |
+| cm_pm_deg | slow | 52.336 | 55.633 |
+| settle_ns | fast | 21.629 | 21.555 |
+| settle_ns | slow | 52.247 | 52.045 |
+| closed_gain | fast | 1.9982 | 1.9982 |
+| closed_gain | slow | 1.9992 | 1.9992 |
+| ocm_error_mv | both ramps | 2.6113 | 2.6113 |
 
-In the whole run of signoff/pemcas.toml at the same commit, settling_slow now misses at ss_hot with 236.6 ns against 200 ns, where the schematic with one 6 um finger a pair device gave 188 ns. The split fingers lower the output common mode by 0.74 mV at that corner, where the stage already creeps with its NMOS cascode in triode. The row is not listed as pending, so that run ends in SIGNOFF FAIL. The design note on the CMFB layout gives the runs that found the cause.
+The extracted wiring and the dummies' junctions cost the common-mode loop 2 to 3 degrees of phase margin and leave the DC figures unchanged. Over the five corners of the loop bench (`signoff sim signoff/pemcas.toml loop --samples 0 -j 2`), cm_pm_deg is least at ff_cold in slow mode, 49.48 deg extracted against 52.86 deg on the schematic and 45 deg allowed. The whole run of signoff/pemcas.toml over all corners has not been repeated since the CMFB was redrawn.
 
 ![Layout of pemcas_cmfb](doc/pemcas_cmfb_layout.png)
 
-The picture comes from `make plot`, which runs layout/plot_layout.py on the built GDS with wells, implants and labels hidden. The four tail rows are at the bottom, the difference pairs above them and the PMOS diodes at the top, with the trunks on the left.
+The picture comes from `make plot`, which runs layout/plot_layout.py on the built GDS with wells, implants and labels hidden. The nine tail rows under the MIM units are at the bottom, the difference pairs and the replica's NMOS rows above them and the PMOS rows at the top, with the rppd column on the right and the trunks on the left.
 
 ## 4 Use
 
@@ -124,7 +131,7 @@ It runs the gain, settle and startup benches once at each corner that crossings/
 
 ## 5 Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, Magic 8.3 with the kit's magicrc for the layouts, KLayout 0.30 for the layout picture, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, Magic 8.3 with the kit's magicrc for the layouts, KLayout 0.30 for the layout picture, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the EXTBlock step of the layouts, the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
 
 ## 6 Files
 

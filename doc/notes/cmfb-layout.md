@@ -1,6 +1,18 @@
 # CMFB layout from the kit's device generators
 
-The CMFB amplifier is drawn by layout/pemcas_cmfb.tcl from the Magic generators sg13_lv_nmos and sg13_lv_pmos, one generated device a row with its guard ring. The failures below were met on the way to a clean DRC and an LVS match. The core will be drawn the same way.
+The CMFB amplifier is drawn by layout/pemcas_cmfb.tcl from the Magic generators sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Each transistor row is one generated device with its guard ring, and Metal3 tracks over the fingers carry every source and drain to Metal4 trunks left of the rows. The first drawing was made for the CMFB with a VBCM input, and the block was redrawn when the replica tail reference, its four rppd and its 3 pF capacitor came in. The sections below give what failed or had to change on the way to a clean DRC, an LVS match and the project's own layout rules.
+
+## Floorplan
+
+| Place | Devices |
+|---|---|
+| bottom, nine rows | tail array of xmta, xmtb and xmrt, with the MIM units on Metal5 and TopMetal1 above it |
+| above the tails | difference pairs, then xmrr, xmrf, xmrn and xmrk one row each |
+| top, in NWell | xmrq with xmrp, then the diodes xmd and xmo |
+| right of the upper rows | the rppd chain in its own ring |
+| left | fourteen Metal4 trunks with the port labels |
+
+The drawing is 73.1 by 115.9 um, 8,475 um2.
 
 ## Guard ring too close to the gates
 
@@ -8,28 +20,56 @@ With the bottom gate contacts left out (botc 0), the kit's deck found pSD.i and 
 
 ## Metal2 pads below the minimum area
 
-The generator puts Via1 and a Metal2 pad on every gate contact. On the 0.5 um pair fingers a pad is 0.28 by 0.29 um, 0.081 um2 against 0.144 um2 (M2.d). The script grows every pad that carries no stub to 0.15 um2, outward from the device.
+The generator puts Via1 and a Metal2 pad on every gate contact. On 0.5 um fingers a pad is 0.28 by 0.29 um, 0.081 um2 against 0.144 um2 (M2.d). The script grows every pad that carries no stub to 0.15 um2, outward from the device.
 
 ## Rings left untied
 
-The first extraction had all NMOS bodies on an untied substrate and the PMOS bodies on a floating well. The script had taken the guard ring's centre line from the selection box of the generated cell, which reaches 0.46 um beyond it, so the Via2 meant for the ring's Metal2 landed beside it. The ring is now found from the placement corner, which is the ring's lower left centre line, and the cell's centre.
+The first extraction had all NMOS bodies on an untied substrate and the PMOS bodies on a floating well. The script had taken the guard ring's centre line from the selection box of the generated cell, which reaches 0.46 um beyond it, so the Via2 meant for the ring's Metal2 landed beside it. The ring is now found from the placement corner, which is the ring's lower left centre line, and the cell's centre. The rppd ring follows the same rule.
 
 ## Old layouts coming back
 
 A `load` of a cell whose .mag is still in the folder reads the old drawing, and new devices were placed on top of it. Magic also ends with exit status 0 after a Tcl error, and a broken script once left the previous GDS in place, which then passed LVS. The script now starts in an emptied build/mag/pemcas_cmfb, and `make layout` removes the GDS before Magic runs and fails when none is written.
 
+## Odd finger counts in the tail array
+
+Every row is one shared diffusion, so two neighbouring fingers of different devices must share a source strip, and each device's fingers come in pairs about a drain. The schematic gave each pair tail 37 fingers of 4 um, and an odd count leaves one drain at a row end. The tails are therefore drawn as 74 fingers of 2 um and the replica tail xmrt as 48, with width and length unchanged, so that all three share one finger width and the 37 to 24 ratio holds without a narrow-width error between them. The 98 finger pairs stand in a 9 by 11 array whose middle unit is a dummy. Three units of xmta round the middle are mirrored by three of xmtb, and every other unit is mirrored by one of its own device, so all three tails meet the middle exactly in x and y.
+
 ## Dummies on a signal net
 
-Every row is one shared diffusion, and a dummy finger at each end shares its strip with the last active finger. Both devices of a family have odd finger counts (31 tail fingers, 9 diode fingers), so some row ends are drains, and the dummies there sit on sa, sb, nout or VCMFB with drain, gate and source tied, which LVS drops. Magic gives such a dummy nearly the whole net's junction area (as near 23 pm2 and ps near 0.17 mm on sa), so the extracted netlist carries some tens of fF more on those nets than the drawing has. The gain bench's post then found 175 devices instead of the 83 of the schematics. It now counts the devices in the cells that the run simulated and passes over the shorted dummies.
+A dummy finger at each row end shares its strip with the last active finger and takes that strip's net on its drain, gate and source, which LVS drops. The tail, diode and mirror rows end on their supply. The pair row, in the order xma1, xmb1, xmb2, xma2, xma2, xmb2, xmb1, xma1, ends on sa, the tail of the OUTP pair, and the mirror row ends on rn beside xmrq. Magic gives such a dummy nearly the whole net's junction area (as near 28 pm2 and ps near 0.21 mm on sa), so the extracted netlist carries some tens of fF more on sa and rn than the drawing has. The gain bench's post counts the devices in the cells that the run simulated and passes over these shorted dummies.
 
-Odd counts also rule out an exact common centroid. The tails reach one in x and miss by 1/31 of the row pitch in y, and the diodes miss by 1/9 of a finger pitch along their row.
+## Coupling between the pair tails
 
-## Slow settling at ss_hot after the pairs were split
+The first extraction of the redrawn block put 75 fF between sa and sb, whose tracks lay side by side in every tail row, and 63 fF from the replica tail cr to sa against 8 fF to sb. The tracks of a row now run in the order of a fixed list with cr between sa and sb, and every other row turns the order round above the supply. The couplings from cr to sa and sb became 64 and 69 fF, sa and sb no longer couple, and their totals to other nets are 152 and 145 fF.
 
-With the CMFB extracted, settling_slow missed its 200 ns at ss_hot with 236.6 ns, where the schematic had given 188.1 ns. Taking the extracted wiring capacitors or the dummies out of the netlist moved the figure by less than 7 ns, so the cause lay in the devices. The common centroid needs each pair device as two 3 um fingers in place of one 6 um finger. With ng=2 in the schematic as well, the output common mode in reset at ss_hot in slow mode falls by 0.74 mV to 0.6397 V, as in the extracted run, and the schematic settles in 226 ns. At ss, 85 C the NMOS cascode is already in triode and the stage creeps towards its final value, so this small shift moves the last crossing of the 0.1 % band by a fifth.
+## MIM units and their straps
 
-The schematic now gives the drawn fingers (ng=2), and settling_slow fails at ss_hot. It is not listed as pending, because the row was met before. The remedy in view is the gain-boosted core of the architecture, since the creep comes from the core's low gain at that corner.
+The kit's Magic generator draws a cap_cmim of at most 30 um a side, so the 44.7 um square of the schematic became four 22.35 um squares of the same area, and the schematic lists the four units. Their longer edge adds 7 fF. The generator joins the units of each column but not the columns, whose Metal5 plates stay 0.6 um apart and whose TopMetal1 plates stay 2.2 um apart. A Metal5 strap along the bottom overlaps both bottom plates and runs to the VSS trunk, since a separate strap beside 23 um wide plates would need 0.6 um of space (M5.f). A TopMetal1 strap above the top tabs joins the top plates and runs to the ICM trunk through TopVia1 and Via4. It keeps 1.65 um from the plates, because through the tabs it is one net with them and a narrower gap is a notch under TM1.b.
+
+## rppd without EXTBlock
+
+Magic writes its rppd cell without EXTBlock (111/0), and Magic's own GDS reader only recognises an rppd body where PolyRes, EXTBlock, SalBlock and pSD overlap. The resistors would read back as plain poly. `make layout` therefore runs layout/add_extblock.py after Magic, which draws EXTBlock 0.18 um round each body and its contact heads (Rppd.d) and closes the gaps between neighbouring bodies (EXTB.b).
 
 ## Area alone is no row
 
 A configuration of kind analog with only the area row stopped with "no binding row is measured by a bench". The block configuration therefore also runs benches/cmfb.sp, the CMFB at balance under the tail and bias blocks, and holds its supply current to the power budget.
+
+## Extracted against schematic
+
+The benches gain, settle, loop and startup ran at tt with `signoff sim signoff/pemcas.toml gain settle loop startup --corner tt --samples 0 -j 2`, once with the CMFB extracted and once with `--schematic`. The schematic has no wire loads. The figures are given below, where slow is fast=0 and the start-up rows are the 1 us ramp.
+
+| Figure | Mode | Extracted | Schematic |
+|---|---|---|---|
+| gain_db | slow | 80.178 | 80.178 |
+| gain_db | fast | 72.883 | 72.883 |
+| sat_margin_mv | slow | 66.612 | 66.612 |
+| sat_margin_mv | fast | 65.662 | 65.662 |
+| cm_pm_deg | slow | 52.336 | 55.633 |
+| cm_pm_deg | fast | 64.531 | 66.635 |
+| settle_ns | slow | 52.247 | 52.045 |
+| settle_ns | fast | 21.629 | 21.555 |
+| closed_gain | slow | 1.9992 | 1.9992 |
+| closed_gain | fast | 1.9982 | 1.9982 |
+| ocm_error_mv | 1 us ramp | 2.6113 | 2.6113 |
+
+The DC figures agree to the last digit, because extraction adds capacitance only. The common-mode loop loses 3.3 degrees in slow mode and 2.1 degrees in fast mode to the extracted wiring and the dummies' junctions. The loop bench over its five corners, `signoff sim signoff/pemcas.toml loop --samples 0 -j 2`, finds the least cm_pm_deg at ff_cold in slow mode, 49.48 deg extracted against 52.86 deg on the schematic, where 45 deg is allowed.
