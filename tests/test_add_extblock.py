@@ -31,16 +31,6 @@ for cell in layout.each_cell():
 """
 
 
-@pytest.fixture(scope="module")
-def python_exe():
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe:
-        pytest.fail("PYTHON_EXE is not set, it must name a Python with the klayout module")
-    if not os.access(exe, os.X_OK):
-        pytest.fail(f"PYTHON_EXE={exe} is not an executable file")
-    return exe
-
-
 @pytest.fixture
 def cases(python_exe, tmp_path):
     run = subprocess.run([python_exe, str(GENERATOR), str(tmp_path)], capture_output=True, text=True,

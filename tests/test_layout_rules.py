@@ -35,20 +35,6 @@ CASES = {
 # =============================================================================
 
 @pytest.fixture(scope="module")
-def python_exe():
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe:
-        pytest.fail("PYTHON_EXE is not set, it must name a Python with the klayout module")
-    if not os.access(exe, os.X_OK):
-        pytest.fail(f"PYTHON_EXE={exe} is not an executable file")
-    probe = subprocess.run([exe, "-c", "import klayout.db"], capture_output=True, text=True,
-                           timeout=TIMEOUT_S)
-    if probe.returncode != 0:
-        pytest.fail(f"{exe} cannot import klayout.db: {probe.stderr.strip()}")
-    return exe
-
-
-@pytest.fixture(scope="module")
 def kit_tech():
     root = os.environ.get("PDK_ROOT")
     if not root:
