@@ -2,7 +2,6 @@
 # test_add_extblock.py  Tests of the EXTBlock step after Magic
 # =============================================================================
 
-import os
 import subprocess
 from pathlib import Path
 
