@@ -34,16 +34,17 @@ xstage vdda 0 sp sn rst rstb iref mode sump sumn sump sumn outp outn outp outn v
 .control
 set wr_singlescale
 set wr_vecnames
+set altshow
 
-* The tail device's and the input pair's vdss come with the nodes, so that
-* each bias level is judged against its design level at this corner.
+* The tail device's vdss comes with the nodes, so that each bias level is
+* judged against its design level at this corner. A drawn core renumbers
+* its devices, so the input pair's vdss is read from the listing at the end.
 save v(vdda) v(outp) v(outn) v(xstage.xota.vocm) v(xstage.xota.tail) v(xstage.xota.vdn)
 save @n.xstage.xota.xtail.xmts.nsg13_lv_nmos[vdss]
-save @n.xstage.xota.xcore.xmin1.nsg13_lv_nmos[vdss] @n.xstage.xota.xcore.xmin2.nsg13_lv_nmos[vdss]
 run
 wrdata startup.txt v(vdda) v(outp) v(outn) v(xstage.xota.vocm) v(xstage.xota.tail) v(xstage.xota.vdn)
 + @n.xstage.xota.xtail.xmts.nsg13_lv_nmos[vdss]
-+ @n.xstage.xota.xcore.xmin1.nsg13_lv_nmos[vdss] @n.xstage.xota.xcore.xmin2.nsg13_lv_nmos[vdss]
+show n : vdss > devices.txt
 quit
 .endc
 

@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work, and each fin
    * - R2
      - With Vds fixed at 0.13 V the tail margin is at most 29 mV at tt, because PSP's vdss never falls below 3.912 kT/q.
      - serious
-     - Every quiescent Vds is vdss plus 50 mV plus about 10 mV. The tail, input-drain and load-drain margins are PTAT drops on rppd from the self-biased core. sat_margin_mv is PSP's vsat over every OTA device, with the device count taken from the schematics.
+     - Every quiescent Vds is vdss plus 50 mV plus about 10 mV. The tail, input-drain and load-drain margins are PTAT drops on rppd from the self-biased core. sat_margin_mv is PSP's vsat over every OTA device, with the device count taken from the cells that the run simulated, so that a drawn block counts its fingers and passes over its shorted dummies.
      - gain bench, saturation_tt at tt; mismatch_yield at ss_cold and ss_hot
    * - R3
      - Replica legs rescaled by MODE twice run at 1/13.7 of the core density in slow mode, and a constant-gm core that sets cascode gates drifts with the resistor corner.

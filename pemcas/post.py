@@ -14,11 +14,13 @@ from pemcas.saturation import level_margin, mismatch_pass, saturation_margin
 from pemcas.settle import closed_gain, settle, worst_gain, worst_settle
 from pemcas.startup import abs_error, level_error, start_time, supply_t90
 from pemcas.swing import swing
-from pemcas.waveform import MeasurementError, read_show, read_table
+from pemcas.waveform import MeasurementError, finite_number, read_show, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["pemcas_core", "pemcas_tail", "pemcas_bias", "pemcas_cmfb"]
 RESISTOR = r"\.nr\d*$"
+RUN_CELLS = "cells.spice"
+SHORTED_DUMMY = "dummy at a row end, drain, gate and source on one net"
 OUTPUT_CM_BAND_V = 10e-3
 LEVEL_BAND_V = 20e-3
 SWING_MIN_VPP = 0.6
@@ -26,19 +28,21 @@ LEVEL_TARGET_MV = 60.0
 
 # Start-up waveforms. The slow tail part conducts in both modes and shares
 # its gate and density with the fast part, so its vdss stands for the tail.
+# A drawn core renumbers its devices, so the input pair's vdss comes from the
+# listing at the end of the run, where its fingers are found by their nets.
 SUPPLY      = "v(vdda)"
 OUTPUTS     = ("v(outp)", "v(outn)")
 VOCM        = "v(xstage.xota.vocm)"
 TAIL        = "v(xstage.xota.tail)"
 VDN         = "v(xstage.xota.vdn)"
 TAIL_VDSS   = "@n.xstage.xota.xtail.xmts.nsg13_lv_nmos[vdss]"
-INPUT_VDSS  = ("@n.xstage.xota.xcore.xmin1.nsg13_lv_nmos[vdss]",
-               "@n.xstage.xota.xcore.xmin2.nsg13_lv_nmos[vdss]")
+INPUT_PAIR  = ("xcore.xmin1", "xcore.xmin2")
+END_DEVICES = "devices.txt"
 
 # Devices that each margin level sets, and whether only the conducting ones count
 LEVELS = {
     "tail":  (("xtail.xmts", "xtail.xmtf"), True),
-    "input": (("xcore.xmin1", "xcore.xmin2"), False),
+    "input": (INPUT_PAIR, False),
     "load":  (("xcore.xmlf1", "xcore.xmlf2"), False),
 }
 
@@ -75,13 +79,89 @@ def show(name, value):
 # Saturation margin
 # -----------------------------------------------------------------------------
 
-def schematic_devices():
-    """Count the MOS instances of the four blocks, which every run must list."""
-    count = 0
-    for name in CIRCUITS:
-        text = (ROOT / "circuits" / f"{name}.sp").read_text()
-        count += len(re.findall(r"(?im)^x\S+\s.*\bsg13_lv_[np]mos\b", text))
-    return count
+def block_instances():
+    """Instance name of each block in the top level, by subcircuit."""
+    text = re.sub(r"\n\+", " ", (ROOT / "circuits" / "pemcas.sp").read_text())
+    found = {model: name.lower() for name, model in re.findall(r"(?im)^(x\S+)\s.*?\b(pemcas_\w+)\s*$", text)}
+    if sorted(found) != sorted(CIRCUITS):
+        raise MeasurementError(f"the top level instantiates {sorted(found)}, not {sorted(CIRCUITS)}")
+    return found
+
+
+def run_terminals(folder):
+    """Drain, gate and source of each MOS device of the blocks as the run simulated them.
+
+    Names are the block instance and the device, as in the EXCUSED keys.
+    """
+    path = Path(folder) / RUN_CELLS
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    instances = block_instances()
+    terminals, seen, block = {}, set(), None
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            block = instances.get(words[1])
+            seen.add(words[1])
+        elif words[0] == ".ends":
+            block = None
+        elif block and words[0].startswith("x") and len(words) > 5 and re.fullmatch(r"sg13_lv_[np]mos", words[5]):
+            terminals[f"{block}.{words[0]}"] = tuple(words[1:4])
+    missing = sorted(set(instances) - seen)
+    if missing:
+        raise MeasurementError(f"{path} has no subcircuit {', '.join(missing)}")
+    return terminals
+
+
+def run_devices(folder):
+    """MOS devices of the blocks as the run simulated them, schematic or extracted, and the shorted dummies.
+
+    A dummy has its drain, gate and source on one net, so it is off by design.
+    """
+    terminals = run_terminals(folder)
+    devices = list(terminals)
+    dummies = [name for name in devices if len(set(terminals[name])) == 1]
+    return devices, dummies
+
+
+def schematic_terminals(key):
+    """Drain, gate and source of a schematic device, named as block instance and device."""
+    instance, device = key.lower().split(".")
+    for model, name in block_instances().items():
+        if name != instance:
+            continue
+        text = (ROOT / "circuits" / f"{model}.sp").read_text()
+        found = re.search(rf"(?im)^{re.escape(device)}\s+(\S+)\s+(\S+)\s+(\S+)\s", text)
+        if not found:
+            raise MeasurementError(f"{key} is not a device of circuits/{model}.sp")
+        return tuple(net.lower() for net in found.groups())
+    raise MeasurementError(f"{key} names no block of the top level")
+
+
+def run_names(folder, keys):
+    """Devices of the run that stand for the schematic devices keys.
+
+    A schematic run has the device itself. An extracted block has one device
+    a finger, which shares the gate and the drain and source nets, in either
+    order, with the schematic device.
+    """
+    terminals = run_terminals(folder)
+    names = []
+    for key in keys:
+        if key.lower() in terminals:
+            names.append(key.lower())
+            continue
+        drain, gate, source = schematic_terminals(key)
+        block = key.lower().split(".")[0]
+        fingers = [name for name, (d, g, s) in terminals.items()
+                   if name.startswith(f"{block}.") and g == gate and {d, s} == {drain, source}]
+        if not fingers:
+            raise MeasurementError(f"device {key} is listed 0 times in {Path(folder) / RUN_CELLS}")
+        names.extend(fingers)
+    return names
 
 
 def read_devices(path):
@@ -90,25 +170,48 @@ def read_devices(path):
 
 
 def margin_of_run(devices_path, prefix):
+    """Least saturation margin of a run, whose cells lie beside its show listing."""
     devices = read_devices(devices_path)
+    listed, dummies = run_devices(Path(devices_path).parent)
+    reasons = {**EXCUSED, **{name: SHORTED_DUMMY for name in dummies}}
     excused = {}
-    for key, reason in EXCUSED.items():
+    for key, reason in reasons.items():
         names = [name for name in devices if name.startswith(f"{prefix}{key}.")]
         if len(names) != 1:
             raise MeasurementError(f"{devices_path}: excused device {key} is listed {len(names)} times, not once")
         excused[names[0]] = reason
-    return saturation_margin(devices, prefix, excused, schematic_devices() - len(excused))
+    return saturation_margin(devices, prefix, excused, len(listed) - len(excused))
 
 
-def level_figures(devices_path, prefix):
-    """Margin of each level's devices above their vdss, and its error from the 60 mV target, in mV."""
+def level_figures(devices_path, prefix, cells_folder=None):
+    """Margin of each level's devices above their vdss, and its error from the 60 mV target, in mV.
+
+    The run's cells lie beside the listing unless cells_folder names them.
+    """
     devices = read_devices(devices_path)
+    folder = Path(devices_path).parent if cells_folder is None else Path(cells_folder)
     margins, errors = {}, {}
     for level, (keys, conducting_only) in LEVELS.items():
-        margin = level_margin(devices, prefix, keys, conducting_only)
+        margin = level_margin(devices, prefix, run_names(folder, keys), conducting_only)
         margins[f"{level}_margin_mv"] = margin.vsat * 1e3
         errors[f"{level}_level_error_mv"] = margin.vsat * 1e3 - LEVEL_TARGET_MV
     return {**margins, **errors}
+
+
+def input_vdss(folder, prefix):
+    """The larger vdss over the input pair's devices in the listing at the end of a run."""
+    devices = read_devices(Path(folder) / END_DEVICES)
+    values = []
+    for name in run_names(folder, INPUT_PAIR):
+        key = f"{prefix}{name}."
+        listed = [device for device in devices if device.startswith(key)]
+        if len(listed) != 1:
+            raise MeasurementError(f"device {name} is listed {len(listed)} times in {Path(folder) / END_DEVICES}")
+        params = devices[listed[0]]
+        if "vdss" not in params:
+            raise MeasurementError(f"device {name} has no vdss")
+        values.append(finite_number(params["vdss"], f"vdss of {name}"))
+    return max(values)
 
 
 # -----------------------------------------------------------------------------
@@ -166,7 +269,7 @@ def swing_bench(folder):
 
 
 def startup_bench(folder):
-    data = read_table(folder / "startup.txt", [SUPPLY, *OUTPUTS, VOCM, TAIL, VDN, TAIL_VDSS, *INPUT_VDSS])
+    data = read_table(folder / "startup.txt", [SUPPLY, *OUTPUTS, VOCM, TAIL, VDN, TAIL_VDSS])
     time, supply = data["time"], data[SUPPLY]
     output_cm = (data[OUTPUTS[0]] + data[OUTPUTS[1]]) / 2
     vocm = data[VOCM]
@@ -174,8 +277,8 @@ def startup_bench(folder):
     # Design levels from the saved vdss, the larger of the pair's for VDN
     margin = LEVEL_TARGET_MV * 1e-3
     tail_error = level_error(data[TAIL], 0.0, data[TAIL_VDSS], margin, "TAIL")
-    vdn_errors = [level_error(data[VDN], data[TAIL], data[name], margin, "VDN") for name in INPUT_VDSS]
-    vdn_error = np.minimum(*vdn_errors)
+    pair_vdss = np.full(time.size, input_vdss(folder, "n.xstage.xota."))
+    vdn_error = level_error(data[VDN], data[TAIL], pair_vdss, margin, "VDN")
 
     # output CM within the specification's end-state error of VOCM, both bias levels near their design levels
     signals = [("output_cm", output_cm - vocm, 0.0, OUTPUT_CM_BAND_V),

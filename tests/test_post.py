@@ -76,15 +76,99 @@ def test_read_devices_refuses_an_unknown_garbled_block(tmp_path):
         post.read_devices(path)
 
 
-def test_every_block_device_is_counted():
-    count = 0
-    for name in post.CIRCUITS:
-        for line in (post.ROOT / "circuits" / f"{name}.sp").read_text().splitlines():
-            words = line.split()
-            if len(words) > 5 and words[0].lower().startswith("x") and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                count += 1
-    assert count > 12
-    assert post.schematic_devices() == count
+def schematic_cells(folder):
+    """The cells of a run on the schematics, as signoff lists them beside the listing."""
+    text = "".join((post.ROOT / "circuits" / f"{name}.sp").read_text() for name in post.CIRCUITS)
+    (folder / post.RUN_CELLS).write_text(text)
+    return text
+
+
+def test_run_devices_counts_each_block_as_the_schematics_list_it(tmp_path):
+    text = schematic_cells(tmp_path)
+    devices, dummies = post.run_devices(tmp_path)
+    assert len(devices) == len(re.findall(r"(?im)^x\S+\s.*\bsg13_lv_[np]mos\b", text))
+    assert "xcmfb.xmta" in devices and "xcore.xmin1" in devices
+    assert dummies == []
+
+
+def run_cells(folder, cases, drop=None):
+    text = (cases / "run_cells.spice").read_text()
+    if drop:
+        text = re.sub(rf"(?s)\.subckt {drop} .*?\.ends {drop}\n", "", text)
+    (folder / post.RUN_CELLS).write_text(text)
+
+
+def test_run_devices_names_extracted_fingers_and_shorted_dummies(tmp_path, cases):
+    run_cells(tmp_path, cases)
+    devices, dummies = post.run_devices(tmp_path)
+    assert devices == ["xcore.x0", "xcore.x1", "xcore.x2", "xcore.x3", "xcore.x4", "xcore.x5",
+                       "xtail.xmts", "xbias.xmhold", "xcmfb.xmta"]
+    assert dummies == ["xcore.x2", "xcore.x5"]
+
+
+def test_run_devices_refuses_missing_cells(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        post.run_devices(tmp_path)
+
+
+def test_run_devices_refuses_cells_without_a_block(tmp_path, cases):
+    run_cells(tmp_path, cases, drop="pemcas_bias")
+    with pytest.raises(MeasurementError, match="no subcircuit pemcas_bias"):
+        post.run_devices(tmp_path)
+
+
+def test_run_names_find_the_fingers_of_a_drawn_device(tmp_path, cases):
+    run_cells(tmp_path, cases)
+    assert post.run_names(tmp_path, ["xcore.xmin1", "xcore.xmin2"]) == ["xcore.x0", "xcore.x3", "xcore.x1"]
+    assert post.run_names(tmp_path, ["xtail.xmts"]) == ["xtail.xmts"]
+
+
+def test_run_names_refuse_a_device_with_no_fingers(tmp_path, cases):
+    run_cells(tmp_path, cases)
+    with pytest.raises(MeasurementError, match="xcore.xmlf1 is listed 0 times"):
+        post.run_names(tmp_path, ["xcore.xmlf1"])
+
+
+RUN_SHOW = {
+    "xcore.x0": (0.080, 0.200, 0.120),
+    "xcore.x1": (0.070, 0.190, 0.120),
+    "xcore.x2": (-0.110, 0.000, 0.110),
+    "xcore.x3": (0.075, 0.195, 0.120),
+    "xcore.x4": (0.300, 0.420, 0.120),
+    "xcore.x5": (-0.105, 0.000, 0.105),
+    "xtail.xmts": (0.065, 0.195, 0.130),
+    "xbias.xmhold": (0.090, 0.200, 0.110),
+    "xcmfb.xmta": (0.150, 0.280, 0.130),
+}
+
+
+def write_run_show(path, values):
+    blocks = []
+    for name, (vsat, vds, vdss) in values.items():
+        kind = "pmos" if name == "xcore.x4" else "nmos"
+        blocks.append(f"n.xota.{name}.nsg13_lv_{kind}:\n"
+                      f"    model              = xota.{name}:sg13g2_lv_{kind}_psp\n"
+                      f"       vsat             {vsat:.7f}\n"
+                      f"        vds             {vds:.7f}\n"
+                      f"       vdss             {vdss:.7f}\n")
+    path.write_text("".join(blocks))
+
+
+def test_margin_passes_over_shorted_dummies(tmp_path, cases, monkeypatch):
+    run_cells(tmp_path, cases)
+    write_run_show(tmp_path / "devices.txt", RUN_SHOW)
+    monkeypatch.setattr(post, "EXCUSED", {})
+    margin = post.margin_of_run(tmp_path / "devices.txt", "n.xota.")
+    assert margin.vsat == pytest.approx(0.065)
+    assert margin.device == "n.xota.xtail.xmts.nsg13_lv_nmos"
+
+
+def test_margin_refuses_a_device_missing_from_the_listing(tmp_path, cases, monkeypatch):
+    run_cells(tmp_path, cases)
+    write_run_show(tmp_path / "devices.txt", {key: value for key, value in RUN_SHOW.items() if key != "xcore.x1"})
+    monkeypatch.setattr(post, "EXCUSED", {})
+    with pytest.raises(MeasurementError, match="expected 7"):
+        post.margin_of_run(tmp_path / "devices.txt", "n.xota.")
 
 
 def test_excused_devices_are_in_the_schematics():
@@ -94,7 +178,8 @@ def test_excused_devices_are_in_the_schematics():
         assert re.search(rf"(?m)^{device}\s.*sg13_lv_[np]mos", text), key
 
 
-def test_margin_refuses_a_missing_excused_device(tmp_path, monkeypatch):
+def test_margin_refuses_a_missing_excused_device(tmp_path, cases, monkeypatch):
+    run_cells(tmp_path, cases)
     path = tmp_path / "devices.txt"
     path.write_text(SHOW)
     monkeypatch.setattr(post, "EXCUSED", {"xm9": "not in the run"})
@@ -113,8 +198,9 @@ PREFIX = "n.xstage.xota."
     ("level_devices_fast.txt", {"tail": 95.3, "input": 87.9, "load": 109.0}),
     ("level_devices_slow.txt", {"tail": 72.0, "input": 52.8, "load": 78.0}),
 ])
-def test_level_figures_of_known_listings(cases, case, expected):
-    found = post.level_figures(cases / case, PREFIX)
+def test_level_figures_of_known_listings(cases, tmp_path, case, expected):
+    schematic_cells(tmp_path)
+    found = post.level_figures(cases / case, PREFIX, tmp_path)
     assert set(found) == {f"{level}_{kind}" for level in expected for kind in ("margin_mv", "level_error_mv")}
     for level, margin_mv in expected.items():
         assert found[f"{level}_margin_mv"] == pytest.approx(margin_mv, abs=1e-6)
@@ -139,6 +225,7 @@ def remove_block(text, device):
 
 @pytest.mark.parametrize("device", ["xcore.xmin2", "xtail.xmtf", "xtail.xmts"])
 def test_level_figures_refuse_a_missing_device(cases, tmp_path, device):
+    schematic_cells(tmp_path)
     path = tmp_path / "devices.txt"
     path.write_text(remove_block((cases / "level_devices_fast.txt").read_text(), device))
     with pytest.raises(MeasurementError, match=f"{device} is listed 0 times"):
@@ -146,6 +233,7 @@ def test_level_figures_refuse_a_missing_device(cases, tmp_path, device):
 
 
 def test_level_figures_refuse_a_listing_without_currents(cases, tmp_path):
+    schematic_cells(tmp_path)
     path = tmp_path / "devices.txt"
     text = (cases / "level_devices_fast.txt").read_text()
     path.write_text("\n".join(line for line in text.splitlines() if not line.strip().startswith("ids")) + "\n")
@@ -162,6 +250,7 @@ def test_level_refuses_a_dead_tail(cases):
 
 
 def test_level_refuses_a_garbled_vsat(cases, tmp_path):
+    schematic_cells(tmp_path)
     path = tmp_path / "devices.txt"
     path.write_text((cases / "level_devices_fast.txt").read_text().replace("0.0879", "0.0979", 1))
     with pytest.raises(MeasurementError, match="differs from vds - vdss"):
@@ -169,6 +258,7 @@ def test_level_refuses_a_garbled_vsat(cases, tmp_path):
 
 
 def test_level_refuses_a_missing_listing(tmp_path):
+    schematic_cells(tmp_path)
     with pytest.raises(MeasurementError, match="not found"):
         post.level_figures(tmp_path / "devices.txt", PREFIX)
 
@@ -246,8 +336,7 @@ def test_swing_bench_joins_both_halves(tmp_path, capsys):
 # -----------------------------------------------------------------------------
 
 STARTUP_NAMES = ["time", "v(vdda)", "v(outp)", "v(outn)", "v(xstage.xota.vocm)", "v(xstage.xota.tail)",
-                 "v(xstage.xota.vdn)", "@n.xstage.xota.xtail.xmts.nsg13_lv_nmos[vdss]",
-                 "@n.xstage.xota.xcore.xmin1.nsg13_lv_nmos[vdss]", "@n.xstage.xota.xcore.xmin2.nsg13_lv_nmos[vdss]"]
+                 "v(xstage.xota.vdn)", "@n.xstage.xota.xtail.xmts.nsg13_lv_nmos[vdss]"]
 
 # vdss of the tail and input devices at ss, -20 C and 85 C, from the headroom budget
 VDSS_AT = {-20: (0.100, 0.113), 85: (0.137, 0.152)}
@@ -258,6 +347,16 @@ T90_S   = 0.9e-6
 TAU_TAIL, TAU_VDN, TAU_OCM = 2e-6, 2.5e-6, 3e-6
 
 
+def write_end_devices(folder, vdss_input):
+    """The input pair's vdss in the listing at the end of a run on the schematics."""
+    blocks = []
+    for name in ("xmin1", "xmin2"):
+        blocks.append(f"n.xstage.xota.xcore.{name}.nsg13_lv_nmos:\n"
+                      f"    model              = xstage.xota.xcore.{name}:sg13g2_lv_nmos_psp\n"
+                      f"       vdss             {vdss_input:.7f}\n")
+    (folder / post.END_DEVICES).write_text("".join(blocks))
+
+
 def startup_run(folder, alive=True, vdss=(0.117, 0.131), tail_offset=0.0, fixed=None, tau_tail=TAU_TAIL):
     """A supply ramp whose bias levels approach vdss + 60 mV as single exponentials.
 
@@ -265,6 +364,8 @@ def startup_run(folder, alive=True, vdss=(0.117, 0.131), tail_offset=0.0, fixed=
     times faster than the levels. fixed = (TAIL, VDN) holds the levels at
     given end values whatever vdss is, and tail_offset lifts TAIL off its level.
     """
+    schematic_cells(folder)
+    write_end_devices(folder, vdss[1])
     time = np.linspace(0, RUN_S, 4101)
     supply = np.minimum(time / RAMP_S, 1.0) * 1.2
     after = np.clip(time - RAMP_S, 0, None)
@@ -279,8 +380,7 @@ def startup_run(folder, alive=True, vdss=(0.117, 0.131), tail_offset=0.0, fixed=
     if not alive:
         tail, vdn, output_cm = np.zeros_like(time), np.zeros_like(time), np.full_like(time, 0.196)
     write_table(folder / "startup.txt", STARTUP_NAMES,
-                [time, supply, output_cm, output_cm, np.full_like(time, 0.696), tail, vdn,
-                 vdss_tail, vdss_input, vdss_input])
+                [time, supply, output_cm, output_cm, np.full_like(time, 0.696), tail, vdn, vdss_tail])
 
 
 def test_startup_bench_times_a_live_circuit(tmp_path, capsys):
@@ -347,10 +447,18 @@ def test_startup_fixed_levels_miss_the_cold_end(tmp_path, capsys, temperature, s
 
 def test_startup_bench_refuses_a_missing_vdss(tmp_path):
     startup_run(tmp_path)
-    path = tmp_path / "startup.txt"
-    path.write_text(path.read_text().replace("xmin2.nsg13_lv_nmos[vdss]", "xmin3.nsg13_lv_nmos[vdss]", 1))
-    with pytest.raises(MeasurementError, match="no column '@n.xstage.xota.xcore.xmin2"):
+    path = tmp_path / post.END_DEVICES
+    path.write_text(path.read_text().replace("xmin2.nsg13_lv_nmos:", "xmin3.nsg13_lv_nmos:", 1))
+    with pytest.raises(MeasurementError, match="device xcore.xmin2 is listed 0 times"):
         post.startup_bench(tmp_path)
+
+
+def test_startup_bench_takes_the_larger_vdss_of_the_pair(tmp_path, capsys):
+    startup_run(tmp_path)
+    path = tmp_path / post.END_DEVICES
+    path.write_text(path.read_text().replace("0.1310000", "0.1410000", 1))
+    post.startup_bench(tmp_path)
+    assert figures(capsys.readouterr().out)["vdn_level_end_mv"] == pytest.approx(-10.0, abs=1e-3)
 
 
 def test_startup_bench_refuses_a_garbled_vdss(tmp_path):
@@ -367,12 +475,7 @@ def test_startup_bench_refuses_a_garbled_vdss(tmp_path):
 
 def test_startup_bench_refuses_a_zero_vdss(tmp_path):
     startup_run(tmp_path, vdss=(0.117, 0.131))
-    path = tmp_path / "startup.txt"
-    lines = path.read_text().splitlines()
-    fields = lines[300].split()
-    fields[8] = "0.0"
-    lines[300] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    write_end_devices(tmp_path, 0.0)
     with pytest.raises(MeasurementError, match="vdss under VDN .* not positive"):
         post.startup_bench(tmp_path)
 
