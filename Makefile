@@ -4,21 +4,41 @@
 
 PYTHON       ?= python3
 PYTHON_EXE   ?= /opt/eda/bin/python3
+KLAYOUT      ?= klayout
+MAGIC        ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS      := $(wildcard signoff/*.toml)
 CONFIGS      := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT_CELLS := pemcas_core pemcas_cmfb
+LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/pemcas_*.tcl))
 
 CROSSINGS_CONFIG  := crossings/pemcas_crossings.toml
 CROSSINGS_BENCHES := gain settle startup
 CROSSINGS_OPTIONS := -j 2 --samples 0
 CROSSINGS_RUNS    := build/crossings
 
-.PHONY: stage test pytest signoff pending layout-rules crossings clean
+.PHONY: stage layout plot test pytest signoff pending layout-rules crossings clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage:
 	signoff sim signoff/pemcas.toml settle --corner tt
 	$(PYTHON) -m pemcas.plot build/signoff/pemcas.sim.settle/spec/settle doc/stage_tt.png
+
+# drawn blocks, from their Magic scripts
+layout: $(LAYOUTS)
+
+# Magic ends a failed script with exit status 0, so the GDS is removed first
+# and its absence afterwards is the failure.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	$(MAGIC) $< > build/$*.magic.log 2>&1 < /dev/null
+	@test -s $@ || { grep -i error build/$*.magic.log; echo "no $@" >&2; exit 1; }
+
+# layout pictures for the documents
+plot: doc/pemcas_core_layout.png
+
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # what CI runs
 test: pytest signoff pending
@@ -26,7 +46,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -16,8 +16,12 @@
 * input pair
 * 0.8 uA a square at 110 uA, gm/Id near 16 at ss, 85 C; L of 0.5 um keeps the
 * gate capacitance, and so the feedback factor, in budget
-xmin1  dinp  INP    TAIL  VSS  sg13_lv_nmos  w=70u   l=0.5u  ng=14
-xmin2  dinn  INN    TAIL  VSS  sg13_lv_nmos  w=70u   l=0.5u  ng=14
+* Twenty fingers of 3.5 um rather than fourteen of 5 um. An interdigitated
+* row that ends on TAIL holds the fingers in twos, and only an even number of
+* twos a side lets both sides share the centroid; 3.5 um is also the finger
+* of the input replica in pemcas_bias, which sets the margin levels.
+xmin1  dinp  INP    TAIL  VSS  sg13_lv_nmos  w=70u   l=0.5u  ng=20
+xmin2  dinn  INN    TAIL  VSS  sg13_lv_nmos  w=70u   l=0.5u  ng=20
 
 * NMOS cascodes, gates from the boosters
 * 0.4 uA a square; L of 0.5 um keeps the cascode-source pole near 1 GHz
@@ -88,39 +92,5 @@ xccn   BOOSTN VSS  cap_cmim  w=4.47u  l=4.47u
 xbfs   vbfc  VBB    VDD   VDD  sg13_lv_pmos  w=12u   l=0.5u  ng=1
 xbfd   vbfc  vbfc   vbfm  VSS  sg13_lv_nmos  w=2u    l=0.25u ng=1
 xbfm   vbfm  vbfm   VSS   VSS  sg13_lv_nmos  w=8u    l=0.5u  ng=1
-
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-
-xcw1   INP    VSS  cparasitic  c=5f
-xcw2   INN    VSS  cparasitic  c=5f
-xcw3   OUTP   VSS  cparasitic  c=8f
-xcw4   OUTN   VSS  cparasitic  c=8f
-xcw5   TAIL   VSS  cparasitic  c=4f
-xcw6   dinp   VSS  cparasitic  c=4f
-xcw7   dinn   VSS  cparasitic  c=4f
-xcw8   dlp    VSS  cparasitic  c=4f
-xcw9   dln    VSS  cparasitic  c=4f
-xcw10  VDN    VSS  cparasitic  c=4f
-xcw11  VCP    VSS  cparasitic  c=5f
-xcw12  VBP    VSS  cparasitic  c=6f
-xcw13  VCMFB  VSS  cparasitic  c=5f
-xcw14  VBB    VSS  cparasitic  c=3f
-xcw15  VBF    VSS  cparasitic  c=3f
-xcw16  BOOSTP VSS  cparasitic  c=3f
-xcw17  BOOSTN VSS  cparasitic  c=3f
-xcw18  CASCP  VSS  cparasitic  c=3f
-xcw19  CASCN  VSS  cparasitic  c=3f
-xcw20  bsp    VSS  cparasitic  c=2f
-xcw21  bsn    VSS  cparasitic  c=2f
-xcw22  fip1   VSS  cparasitic  c=2f
-xcw23  fip2   VSS  cparasitic  c=2f
-xcw24  fin1   VSS  cparasitic  c=2f
-xcw25  fin2   VSS  cparasitic  c=2f
-xcw26  mirp   VSS  cparasitic  c=2f
-xcw27  mirn   VSS  cparasitic  c=2f
-xcw28  vbfc   VSS  cparasitic  c=2f
-xcw29  vbfm   VSS  cparasitic  c=1f
 
 .ends pemcas_core

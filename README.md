@@ -2,7 +2,7 @@
 
 Pemcas is a fully differential telescopic cascode OTA on IHP SG13G2 sg13_lv devices. It runs from one supply of 1.08 to 1.32 V between -20 and 85 C and drives the gain-of-two switched-capacitor sampling stage of a sensor or audio front end. Gain comes from a single stage whose output resistance is near gm·ro², so the load capacitance alone compensates the loop. A static pin (MODE) selects a fast or a slow tail current.
 
-This release is the first cut. All four blocks are transistors, wired into the top level and run in the gain-of-two stage. Corners, mismatch, layout, the Verilog-A model and the datasheet come next, and every figure not met yet stands in signoff/pending.
+This release is the first cut. All four blocks are transistors, wired into the top level and run in the gain-of-two stage, and the core is drawn. Corners, mismatch, the CMFB layout, the Verilog-A model and the datasheet come next, and every figure not met yet stands in signoff/pending.
 
 ## 1 Block diagram
 
@@ -68,6 +68,23 @@ The noise figure is an estimate from .noise in the amplify state, because ngspic
 
 The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` at commit 8967556 (schematic).
 
+The core is now drawn by layout/pemcas_core.tcl from the kit's Magic generators, 110.9 by 128.4 um or 14,234 um2, and the models configuration simulates its extraction with capacitance only. `signoff run signoff/pemcas_core.toml` finds no DRC violation, matches its 33 devices and 17 ports in LVS, and catches the planted fault core_wrong_drain, which straps one drain strip of the input pair to the wrong side, in LVS. Its own rows hold the core's current at rest in fast mode (319 to 326 uA against 340 uA) and its area (against 17,000 um2). The extracted core and its schematic compare at tt as follows, from `signoff sim signoff/pemcas.toml gain loop settle --corner tt --samples 0`, with and without `--schematic`.
+
+| Figure | Extracted, fast | Schematic, fast | Extracted, slow | Schematic, slow |
+|---|---|---|---|---|
+| gain_db | 72.84 | 72.84 | 80.14 | 80.14 |
+| sat_margin_mv | 64.7 | 64.7 | 66.0 | 66.0 |
+| dm_pm_deg | 85.1 | 85.0 | 86.2 | 86.3 |
+| boost_pm_deg | 72.4 | 69.6 | 75.3 | 73.4 |
+| boost_ugf_mhz | 81.9 | 103.4 | 30.3 | 38.7 |
+| settle_ns | 22.2 | 21.4 | 53.7 | 51.3 |
+
+The wiring on each booster output and cascode gate, about 18 and 25 fF, adds to the 30 fF compensation capacitor, so each booster crosses over about a fifth lower than in the schematic and gains phase margin. The design note Core layout from the kit's device generators gives the failures met while drawing it.
+
+![Layout of the core](doc/pemcas_core_layout.png)
+
+The picture comes from `make plot`, which draws the built GDS with layout/plot_layout.py.
+
 ## 3 Use
 
 Two commands cover normal work. The first runs the gain-of-two stage at typical in both modes and writes doc/stage_tt.png. The second runs the tests as CI does: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending.
@@ -77,7 +94,14 @@ make stage
 make test
 ```
 
-A third command measures two layout rules of the kit on the built GDS of pemcas_core and pemcas_cmfb under build/gds. The rules are LU.b, which keeps every part of N+ active outside NWell within 20 um of a substrate tie, and the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints one `name = value` line for each rule and every violation with its layer and place in um, and it fails on a violation or on a file, cell or kit layer that it cannot read. The layouts are not built yet, so it fails for now, and it is not part of `make test`.
+The drawn blocks are built from their Magic scripts in layout/ into build/gds, which `make test` does before it runs signoff. `make plot` draws the pictures of the layouts in doc/ from the built GDS.
+
+```
+make layout
+make plot
+```
+
+A further command measures two layout rules of the kit on the built GDS of pemcas_core and pemcas_cmfb under build/gds. The rules are LU.b, which keeps every part of N+ active outside NWell within 20 um of a substrate tie, and the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It prints one `name = value` line for each rule and every violation with its layer and place in um, and it fails on a violation or on a file, cell or kit layer that it cannot read. The core measures clean. The CMFB amplifier is not drawn yet, so the command fails for now, and it is not part of `make test`.
 
 ```
 make layout-rules
@@ -95,7 +119,7 @@ It runs the gain, settle and startup benches once at each corner that crossings/
 
 ## 4 Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Magic with the kit's device generators for the layouts, KLayout for their pictures, Python 3.11 with numpy, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
 
 ## 5 Files
 
@@ -103,6 +127,7 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 |---|---|
 | circuits/ | the four blocks and the top level, hand-written SPICE |
 | benches/ | the stage subcircuit and one ngspice deck for each bench |
+| layout/ | the Magic scripts of the drawn blocks and the layout plot script |
 | pemcas/ | measurements in Python, run after the decks, and the layout rule script |
 | tests/ | pytest cases, with the project's own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
