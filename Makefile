@@ -8,8 +8,8 @@ KLAYOUT      ?= klayout
 MAGIC        ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS      := $(wildcard signoff/*.toml)
 CONFIGS      := $(filter-out %.limits.toml,$(CONFIGS))
-LAYOUTS      := build/gds/pemcas_cmfb.gds
 LAYOUT_CELLS := pemcas_core pemcas_cmfb
+LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/pemcas_*.tcl))
 
 CROSSINGS_CONFIG  := crossings/pemcas_crossings.toml
 CROSSINGS_BENCHES := gain settle startup
@@ -36,14 +36,14 @@ build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	@test -s $@ || { grep -i error build/$*.magic.log; echo "no $@" >&2; exit 1; }
 	$(PYTHON_EXE) layout/add_extblock.py $@ || { rm -f $@; exit 1; }
 
-# layout picture for the documents
-plot: doc/pemcas_cmfb_layout.png
+# layout pictures for the documents
+plot: doc/pemcas_core_layout.png doc/pemcas_cmfb_layout.png
 
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # what CI runs
-test: pytest signoff pending
+test: pytest signoff layout-rules pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,27 +1,27 @@
 * =============================================================================
-* run_cells.spice  Cells of a run, with an extracted CMFB and its dummies
+* run_cells.spice  Cells of a run, with an extracted core and its dummies
 * =============================================================================
 
-.subckt pemcas_cmfb VDD VSS OUTP OUTN VOCM ICM VCMFB
-X0 sa VBCM VSS VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u
-+ w=4u l=4u pre_layout=0
-X1 sa sa sa VSS sg13_lv_nmos ad=1.36p pd=8.68u as=23.2341p ps=0.17101m w=4u l=4u pre_layout=0
-X2 nout OUTP sa VSS sg13_lv_nmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.5u pre_layout=0
-X3 VCMFB VCMFB VDD VDD sg13_lv_pmos ad=1.976p pd=10.78u as=1.976p ps=10.78u w=10.4u l=1u pre_layout=0
-X4 VSS VSS VSS VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0 ps=0 w=4u l=4u pre_layout=0
-Cw0 OUTN OUTP 1.33123e-15
-.ends pemcas_cmfb
-
-.subckt pemcas_core VDD VSS INP INN OUTP OUTN TAIL VDN VCP VCMFB VBP VBB VBF
-+ BOOSTP BOOSTN CASCP CASCN
-xmin1   n1     INP   TAIL  VSS  sg13_lv_nmos  w=10u  l=0.5u  ng=2
+.subckt pemcas_core VDD VSS INP INN OUTP OUTN TAIL VDN VCP VCMFB VBP VBB VBF BOOSTP BOOSTN CASCP CASCN
+X0 dinp INP TAIL VSS sg13_lv_nmos ad=1.6625p pd=9.13u as=1.6625p ps=9.13u w=8.75u l=0.5u pre_layout=0
+X1 TAIL INN dinn VSS sg13_lv_nmos ad=1.6625p pd=9.13u as=1.6625p ps=9.13u w=8.75u l=0.5u pre_layout=0
+X2 TAIL TAIL TAIL VSS sg13_lv_nmos ad=2.975p pd=18.18u as=29.1687p ps=0.20218m w=8.75u l=0.5u pre_layout=0
+X3 dinp INP TAIL VSS sg13_lv_nmos ad=1.6625p pd=9.13u as=1.6625p ps=9.13u w=8.75u l=0.5u pre_layout=0
+X4 dlp VCMFB VDD VDD sg13_lv_pmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u pre_layout=0
+X5 VSS VSS VSS VSS sg13_lv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=10u l=0.5u pre_layout=0
+X6 BOOSTP VSS cap_cmim l=4.47u w=4.47u
+Cw0 dinp OUTN 1.78e-14
 .ends pemcas_core
 
 .subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VICM VCP VBP ICM VBB VBF
-xmref   IREF   IREF  VSS   VSS  sg13_lv_nmos  w=10u  l=1u    ng=10
+xmts    TAIL   nts   VSS   VSS  sg13_lv_nmos  w=10u  l=1u    ng=10
 xrbc    nbr    VSS   VSS   rppd  w=1u  l=123u  b=0
 .ends pemcas_tail
 
 .subckt pemcas_bias VDD VSS LEG VDN VCP VICM VOCM
 xmhold  LEG    VSS   VSS   VSS  sg13_lv_nmos  w=1u   l=1u    ng=1
 .ends pemcas_bias
+
+.subckt pemcas_cmfb VDD VSS OUTP OUTN VOCM ICM VCMFB
+xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=4u   l=4u    ng=1
+.ends pemcas_cmfb
