@@ -33,7 +33,7 @@ def plot(runs, output):
     axes.set_xlim(-20, 200)
     axes.set_xlabel("time from the source edge (ns)")
     axes.set_ylabel("differential output (V)")
-    axes.set_title("Gain-of-two stage, tt, 1.2 V, 27 C, schematic")
+    axes.set_title("Gain-of-two stage, tt, 1.2 V, 27 C, core and CMFB extracted")
     axes.grid(True, linewidth=0.4)
     axes.legend(loc="lower right")
     figure.tight_layout()

@@ -75,7 +75,7 @@ The noise figure is an estimate from .noise in the amplify state, because ngspic
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 
-The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` at commit bdefe28 (schematic).
+The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` at commit 08b996d, with the core and the CMFB amplifier extracted.
 
 ## 3 Layout
 
