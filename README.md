@@ -58,7 +58,7 @@ Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 6` at
 | settling_fast | at most 50 ns | 22.5 | | 29.1, ss_hot | met |
 | settling_slow | at most 200 ns | | 54.7 | 69.3, ss_hot | met |
 | output_swing (ss_cold only) | at least 0.6 Vpp | | | 0.911, ss_cold fast | met |
-| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 0.975, ss_hot fast; see below | see below |
+| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 0.975, ss_hot fast (see below) | met |
 | power_fast | at most 0.8 mW | 0.634 | | | met |
 | startup_time, 1 and 100 us ramps | at most 20 us | 6.3 | | 15.4, ss_cold 100 us ramp | met |
 | startup_state | at most 10 mV | 0.7 | | 2.9, ff_cold | met |
@@ -69,7 +69,7 @@ Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 6` at
 | gain_typical (stretch) | at least 66 dB | 72.9 | 80.2 | | met |
 | offset_sigma (stretch, 40 samples) | none | 1.03 mV | | | measured |
 
-In that run one mismatch sample of the gain bench (ss_cold fast, sample 34) found no operating point, so signoff reported mismatch_yield as not measured. The other 159 samples gave 40 of 40, 39 of 39, 40 of 40 and 39 of 40, the least margin of any device being 47.7 mV in the one failing sample at ss_hot fast. The failing sample converges once every node has 1 Tohm to ground (ngspice's rshunt, 1 pA at 1 V against the megaohms of the outputs), which signoff/pemcas.toml now sets for every run. The run of CI at the commit that follows repeats the whole sign-off with it.
+In that run one mismatch sample of the gain bench (ss_cold fast, sample 34) found no operating point, so signoff reported mismatch_yield as not measured. The sample converges once every node has 1 Tohm to ground (ngspice's rshunt, 1 pA at 1 V against the megaohms of the outputs), which signoff/pemcas.toml now sets for every run. `.ci/run` on a clean clone of commit 22b7b06 with an empty HOME repeated the whole sign-off with it: every figure of the table came out the same, and mismatch_yield was 40 of 40 at ss_cold in both modes and at ss_hot slow, and 39 of 40 at ss_hot fast, where the least margin of any device in the one failing sample is 47.7 mV. That run took 994 s on 8 cores.
 
 The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 30 and 82 MHz at tt, slow and fast, against 20 and 52 MHz for the differential loop. Their crossover is about a fifth lower than on the schematic, because the extracted wiring on each booster output and cascode gate (18 and 25 fF) adds to the 30 fF compensation. The planted fault startup_disconnected, which removes the bias generator's start-up device, fails bias_startup at every corner in the same run. The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
