@@ -10,18 +10,29 @@ CONFIGS      := $(wildcard signoff/*.toml)
 CONFIGS      := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT_CELLS := pemcas_core pemcas_cmfb
 LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/pemcas_*.tcl))
+OPENVAF      ?= openvaf
+MODEL        := build/model/pemcas_ota.osdi
 
 CROSSINGS_CONFIG  := crossings/pemcas_crossings.toml
 CROSSINGS_BENCHES := gain settle startup
 CROSSINGS_OPTIONS := -j 2 --samples 0
 CROSSINGS_RUNS    := build/crossings
 
-.PHONY: stage layout plot test pytest signoff pending layout-rules crossings clean
+.PHONY: stage model layout plot test pytest signoff pending layout-rules crossings clean
 
 # gain-of-two stage at typical, both modes, and its plot
-stage:
+stage: $(MODEL)
 	signoff sim signoff/pemcas.toml settle --corner tt
 	$(PYTHON) -m pemcas.plot build/signoff/pemcas.sim.settle/spec/settle doc/stage_tt.png
+
+# Verilog-A model, which every simulation of the sign-off loads
+model: $(MODEL)
+
+$(MODEL): model/pemcas_ota.va
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(OPENVAF) $< -o $@
+	@test -s $@ || { echo "no $@" >&2; exit 1; }
 
 # drawn blocks, from their Magic scripts
 layout: $(LAYOUTS)
@@ -48,7 +59,7 @@ test: pytest signoff layout-rules pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout $(MODEL)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -70,7 +81,7 @@ layout-rules:
 # shortest benches at the crossing corners, outside CI, and their table
 # signoff sim exits with 1 when a row misses, which the table records, and
 # with more than 1 when it cannot run.
-crossings:
+crossings: layout $(MODEL)
 	@corners="$$($(PYTHON) -m pemcas.crossings corners $(CROSSINGS_CONFIG))" || exit 1; \
 	for corner in $$corners; do \
 	  echo "== crossing $$corner"; \

@@ -218,7 +218,9 @@ def input_vdss(folder, prefix):
 # Benches
 # -----------------------------------------------------------------------------
 
-def settle_bench(folder):
+def settle_figures(folder):
+    """Settling times and the worst closed-loop gain of the two steps of a settle run."""
+    folder = Path(folder)
     timing = logged_values(folder, ["edge_first_s", "end_first_s", "edge_second_s", "end_second_s", "step_in_v"])
     data = read_table(folder / "settle.txt", ["v(outp)", "v(outn)"])
     time, output = data["time"], data["v(outp)"] - data["v(outn)"]
@@ -231,10 +233,17 @@ def settle_bench(folder):
         results.append(result)
         gains.append(closed_gain(result.final, sign * timing["step_in_v"]))
 
-    show("settle_first_ns", results[0].settle_s * 1e9)
-    show("settle_second_ns", results[1].settle_s * 1e9)
-    show("settle_ns", worst_settle(results) * 1e9)
-    show("closed_gain", worst_gain(gains, 2.0))
+    return {
+        "settle_first_ns": results[0].settle_s * 1e9,
+        "settle_second_ns": results[1].settle_s * 1e9,
+        "settle_ns": worst_settle(results) * 1e9,
+        "closed_gain": worst_gain(gains, 2.0),
+    }
+
+
+def settle_bench(folder):
+    for name, value in settle_figures(folder).items():
+        show(name, value)
 
 
 def gain_bench(folder):
