@@ -18,7 +18,12 @@ CROSSINGS_BENCHES := gain settle startup
 CROSSINGS_OPTIONS := -j 2 --samples 0
 CROSSINGS_RUNS    := build/crossings
 
-.PHONY: stage model layout plot test pytest signoff pending layout-rules crossings clean
+LINEARITY_CONFIG  := records/pemcas_linearity.toml
+LINEARITY_CORNERS := tt ss_cold
+LINEARITY_RUNS    := build/linearity
+LINEARITY_SIM      = signoff sim $(LINEARITY_CONFIG) linearity --corner CORNER --samples 0 -j 1 --out $(LINEARITY_RUNS)/CORNER
+
+.PHONY: stage model layout plot test pytest signoff pending layout-rules crossings linearity clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage: $(MODEL)
@@ -91,6 +96,16 @@ crossings: layout $(MODEL)
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	done
 	CROSSINGS_OPTIONS="$(CROSSINGS_OPTIONS)" $(PYTHON) -m pemcas.crossings table $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.md $(CROSSINGS_BENCHES)
+
+# long linearity record on the model, outside CI, and its table
+linearity: layout $(MODEL)
+	@for corner in $(LINEARITY_CORNERS); do \
+	  echo "== linearity $$corner"; \
+	  $(subst CORNER,$$corner,$(LINEARITY_SIM)); \
+	  status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	done
+	$(PYTHON) -m pemcas.linearity table $(LINEARITY_RUNS) doc/linearity.md "$(LINEARITY_SIM)" $(LINEARITY_CORNERS)
 
 clean:
 	rm -rf build spec

@@ -79,3 +79,24 @@ def test_deck_clock_and_sources_increase():
         values = [float(field) for field in line[line.index("pwl(") + 4:-1].split()]
         times = values[0::2]
         assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+
+
+def test_record_figures_read_each_once(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("".join(f"{name} = {index}.5\n" for index, (name, _) in enumerate(linearity.TABLE_FIGURES)))
+    figures = linearity.record_figures(log)
+    assert figures["thd_db"] == 0.5
+    assert figures["sweep_deviation_mv"] == len(linearity.TABLE_FIGURES) - 0.5
+
+
+@pytest.mark.parametrize("text", ["thd_db = -100\n", "thd_db = -100\nthd_db = -90\n"])
+def test_record_figures_refuse_missing_or_repeated(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(MeasurementError):
+        linearity.record_figures(log)
+
+
+def test_record_figures_refuse_missing_log(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        linearity.record_figures(tmp_path / "command.log")
