@@ -23,7 +23,7 @@ LINEARITY_CORNERS := tt ss_cold
 LINEARITY_RUNS    := build/linearity
 LINEARITY_SIM      = signoff sim $(LINEARITY_CONFIG) linearity --corner CORNER --samples 0 -j 1 --out $(LINEARITY_RUNS)/CORNER
 
-.PHONY: stage model layout plot test pytest signoff pending layout-rules crossings linearity clean
+.PHONY: stage model model-cards layout plot test pytest signoff pending layout-rules crossings linearity clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage: $(MODEL)
@@ -38,6 +38,14 @@ $(MODEL): model/pemcas_ota.va
 	@rm -f $@
 	$(OPENVAF) $< -o $@
 	@test -s $@ || { echo "no $@" >&2; exit 1; }
+
+# the model fitted at every corner, as cards for users of the model
+MODEL_CARDS_SIM := signoff sim signoff/pemcas.toml model --samples 0 -j 3 --out build/model_cards
+
+model-cards: layout $(MODEL)
+	$(MODEL_CARDS_SIM); status=$$?; if [ $$status -gt 1 ]; then exit $$status; fi
+	$(PYTHON) -m pemcas.model_bench cards build/model_cards model/cards "$(MODEL_CARDS_SIM)" \
+	  "$$($(PYTHON) -c 'from pemcas.crossings import commit_of; print(commit_of())')"
 
 # drawn blocks, from their Magic scripts
 layout: $(LAYOUTS)

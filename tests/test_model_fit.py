@@ -214,3 +214,18 @@ def test_bench_without_run_folder_exits_nonzero(tmp_path):
                             capture_output=True, text=True, cwd=model_bench.ROOT)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_cards_carry_their_origin(tmp_path):
+    run = tmp_path / "runs" / "spec" / "model" / "ss_hot_fast_1"
+    run.mkdir(parents=True)
+    (run / model_bench.MODEL_CARD).write_text(f".model {model_bench.MODEL_NAME} pemcas_ota\n+ gm_fast=1e-3\n")
+    assert model_bench.cards(tmp_path / "runs", tmp_path / "cards", "make model-cards", "abc1234") == 1
+    text = (tmp_path / "cards" / "pemcas_ota_ss_hot.sp").read_text()
+    assert "abc1234, corner ss_hot" in text
+    assert "+ gm_fast=1e-3" in text
+
+
+def test_cards_refuse_an_empty_run(tmp_path):
+    with pytest.raises(MeasurementError, match="no fitted card"):
+        model_bench.cards(tmp_path, tmp_path / "cards", "make model-cards", "abc1234")
