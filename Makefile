@@ -16,7 +16,14 @@ CROSSINGS_BENCHES := gain settle startup
 CROSSINGS_OPTIONS := -j 2 --samples 0
 CROSSINGS_RUNS    := build/crossings
 
-.PHONY: stage layout plot test pytest signoff pending layout-rules crossings clean
+DATASHEET_CONFIG  := signoff/pemcas.toml
+DATASHEET_BENCHES := settle gain loop swing startup noise
+DATASHEET_OPTIONS := --samples 0 -j 2
+DATASHEET_RUNS    := build/datasheet
+DATASHEET_TYPICAL := signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --corner tt $(DATASHEET_OPTIONS) --out $(DATASHEET_RUNS)/tt
+DATASHEET_SWING   := signoff sim $(DATASHEET_CONFIG) swing --corner ss_cold $(DATASHEET_OPTIONS) --out $(DATASHEET_RUNS)/ss_cold
+
+.PHONY: stage layout plot test pytest signoff pending layout-rules crossings datasheet clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage:
@@ -80,6 +87,18 @@ crossings:
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	done
 	CROSSINGS_OPTIONS="$(CROSSINGS_OPTIONS)" $(PYTHON) -m pemcas.crossings table $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.md $(CROSSINGS_BENCHES)
+
+# typical curves of the datasheet, from the extracted core and CMFB
+# The commit is read before the runs, because the plots rewrite files in doc/.
+# The swing rows are set at ss_cold, so the swing bench runs there as well.
+datasheet: layout plot
+	@commit="$$(git describe --always --dirty)" || exit 1; \
+	echo "== $(DATASHEET_TYPICAL)"; \
+	$(DATASHEET_TYPICAL) || exit 1; \
+	echo "== $(DATASHEET_SWING)"; \
+	$(DATASHEET_SWING) || exit 1; \
+	$(PYTHON) -m pemcas.datasheet --commit "$$commit" --typical "$(DATASHEET_TYPICAL)" \
+	  --swing "$(DATASHEET_SWING)" doc
 
 clean:
 	rm -rf build spec

@@ -24,6 +24,7 @@ SHORTED_DUMMY = "dummy at a row end, drain, gate and source on one net"
 OUTPUT_CM_BAND_V = 10e-3
 LEVEL_BAND_V = 20e-3
 SWING_MIN_VPP = 0.6
+SWING_MIN_GAIN_DB = 55.0
 LEVEL_TARGET_MV = 60.0
 
 # Start-up waveforms. The slow tail part conducts in both modes and shares
@@ -251,16 +252,23 @@ def gain_bench(folder):
     show("yield_56db", mismatch_pass(gain_db, margin.vsat * 1e3))
 
 
-def swing_bench(folder):
-    input_cm_error(folder)
+def swing_sweep(folder):
+    """Differential input, differential output and output common mode of both halves of the sweep, by input."""
     names = ["v(outp)", "v(outn)", "v(sump)", "v(sumn)"]
+    folder = Path(folder)
     low, high = read_table(folder / "swing_low.txt", names), read_table(folder / "swing_high.txt", names)
     data = {name: np.concatenate([low[name][:0:-1], high[name]]) for name in names}
     output = data["v(outp)"] - data["v(outn)"]
     output_cm = (data["v(outp)"] + data["v(outn)"]) / 2
     input_diff = data["v(sump)"] - data["v(sumn)"]
     order = np.argsort(input_diff)
-    result = swing(input_diff[order], output[order], 55.0, output_cm[order])
+    return input_diff[order], output[order], output_cm[order]
+
+
+def swing_bench(folder):
+    input_cm_error(folder)
+    input_diff, output, output_cm = swing_sweep(folder)
+    result = swing(input_diff, output, SWING_MIN_GAIN_DB, output_cm)
     show("swing_vpp", result.swing_vpp)
     show("swing_low_v", result.low)
     show("swing_high_v", result.high)
