@@ -120,6 +120,14 @@ make layout-rules
 
 `.ci/run` installs what the project uses (make from Debian, numpy, pytest and matplotlib from PyPI), checks that ngspice, Magic, KLayout, the KLayout Python and signoff are on the machine, and then calls `make test`.
 
+Another command draws the typical curves of the Pemcas datasheet.
+
+```
+make datasheet
+```
+
+It builds the layouts and their pictures, runs the settle, gain, loop, swing, startup and noise benches at tt and the swing bench at ss_cold with `signoff sim` under build/datasheet, two cores at a time, and then writes the curves into doc/ with pemcas/datasheet.py. Each picture names the command, the commit and the corner of its run. The target takes about 5 minutes.
+
 Another command runs the crossing corners, which CI never runs.
 
 ```

@@ -1,0 +1,192 @@
+# Pemcas datasheet
+
+Fully differential telescopic cascode OTA with gain-boosted NMOS cascodes, IHP SG13G2, sg13_lv devices.
+
+## 1 Description
+
+Pemcas is a fully differential telescopic cascode OTA that drives the gain-of-two switched-capacitor sampling stage of a sensor or audio front end. It runs from one supply of 1.08 to 1.32 V between -20 and 85 C and gives at least 68 dB of differential DC gain at every corner from a single stage. The output resistance is near gm·ro², so the load capacitance alone compensates the loop and no second pole is needed.
+
+Each NMOS cascode is regulated by a small folded-cascode booster that holds its source at the reference VDN, because the kit's NMOS devices reach a gm/gds of only 15 to 35 in the headroom that the stack leaves them. The PMOS side then sets the gain. Every bias margin follows the devices' saturation voltage plus 60 mV over temperature, and the output common mode is held at the centre of the output window by a common-mode feedback amplifier with a replica tail reference. A static pin (MODE) selects a fast tail current for 50 ns settling or a slow one for 200 ns settling at lower power.
+
+## 2 Block diagram
+
+The top level pemcas contains four blocks, each one SPICE subcircuit in its own file.
+
+```
+   IREF  MODE                                                  VDD
+    |     |                                                     |
+ +--v-----v-------+  TAIL                      +----------------+----------+
+ |  pemcas_tail   |--------------------------->|        pemcas_core        |
+ |  IREF mirror,  |  VBP (fixed load part) --->|  PMOS loads   <-----------+--- VCMFB ---+
+ |  fast and slow |  VBB, VBF (boosters) ----->|  PMOS cascodes <- VCP     |             |
+ |  legs on MODE  |  ICM ----------------+     |  NMOS cascodes <- boosters|             |
+ +----------------+  LEG --+             |     |  boosters hold the input  |             |
+                           |             |     |  drains at VDN            |             |
+                  +--------v---------+   |     |  NMOS input pair          |-OUTP, OUTN--+
+                  |   pemcas_bias    |   |     +-----^---------------------+             |
+                  |  self-biased     |   |           | INP, INN                          |
+                  |  margin levels,  |   |     +-----+-------------------------+         |
+                  |  VDN, VCP, VICM, |   +---->|        pemcas_cmfb            |<--------+
+                  |  VOCM, start-up  |-VOCM--->|  NMOS pairs against VOCM,     |
+                  +---------+--------+         |  replica tail reference       |
+                            +--> VDN, VCP,     +-------------------------------+
+                                 VICM (pin)
+```
+
+## 3 Pins
+
+The pins of the top level are listed in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| VSS | supply | ground |
+| INP, INN | input | summing nodes of the switched-capacitor stage |
+| OUTP, OUTN | output | differential output |
+| IREF | input | 10 uA reference current into the pin |
+| MODE | input | static CMOS level, high selects fast, a weak pull-down selects slow when the pin floats |
+| VICM | output | preferred input common mode, for the reset switches of the summing nodes |
+
+## 4 Operating conditions
+
+The conditions under which the characteristics of section 5 hold are given in the following table.
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V, 1.2 V typical |
+| Temperature | -20 to 85 C, 27 C typical |
+| Reference current IREF | 10 uA into the pin, from a current source with 1 Mohm and 0.5 pF to VDD |
+| MODE | static, tied to VDD or VSS through 1 kohm |
+| Load on each output | 1 pF cap_cmim to VSS, plus the 0.5 pF feedback capacitor and the reset switches of the application circuit |
+| Input common mode | VICM, applied by the reset switches of the summing nodes |
+| Output common mode | VOCM, set inside at the centre of the output window |
+
+The typical corner tt is the typical process at 1.2 V and 27 C. The four other corners are ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with the resistors, capacitors and bipolars of the matching wcs or bcs corner.
+
+## 5 Electrical characteristics
+
+The following table gives every row of the specification, of the locked limits and of the project's own sign-off configuration. Every figure comes from `signoff run signoff/pemcas.toml -j 6` at commit 3ab53cd, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. The one exception is mismatch_yield, which comes from `.ci/run` on a clean clone of commit 22b7b06 with the same netlists, after every node was given 1 Tohm to ground so that one mismatch sample finds its operating point. The worst case is taken over the five corners and both modes, and a row set at named corners is worst over those alone. Every row is met except model_settling, which waits for the Verilog-A model.
+
+| Row | Limit | Typical, fast | Typical, slow | Worst case | Source |
+|---|---|---|---|---|---|
+| function_tt, closed-loop gain at tt | 1.98 to 2.01 V/V | 1.9973 | 1.9983 | 1.9973, tt fast | extracted |
+| function, closed-loop gain | 1.98 to 2.01 V/V | 1.9973 | 1.9983 | 1.9953 to 1.9984 over the corners | extracted |
+| saturation_tt, least margin above vdss at tt | at least 50 mV | 59.9 mV | 61.1 mV | 59.9 mV, tt fast | extracted |
+| dc_gain, differential DC gain | at least 60 dB | 72.9 dB | 80.2 dB | 68.1 dB, ss_hot fast | extracted |
+| dm_phase_margin, differential loop | at least 60 deg | 85.1 deg | 86.2 deg | 84.7 deg, ff_cold fast | extracted |
+| cm_phase_margin, common-mode loop | at least 45 deg | 63.7 deg | 51.7 deg | 48.8 deg, ff_cold slow | extracted |
+| booster_phase_margin, least of the two boosters | at least 60 deg | 72.4 deg | 75.3 deg | 69.9 deg, ff_cold fast | extracted |
+| settling_fast, to 0.1 % after a 0.25 V step | at most 50 ns | 22.5 ns | – | 29.1 ns, ss_hot | extracted |
+| settling_slow, to 0.1 % after a 0.25 V step | at most 200 ns | – | 54.7 ns | 69.3 ns, ss_hot | extracted |
+| output_swing, above 55 dB, at ss_cold | at least 0.6 Vpp | – | – | 0.911 Vpp, ss_cold fast | extracted |
+| mismatch_yield, 56 dB and 50 mV margin, 40 samples at ss_cold and ss_hot | at least 0.95 | – | – | 0.975, ss_hot fast | extracted |
+| power_fast, at tt | at most 0.8 mW | 0.634 mW | – | 0.634 mW, tt | extracted |
+| startup_time, 1 and 100 us supply ramps | at most 20 us | 6.3 us | – | 15.4 us, ss_cold 100 us ramp | extracted |
+| startup_state, output common-mode error | at most 10 mV | 0.7 mV | – | 2.9 mV, ff_cold | extracted |
+| bias_startup (own row), TAIL and VDN at their levels | at most 20 us | 6.3 us | – | 15.4 us, ss_cold 100 us ramp | extracted |
+| output_swing_mismatch (own row), 40 samples at ss_cold | at least 0.95 | – | – | 1, both modes | extracted |
+| model_settling, model against transistors | at most 15 % | – | – | model not built, pending | model |
+| noise_fast (stretch), at 1 MHz, estimated from .noise | at most 12 nV/rtHz | 9.40 nV/rtHz | – | 11.16 nV/rtHz, ss_hot | extracted |
+| gain_typical (stretch), at tt | at least 66 dB | 72.9 dB | 80.2 dB | 72.9 dB, tt fast | extracted |
+| offset_sigma (stretch), untrimmed, 40 samples at tt | none | 1.03 mV | – | 1.03 mV, tt fast | extracted |
+
+The specification sets mismatch_yield on schematic transistors. The run drew its samples on the same netlists as every other row, with the core and the CMFB amplifier extracted and the tail and bias blocks schematic. On the 100 us ramp the bias and the output common mode have settled before the supply reaches 90 %, so the start-up time there is 0 and the typical figure is that of the 1 us ramp.
+
+## 6 Typical curves
+
+The curves below come from `make datasheet` at commit 9e33bb5, which runs `signoff sim signoff/pemcas.toml settle gain loop swing startup noise --corner tt --samples 0 -j 2 --out build/datasheet/tt` and `signoff sim signoff/pemcas.toml swing --corner ss_cold --samples 0 -j 2 --out build/datasheet/ss_cold`, and draws them with pemcas/datasheet.py. Both runs simulate the core and the CMFB amplifier from their extracted layouts and the tail and bias blocks from their schematics. Each figure names its run, commit and corner in small text at the bottom, and its figures at tt agree with those of section 5.
+
+![Step response](step_response.png)
+
+The step response of the gain-of-two stage at tt is shown for both modes and both signs of the 0.25 V differential output step, with the error from the final value on the right. The stage settles to 0.1 % in 22.5 ns in fast mode and 54.7 ns in slow mode.
+
+![Open-loop gain](open_loop_gain.png)
+
+The open-loop differential gain of the OTA in the amplify state at tt is 72.9 dB in fast mode and 80.2 dB in slow mode. The gain bench sweeps only 1 Hz to 1 kHz, where the phase has fallen by 1.3 and 8.3 degrees, so the response around crossover is given by the loop gains below.
+
+![Differential loop gain](loop_dm.png)
+
+The differential loop gain in the gain-of-two stage at tt, found by double injection at the OTA outputs, crosses unity at 51.6 MHz in fast mode and 19.9 MHz in slow mode with 85.1 and 86.2 degrees of phase margin.
+
+![Common-mode loop gain](loop_cm.png)
+
+The common-mode loop gain at tt, found by double injection at VCMFB, crosses unity at 16.3 MHz in fast mode and 7.2 MHz in slow mode with 63.7 and 51.7 degrees of phase margin.
+
+![Booster loop gains](loop_booster.png)
+
+The loop gains of the two NMOS cascode boosters at tt, found by double injection at the cascode gates with the other booster closed, cross unity at 81.6 MHz in fast mode and 30.1 MHz in slow mode with at least 72.4 degrees of phase margin. The two sides lie on top of each other.
+
+![Gain against output](gain_output.png)
+
+The incremental differential gain is plotted against the differential output at the nominal output common mode, at tt and at ss_cold, where the specification sets the swing row. The gain stays above 55 dB over 0.911 Vpp at ss_cold and 0.992 Vpp at tt in fast mode, and over 1.014 and 1.086 Vpp in slow mode.
+
+![Start-up](startup.png)
+
+The supply, the output common mode and VOCM are shown at tt under supply ramps of 1 us and 100 us from 0 V, with the stage held in reset in fast mode. On the 1 us ramp the outputs sit near VDD until the bias comes up, and the output common mode comes within 10 mV of VOCM 6.3 us after the supply reaches 90 %. On the 100 us ramp it follows VOCM before the ramp ends.
+
+![Input-referred noise](noise.png)
+
+The input-referred noise density in the amplify state at tt in fast mode, estimated from .noise, is 9.40 nV/rtHz at 1 MHz. The white floor is 7.7 nV/rtHz, and the flicker noise equals it near 500 kHz.
+
+## 7 Application circuit
+
+Pemcas is characterised in the gain-of-two switched-capacitor stage of the testbench. Its parts are listed in the following table.
+
+| Part | Value | Device |
+|---|---|---|
+| sampling capacitor, each side | 1 pF, from SP or SN to the summing node | two 0.5 pF cap_cmim units, 18.26 by 18.26 um |
+| feedback capacitor, each side | 0.5 pF, from the summing node to the opposite output | one cap_cmim unit, 18.26 by 18.26 um |
+| load, each output | 1 pF to VSS | cap_cmim, 25.82 by 25.82 um |
+| summing-node reset, each side | transmission gate to VICM | sg13_lv_pmos 16 by 0.25 um, 4 fingers, with sg13_lv_nmos 4 by 0.13 um |
+| output reset | transmission gate from OUTP to OUTN | sg13_lv_pmos 16 by 0.13 um, 4 fingers, with sg13_lv_nmos 8 by 0.13 um, 2 fingers |
+| wire loads | 10 fF on each summing node, output and VICM, 5 fF on SP and SN | kit wire-load capacitors |
+
+The gain is set by the ratio of the sampling to the feedback capacitor, and both are made from one 0.5 pF unit, so the ratio is exact. The reset gates are PMOS-led, because at 1.08 V the NMOS half barely conducts near 0.6 V.
+
+The timing and the source of the settle testbench are given in the following table.
+
+| Signal | Value |
+|---|---|
+| RST, RSTB | complementary, 100 ns reset, 0.2 ns edges, driven through 100 ohm |
+| gap from the end of reset to the source edge | 5 ns |
+| amplify phase | 400 ns in fast mode, 1.6 us in slow mode |
+| source on SP and SN | half the supply, stepped by 62.5 mV per side in opposite directions with 1 ns edges, through 500 ohm each |
+| differential output step | 0.25 V, once of each sign |
+
+During reset the summing nodes are held at VICM and the outputs are shorted together. After the reset gates open, the source step on the sampling capacitors appears at the output multiplied by two.
+
+## 8 MODE use and recovery
+
+This section will describe how MODE is used and how the OTA recovers after MODE changes while it runs.
+
+## 9 Model
+
+This section will describe the Verilog-A model of Pemcas and how it compares with the transistors.
+
+## 10 Layout
+
+The core and the CMFB amplifier are drawn in Magic from the kit's device generators and simulated from their extracted layouts, while the tail mirror and the bias generator are schematic with the kit's wire-load capacitors. In the core the input pair is twenty 3.5 um fingers in one palindromic row with dummies on TAIL at both ends, and the loads are interdigitated about one centroid. In the CMFB amplifier the pair tails and the replica tail share one array about one centroid, and the difference pairs are interdigitated with a dummy at each end.
+
+![Layout of pemcas_core](pemcas_core_layout.png)
+
+![Layout of pemcas_cmfb](pemcas_cmfb_layout.png)
+
+The pictures come from `make plot`, with wells, implants and labels hidden. The results of `signoff run signoff/pemcas_core.toml -j 2` and `signoff run signoff/pemcas_cmfb.toml -j 2` at commit 3ab53cd are given in the following table.
+
+| Check | pemcas_core | pemcas_cmfb |
+|---|---|---|
+| DRC, the kit's KLayout decks | no violation | no violation |
+| LVS | match | match |
+| area | 14,234 um2, 110.9 by 128.4 um | 8,475.3 um2, 73.1 by 115.9 um |
+| supply current, fast mode | 317.4 to 324.5 uA at rest | 54.6 to 56.7 uA at balance |
+| LU.b and wide-metal spacing, `make layout-rules` | no violation | no violation |
+
+## 11 Limitations
+
+The noise figures are estimates from .noise at the operating point of the amplify state, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. The kT/C noise that the reset phase leaves on the capacitors is not part of the figure.
+
+The offset is untrimmed, since the OTA has no trim, and is given as the sigma of 40 mismatch samples at tt in fast mode.
+
+The CMFB difference pairs are plain pairs in moderate inversion and were not widened. At ss_cold in fast mode the output common mode moved 19.0 mV at the 55 dB ends of the swing against a design budget of 15 mV, in the schematic run at commit bdefe28. The swing run of section 6, with the core and the CMFB amplifier extracted, gives 13.0 mV at the same corner. The row output_swing_mismatch still holds 40 of 40 samples in both modes.
+
+The recovery after a MODE change while running is not measured yet, and the Verilog-A model is not built, so model_settling stands as pending.
