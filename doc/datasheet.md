@@ -171,7 +171,7 @@ The core and the CMFB amplifier are drawn in Magic from the kit's device generat
 
 ![Layout of pemcas_cmfb](pemcas_cmfb_layout.png)
 
-The pictures come from `make plot`, with wells, implants and labels hidden. The results of `signoff run signoff/pemcas_core.toml -j 2` and `signoff run signoff/pemcas_cmfb.toml -j 2` at commit 3ab53cd are given in the following table.
+The pictures come from `make plot`, with wells, implants and labels hidden. The results of `signoff run signoff/pemcas_core.toml -j 2` and `signoff run signoff/pemcas_cmfb.toml -j 2` at commit 3ab53cd and of `make layout-rules` are given in the following table.
 
 | Check | pemcas_core | pemcas_cmfb |
 |---|---|---|
