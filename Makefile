@@ -23,7 +23,14 @@ LINEARITY_CORNERS := tt ss_cold
 LINEARITY_RUNS    := build/linearity
 LINEARITY_SIM      = signoff sim $(LINEARITY_CONFIG) linearity --corner CORNER --samples 0 -j 1 --out $(LINEARITY_RUNS)/CORNER
 
-.PHONY: stage model model-cards layout plot test pytest signoff pending layout-rules crossings linearity clean
+DATASHEET_CONFIG  := signoff/pemcas.toml
+DATASHEET_BENCHES := settle gain loop swing startup noise
+DATASHEET_OPTIONS := --samples 0 -j 2
+DATASHEET_RUNS    := build/datasheet
+DATASHEET_TYPICAL := signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --corner tt $(DATASHEET_OPTIONS) --out $(DATASHEET_RUNS)/tt
+DATASHEET_SWING   := signoff sim $(DATASHEET_CONFIG) swing --corner ss_cold $(DATASHEET_OPTIONS) --out $(DATASHEET_RUNS)/ss_cold
+
+.PHONY: stage model model-cards layout plot test pytest signoff pending layout-rules crossings linearity datasheet clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage: $(MODEL)
@@ -114,6 +121,18 @@ linearity: layout $(MODEL)
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	done
 	$(PYTHON) -m pemcas.linearity table $(LINEARITY_RUNS) doc/linearity.md "$(LINEARITY_SIM)" $(LINEARITY_CORNERS)
+
+# typical curves of the datasheet, from the extracted core and CMFB
+# The commit is read before the runs, because the plots rewrite files in doc/.
+# The swing rows are set at ss_cold, so the swing bench runs there as well.
+datasheet: layout plot $(MODEL)
+	@commit="$$(git describe --always --dirty)" || exit 1; \
+	echo "== $(DATASHEET_TYPICAL)"; \
+	$(DATASHEET_TYPICAL) || exit 1; \
+	echo "== $(DATASHEET_SWING)"; \
+	$(DATASHEET_SWING) || exit 1; \
+	$(PYTHON) -m pemcas.datasheet --commit "$$commit" --typical "$(DATASHEET_TYPICAL)" \
+	  --swing "$(DATASHEET_SWING)" doc
 
 clean:
 	rm -rf build spec
