@@ -50,9 +50,9 @@ $(MODEL): model/pemcas_ota.va
 MODEL_CARDS_SIM := signoff sim signoff/pemcas.toml model --samples 0 -j 3 --out build/model_cards
 
 model-cards: layout $(MODEL)
-	$(MODEL_CARDS_SIM); status=$$?; if [ $$status -gt 1 ]; then exit $$status; fi
-	$(PYTHON) -m pemcas.model_bench cards build/model_cards model/cards "$(MODEL_CARDS_SIM)" \
-	  "$$($(PYTHON) -c 'from pemcas.crossings import commit_of; print(commit_of())')"
+	@commit="$$($(PYTHON) -c 'from pemcas.crossings import commit_of; print(commit_of())')" || exit 1; \
+	$(MODEL_CARDS_SIM); status=$$?; if [ $$status -gt 1 ]; then exit $$status; fi; \
+	$(PYTHON) -m pemcas.model_bench cards build/model_cards model/cards "$(MODEL_CARDS_SIM)" "$$commit"
 
 # drawn blocks, from their Magic scripts
 layout: $(LAYOUTS)
@@ -114,13 +114,14 @@ crossings: layout $(MODEL)
 
 # long linearity record on the model, outside CI, and its table
 linearity: layout $(MODEL)
-	@for corner in $(LINEARITY_CORNERS); do \
+	@commit="$$($(PYTHON) -c 'from pemcas.crossings import commit_of; print(commit_of())')" || exit 1; \
+	for corner in $(LINEARITY_CORNERS); do \
 	  echo "== linearity $$corner"; \
 	  $(subst CORNER,$$corner,$(LINEARITY_SIM)); \
 	  status=$$?; \
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
-	done
-	$(PYTHON) -m pemcas.linearity table $(LINEARITY_RUNS) doc/linearity.md "$(LINEARITY_SIM)" $(LINEARITY_CORNERS)
+	done; \
+	$(PYTHON) -m pemcas.linearity table $(LINEARITY_RUNS) doc/linearity.md "$(LINEARITY_SIM)" "$$commit" $(LINEARITY_CORNERS)
 
 # typical curves of the datasheet, from the extracted core and CMFB
 # The commit is read before the runs, because the plots rewrite files in doc/.

@@ -152,7 +152,7 @@ def commit_of():
         return done.stdout.strip()
 
     commit = git("rev-parse", "--short=7", "HEAD")
-    changed = git("status", "--porcelain", "--", "circuits", "benches", "pemcas", "signoff", "crossings")
+    changed = git("status", "--porcelain", "--", "circuits", "benches", "pemcas", "signoff", "crossings", "model", "records")
     return commit + (" with uncommitted changes" if changed else "")
 
 
