@@ -25,6 +25,7 @@ MODES = {"fast": 1, "slow": 0}
 MODEL_CARD = "pemcas_ota_fit.sp"
 MODEL_NAME = "pemcas_ota_fit"
 LOG = "run.log"
+MESSAGES = "run.err"
 
 # test amplitudes of the characterisation decks
 OUTPUT_CURRENT_A = 1.0
@@ -62,15 +63,18 @@ def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(text)
-    with open(folder / LOG, "w") as log:
+
+    # Messages go to their own file, because ngspice writes them unbuffered
+    # and they would split the figures' lines in the log.
+    with open(folder / LOG, "w") as log, open(folder / MESSAGES, "w") as messages:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    output = (folder / LOG).read_text(errors="replace")
+                                stderr=messages, stdin=subprocess.DEVNULL).returncode
     if status != 0:
         raise MeasurementError(f"ngspice exited with {status} in {folder}")
-    failure = FAILURE.search(output)
-    if failure:
-        raise MeasurementError(f"{folder / LOG}: {failure.group(0).strip()}")
+    for name in (LOG, MESSAGES):
+        failure = FAILURE.search((folder / name).read_text(errors="replace"))
+        if failure:
+            raise MeasurementError(f"{folder / name}: {failure.group(0).strip()}")
     return folder
 
 
