@@ -24,7 +24,7 @@ LINEARITY_RUNS    := build/linearity
 LINEARITY_SIM      = signoff sim $(LINEARITY_CONFIG) linearity --corner CORNER --samples 0 -j 1 --out $(LINEARITY_RUNS)/CORNER
 
 DATASHEET_CONFIG  := signoff/pemcas.toml
-DATASHEET_BENCHES := settle gain loop swing startup noise
+DATASHEET_BENCHES := settle gain loop swing startup noise model
 DATASHEET_OPTIONS := --samples 0 -j 2
 DATASHEET_RUNS    := build/datasheet
 DATASHEET_TYPICAL := signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --corner tt $(DATASHEET_OPTIONS) --out $(DATASHEET_RUNS)/tt

@@ -28,11 +28,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 NETLISTS      = "core and CMFB extracted, tail and bias schematic"
 EXTRACTED     = ("pemcas_core", "pemcas_cmfb")
-TYPICAL_BENCH = ("settle", "gain", "loop", "swing", "startup", "noise")
+TYPICAL_BENCH = ("settle", "gain", "loop", "swing", "startup", "noise", "model")
 VALUE_OPTIONS = ("-D", "-j", "--out", "--corner", "--samples", "--at", "--seed")
 
 MODES  = (("fast_1", "fast"), ("fast_0", "slow"))
-COLORS = {"fast": "C0", "slow": "C1"}
+# the model bench's two stage runs, in fast mode
+MODEL_STAGES = (("transistors", "stage_transistor"), ("model", "stage_model"))
+
+COLORS = {"fast": "C0", "slow": "C1", "transistors": "C0", "model": "C3"}
 RAMPS = (("ramp_us_1", "1 us ramp"), ("ramp_us_100", "100 us ramp"))
 LOOPS = {
     "dm":     differential_loop,
@@ -229,6 +232,7 @@ def collect(typical, swing_run, root=ROOT):
                     for run in (typical, swing_run) for point, label in MODES},
         "startup": {label: startup_waveforms(at("startup", point)) for point, label in RAMPS},
         "noise":   noise_density(at("noise", "fast_1")),
+        "model":   {label: step_response(at("model", "fast_1") / stage) for label, stage in MODEL_STAGES},
     }
 
 
@@ -268,7 +272,7 @@ def legend(axis, **options):
     axis.legend(fontsize=6.5, **options)
 
 
-def step_figure(steps, lines, path):
+def step_figure(steps, lines, path, title="Step response of the gain-of-two stage, 0.25 V differential output step"):
     figure, axes = new_figure(1, 2)
     output_axis, error_axis = axes[0]
     for label, mode_steps in steps.items():
@@ -288,7 +292,7 @@ def step_figure(steps, lines, path):
     label_axes(error_axis, "time from the source edge (ns)", "error from final value (%)")
     legend(output_axis, loc="center right")
     legend(error_axis, loc="upper right", title="settling to 0.1 %", title_fontsize=6.5)
-    finish(figure, "Step response of the gain-of-two stage, 0.25 V differential output step", lines, path)
+    finish(figure, title, lines, path)
 
 
 def open_loop_figure(curves, lines, path):
@@ -380,6 +384,8 @@ def draw(curves, typical, swing_run, commit, output, root=ROOT):
     swing_figure(curves["swing"], note_lines([typical, swing_run], commit, root), output / "gain_output.png")
     startup_figure(curves["startup"], lines, output / "startup.png")
     noise_figure(curves["noise"], lines, output / "noise.png")
+    step_figure(curves["model"], lines, output / "model_step.png",
+                "Fast-mode step of the gain-of-two stage, transistors and fitted model")
 
 
 # =============================================================================

@@ -11,7 +11,7 @@ from pemcas import datasheet
 from pemcas.post_loop import loop_figures
 from pemcas.waveform import MeasurementError
 
-TYPICAL = ("signoff sim case.toml settle gain loop swing startup noise --corner tt --samples 0 -j 2 "
+TYPICAL = ("signoff sim case.toml settle gain loop swing startup noise model --corner tt --samples 0 -j 2 "
            "--out runs/tt")
 SWING   = "signoff sim case.toml swing --corner=ss_cold --samples 0 -j 2 --out runs/ss_cold"
 CONFIG  = """
@@ -34,7 +34,7 @@ GAIN_DC    = 1000.0
 POLE_HZ    = 1e3
 PEAK_V     = 0.6
 PNGS       = ["step_response.png", "open_loop_gain.png", "loop_dm.png", "loop_cm.png", "loop_booster.png",
-              "gain_output.png", "startup.png", "noise.png"]
+              "gain_output.png", "startup.png", "noise.png", "model_step.png"]
 
 
 def write_table(path, names, columns):
@@ -119,6 +119,10 @@ def root(tmp_path, cases):
     for ramp in ("ramp_us_1", "ramp_us_100"):
         startup_run(point(tmp_path, "tt", "startup", ramp))
     noise_run(point(tmp_path, "tt", "noise", "fast_1"))
+    model = point(tmp_path, "tt", "model", "fast_1")
+    for stage, tau in (("stage_transistor", TAU_S), ("stage_model", 1.1 * TAU_S)):
+        (model / stage).mkdir()
+        settle_run(model / stage, tau)
     (tmp_path / "doc").mkdir()
     return tmp_path
 
@@ -134,7 +138,7 @@ def run_main(root):
 
 def test_parse_run_reads_both_option_forms():
     typical, swing = datasheet.parse_run(TYPICAL), datasheet.parse_run(SWING)
-    assert typical.benches == ("settle", "gain", "loop", "swing", "startup", "noise")
+    assert typical.benches == ("settle", "gain", "loop", "swing", "startup", "noise", "model")
     assert (typical.corner, str(typical.folder), str(typical.config)) == ("tt", "runs/tt", "case.toml")
     assert (swing.benches, swing.corner, str(swing.folder)) == (("swing",), "ss_cold", "runs/ss_cold")
 
