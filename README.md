@@ -4,7 +4,7 @@ Pemcas is a fully differential telescopic cascode OTA on IHP SG13G2 sg13_lv devi
 
 Each NMOS cascode is regulated by a small folded-cascode booster that holds its source at the reference VDN, because the kit's NMOS devices reach gm/gds of only 15 to 35 where the stack lets them work. The PMOS side then sets the gain. Every bias margin follows the devices' saturation voltage plus 60 mV over temperature, and the output common mode is held at the centre of the output window.
 
-This release meets every row of the specification over the five corners, both modes and the fixed-seed mismatch run, with the core and the CMFB amplifier drawn in Magic and simulated from their extracted layouts, except model_settling, which waits for the Verilog-A model. Every part not built yet stands in signoff/pending.
+This release meets every row of the specification over the five corners, both modes and the fixed-seed mismatch run, with the core and the CMFB amplifier drawn in Magic and simulated from their extracted layouts, and the Verilog-A model fitted at each corner settles within 7.7 % of the transistors. The datasheet is doc/datasheet.md. What is still open stands in signoff/pending.
 
 ## 1 Block diagram
 
@@ -44,34 +44,37 @@ The top-level ports are listed in the following table.
 
 ## 2 Results
 
-Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 6` at commit 3ab53cd, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. Nothing is modelled yet. The results are summarised in the following table.
+Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 5` at commit 6709903, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. The model rows compare the Verilog-A model, fitted at each corner from block runs of the same netlists, with those transistors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. The results are summarised in the following table.
 
-| Row | Limit | tt fast | tt slow | Worst, where | Status |
-|---|---|---|---|---|---|
-| function_tt, closed-loop gain | 1.98 to 2.01 V/V | 1.9973 | 1.9983 | | met |
-| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.9953 and 1.9984 | met |
-| saturation_tt | at least 50 mV | 59.9 | 61.1 | | met |
-| dc_gain | at least 60 dB | 72.9 | 80.2 | 68.1, ss_hot fast | met |
-| dm_phase_margin | at least 60 deg | 85.1 | 86.2 | 84.7, ff_cold fast | met |
-| cm_phase_margin | at least 45 deg | 63.7 | 51.7 | 48.8, ff_cold slow | met |
-| booster_phase_margin | at least 60 deg | 72.4 | 75.3 | 69.9, ff_cold fast | met |
-| settling_fast | at most 50 ns | 22.5 | | 29.1, ss_hot | met |
-| settling_slow | at most 200 ns | | 54.7 | 69.3, ss_hot | met |
-| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0.911, ss_cold fast | met |
-| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 0.975, ss_hot fast (see below) | met |
-| power_fast | at most 0.8 mW | 0.634 | | | met |
-| startup_time, 1 and 100 us ramps | at most 20 us | 6.3 | | 15.4, ss_cold 100 us ramp | met |
-| startup_state | at most 10 mV | 0.7 | | 2.9, ff_cold | met |
-| bias_startup (own row) | at most 20 us | 6.3 | | 15.4, ss_cold 100 us ramp | met |
-| output_swing_mismatch (own row, ss_cold, 40 samples) | at least 0.95 | | | 1, both modes | met |
-| model_settling | at most 15 % | | | model not built | pending |
-| noise_fast (stretch, from .noise) | at most 12 nV/rtHz | 9.40 | | 11.16, ss_hot | met |
-| gain_typical (stretch) | at least 66 dB | 72.9 | 80.2 | | met |
-| offset_sigma (stretch, 40 samples) | none | 1.03 mV | | | measured |
+| Row | Limit | tt fast | tt slow | Worst, where | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt, closed-loop gain | 1.98 to 2.01 V/V | 1.9973 | 1.9983 | | extracted | met |
+| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.9953 and 1.9984 | extracted | met |
+| saturation_tt | at least 50 mV | 59.9 | 61.1 | | extracted | met |
+| dc_gain | at least 60 dB | 72.9 | 80.2 | 68.1, ss_hot fast | extracted | met |
+| dm_phase_margin | at least 60 deg | 85.1 | 86.2 | 84.7, ff_cold fast | extracted | met |
+| cm_phase_margin | at least 45 deg | 63.7 | 51.7 | 48.8, ff_cold slow | extracted | met |
+| booster_phase_margin | at least 60 deg | 72.4 | 75.3 | 69.9, ff_cold fast | extracted | met |
+| settling_fast | at most 50 ns | 22.5 | | 29.1, ss_hot | extracted | met |
+| settling_slow | at most 200 ns | | 54.7 | 69.3, ss_hot | extracted | met |
+| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0.911, ss_cold fast | extracted | met |
+| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 0.975, ss_hot fast | extracted core and CMFB | met |
+| power_fast | at most 0.8 mW | 0.634 | | | extracted | met |
+| startup_time, 1 and 100 us ramps | at most 20 us | 6.3 | | 15.4, ss_cold 100 us ramp | extracted | met |
+| startup_state | at most 10 mV | 0.7 | | 2.9, ff_cold | extracted | met |
+| bias_startup (own row) | at most 20 us | 6.3 | | 15.4, ss_cold 100 us ramp | extracted | met |
+| output_swing_mismatch (own row, ss_cold, 40 samples) | at least 0.95 | | | 1, both modes | extracted | met |
+| model_settling, fast mode | at most 15 % | 6.8 | | 7.6, ff_hot | model against extracted | met |
+| model_fast_settling (own row) | at most 50 ns | 24.0 | | 29.6, ss_hot | model | met |
+| noise_fast (stretch, from .noise) | at most 12 nV/rtHz | 9.40 | | 11.16, ss_hot | extracted | met |
+| gain_typical (stretch) | at least 66 dB | 72.9 | 80.2 | | extracted | met |
+| offset_sigma (stretch, 40 samples) | none | 1.03 mV | | | extracted | measured |
 
-In that run one mismatch sample of the gain bench (ss_cold fast, sample 34) found no operating point, so signoff reported mismatch_yield as not measured. The sample converges once every node has 1 Tohm to ground (ngspice's rshunt, 1 pA at 1 V against the megaohms of the outputs), which signoff/pemcas.toml now sets for every run. `.ci/run` on a clean clone of commit 22b7b06 with an empty HOME repeated the whole sign-off with it: every figure of the table came out the same, and mismatch_yield was 40 of 40 at ss_cold in both modes and at ss_hot slow, and 39 of 40 at ss_hot fast, where the least margin of any device in the one failing sample is 47.7 mV. That run took 994 s on 8 cores.
+The specification sets mismatch_yield on schematic transistors; signoff draws the samples on the same netlists as every other row, so the core and the CMFB amplifier are extracted there too. In the one failing sample of 40 at ss_hot fast the least margin of any device was 47.7 mV in `.ci/run` at commit 22b7b06, with the same circuits. The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 30 and 82 MHz at tt, slow and fast, against 20 and 52 MHz for the differential loop.
 
-The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 30 and 82 MHz at tt, slow and fast, against 20 and 52 MHz for the differential loop. Their crossover is about a fifth lower than on the schematic, because the extracted wiring on each booster output and cascode gate (18 and 25 fF) adds to the 30 fF compensation. The planted fault startup_disconnected, which removes the bias generator's start-up device, fails bias_startup at every corner in the same run. The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
+The model bench fits the model from block runs at the corner, runs the gain-of-two stage on the model and on the transistors in fast mode, and prints both settling times. At tt the model settles in 24.0 ns against 22.5 ns, and at ss_hot in 29.6 ns against 29.1 ns. The fit, the model's equations and the cards for every corner are described in section 9 of the datasheet.
+
+Two planted circuit faults are run by the same sign-off. startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 

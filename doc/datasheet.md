@@ -161,7 +161,51 @@ This section will describe how MODE is used and how the OTA recovers after MODE 
 
 ## 9 Model
 
-This section will describe the Verilog-A model of Pemcas and how it compares with the transistors.
+The Verilog-A model pemcas_ota (model/pemcas_ota.va) has the pins of the top level and one parameter set for each mode. The level of MODE selects between the sets through ½(1 + tanh((V(MODE) − VDD/2)/20 mV)), so a change of MODE moves every parameter at once and smoothly. The model uses only ddt and continuous functions, and OpenVAF compiles it at build time (`make model`, which writes build/model/pemcas_ota.osdi).
+
+Each side of the model obeys the following equations, where vid is V(INP) − V(INN), V is the side's output voltage and Vcm the mean of the two outputs.
+
+```
+i    = isr · tanh(gm · vid / (2 · isr))                 input pair, slew limited
+i2   = i / (1 + s · tau2)                               second pole
+ecm  = (Vcm − vocm) / (1 + s · taucm)                   CM error, lagged
+±i2  = cout · dV/dt + (V − vocm)/rout + gcm · ecm + iclip(V)
+iclip = gclip · vclip · (exp((V − vhi)/vclip) − exp((vlo − V)/vclip))
+gclip = 2 · gm / 10^(55/20) − 2 / rout
+```
+
+The DC gain is gm·rout, and at vhi or vlo the clip conductance brings the gain to 55 dB, which is how the specification defines the swing. Each input has cin to VSS, VICM is a source of vicm behind rvicm, IREF and MODE load their pins with riref and rmode, and the supply draws idd once VDD is above 0.9 V.
+
+The model bench (`python3 -m pemcas.model_bench`, bench model of signoff/pemcas.toml) fits every parameter at the corner that it is given, from short runs of the transistors with pemcas_core and pemcas_cmfb extracted. The runs and the parameters that they give are listed in the following table, with the values of the fast and slow sets at tt.
+
+| Parameter | Meaning | Fitted from | tt fast | tt slow |
+|---|---|---|---|---|
+| gm | differential transconductance | open-loop gain over output impedance at 1 kHz | 2.078 mS | 0.765 mS |
+| rout | output resistance of one side | output impedance, differential current into the outputs, at 1 kHz | 2.12 Mohm | 13.4 Mohm |
+| cout | output capacitance of one side | output admittance, 3 to 100 MHz | 379 fF | 348 fF |
+| tau2 | second pole | phase of gm(f) up to 45 degrees of lag | 0.224 ns (711 MHz) | 0.438 ns (364 MHz) |
+| cin | input capacitance of one side | input admittance, 3 to 100 MHz | 355 fF | 285 fF |
+| isr | slew current of one side | held-output DC sweep of vid from -0.4 to 0.4 V, tanh fit | 124.8 uA | 33.8 uA |
+| vhi, vlo | output levels where the gain is 55 dB | held-output DC sweep of the output, gain curve fit | 0.937, 0.417 V | 0.955, 0.402 V |
+| vclip | softness of the clip | the same fit | 23.1 mV | 16.8 mV |
+| gcm, taucm | CM loop transconductance and pole | CM output impedance, CM current into the outputs | 340 uS, 9.8 ns | 124 uS, 20.5 ns |
+| vocm | output common mode at rest | operating point | 0.677 V | 0.678 V |
+| vicm | VICM at rest | operating point | 0.524 V | 0.466 V |
+| idd | supply current less IREF | operating point | 517 uA | 183 uA |
+
+The output impedance is found by injecting a differential current into the outputs and removing the part that reaches the inputs through the loop that holds the DC point, so no run relies on that loop being open. The outputs of the DC sweeps are held at the free output common mode, so the CMFB amplifier stays at its own balance. The sweep moves both outputs apart, which sees both swing limits together, so the model's limits are set symmetric about vocm and give the same differential gain curve.
+
+The bench then runs the gain-of-two stage of section 7 twice, with the transistors and with the fitted model, in fast mode, and compares the settling times. The results are given in the following table. ROWS_PLACEHOLDER
+
+The row model_fast_settling holds the model's settling to the specification's 50 ns, so a fault that slows the fast mode moves a figure of the model. The planted fault mode_phase_swapped, which drives the gate switch of the tail's fast fingers from the wrong phase of MODE, leaves fast mode with the slow currents, and the fitted model then settles in 47.5 to 71.9 ns over the five corners, past 50 ns at four of them and within 7.5 % of the patched transistors (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied).
+
+### 9.1 Use
+
+A deck loads the compiled model with `osdi build/model/pemcas_ota.osdi` in its .spiceinit, or `pre_osdi` in its .control section, and includes one card of model/cards, which `make model-cards` writes for each of the five corners. Each card holds the model line pemcas_ota_fit and a subcircuit pemcas with the pins of the top level, so a deck that instantiates pemcas runs on the model unchanged. The card and the kit's corner of the switches and capacitors around it must be the same corner.
+
+### 9.2 Linearity on the model
+
+Records too long for CI use the model. LINEARITY_PLACEHOLDER
 
 ## 10 Layout
 
