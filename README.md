@@ -107,10 +107,11 @@ The pictures come from `make plot`, which runs layout/plot_layout.py on the buil
 
 ## 4 Use
 
-Three commands cover normal work. The first runs the gain-of-two stage at typical in both modes and writes doc/stage_tt.png. The second builds the drawn blocks' GDS under build/gds. The third runs the tests as CI does: pytest, then the layouts, then `signoff run` on every configuration in signoff/, then the layout rules below, then prints signoff/pending.
+Four commands cover normal work. The first runs the gain-of-two stage at typical in both modes and writes doc/stage_tt.png. The second compiles the Verilog-A model with OpenVAF into build/model/pemcas_ota.osdi, which every simulation of the sign-off loads. The third builds the drawn blocks' GDS under build/gds. The fourth runs the tests as CI does: pytest, then the model and the layouts, then `signoff run` on every configuration in signoff/, then the layout rules below, then prints signoff/pending.
 
 ```
 make stage
+make model
 make layout
 make test
 ```
@@ -121,7 +122,7 @@ A further command measures two layout rules of the kit on the built GDS of pemca
 make layout-rules
 ```
 
-`.ci/run` installs what the project uses (make from Debian, numpy, pytest and matplotlib from PyPI), checks that ngspice, Magic, KLayout, the KLayout Python and signoff are on the machine, and then calls `make test`.
+`.ci/run` installs what the project uses (make from Debian, numpy, scipy, pytest and matplotlib from PyPI), checks that ngspice, OpenVAF, Magic, KLayout, the KLayout Python and signoff are on the machine, and then calls `make test`.
 
 Another command draws the typical curves of the Pemcas datasheet.
 
@@ -129,7 +130,16 @@ Another command draws the typical curves of the Pemcas datasheet.
 make datasheet
 ```
 
-It builds the layouts and their pictures, runs the settle, gain, loop, swing, startup and noise benches at tt and the swing bench at ss_cold with `signoff sim` under build/datasheet, two cores at a time, and then writes the curves into doc/ with pemcas/datasheet.py. Each picture names the command, the commit and the corner of its run. The target takes about 5 minutes.
+It builds the layouts and their pictures, runs the settle, gain, loop, swing, startup, noise and model benches at tt and the swing bench at ss_cold with `signoff sim` under build/datasheet, two cores at a time, and then writes the curves into doc/ with pemcas/datasheet.py. Each picture names the command, the commit and the corner of its run. The target takes about 5 minutes.
+
+Two commands use the model for what is too long for CI, and neither runs in CI.
+
+```
+make model-cards
+make linearity
+```
+
+The first runs the model bench at the five corners and writes one card of fitted parameters for each into model/cards, for decks that run the stage on the model. The second fits the model at tt and ss_cold as the model bench does, runs 305 clock cycles of the gain-of-two stage on it, a coherent sine of 0.6 Vpp and an amplitude sweep up to 1.2 Vpp, and writes the THD, the SFDR and the deviations from a straight line into doc/linearity.md with its command and commit.
 
 Another command runs the crossing corners, which CI never runs.
 
@@ -141,17 +151,19 @@ It runs the gain, settle and startup benches once at each corner that crossings/
 
 ## 5 Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, Magic 8.3 with the kit's magicrc for the layouts, KLayout 0.30 for the layout pictures, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the EXTBlock step of the layouts, the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
+The project needs ngspice 45 with the kit's OSDI models, OpenVAF for the Verilog-A model, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy and scipy, Magic 8.3 with the kit's magicrc for the layouts, KLayout 0.30 for the layout pictures, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the EXTBlock step of the layouts, the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
 
 ## 6 Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | the four blocks and the top level, hand-written SPICE |
-| benches/ | the stage subcircuit and one ngspice deck for each bench |
+| benches/ | the stage subcircuit and one ngspice deck for each bench, and in benches/model/ the characterisation decks of the model bench |
+| model/ | the Verilog-A model pemcas_ota and, in model/cards, its fitted parameters at each corner, generated by `make model-cards` |
 | layout/ | the Magic script of each drawn block, the EXTBlock step and the layout plot script |
 | pemcas/ | measurements in Python, run after the decks, and the layout rule script |
 | tests/ | pytest cases, with the project's own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing corners, run by `make crossings` and never by CI |
-| doc/ | the design review table, the notes on design failures and the generated plots |
+| records/ | configurations of the records that use the model or run long, never run by CI |
+| doc/ | the datasheet, the design review table, the notes on design failures, the generated plots and the records |
