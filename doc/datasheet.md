@@ -65,7 +65,7 @@ The typical corner tt is the typical process at 1.2 V and 27 C. The four other c
 
 ## 5 Electrical characteristics
 
-The following table gives every row of the specification, of the locked limits and of the project's own sign-off configuration. Every figure comes from `signoff run signoff/pemcas.toml -j 6` at commit 3ab53cd, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. The one exception is mismatch_yield, which comes from `.ci/run` on a clean clone of commit 22b7b06 with the same netlists, after every node was given 1 Tohm to ground so that one mismatch sample finds its operating point. The worst case is taken over the five corners and both modes, and a row set at named corners is worst over those alone. Every row is met except model_settling, which waits for the Verilog-A model.
+The following table gives every row of the specification, of the locked limits and of the project's own sign-off configuration. Every figure comes from `signoff run signoff/pemcas.toml -j 5` at commit 6709903, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. The model rows compare the Verilog-A model, fitted at each corner from block runs of those netlists, with the same transistors (section 9). The worst case is taken over the five corners and both modes, and a row set at named corners is worst over those alone. Every row is met.
 
 | Row | Limit | Typical, fast | Typical, slow | Worst case | Source |
 |---|---|---|---|---|---|
@@ -79,13 +79,14 @@ The following table gives every row of the specification, of the locked limits a
 | settling_fast, to 0.1 % after a 0.25 V step | at most 50 ns | 22.5 ns | – | 29.1 ns, ss_hot | extracted |
 | settling_slow, to 0.1 % after a 0.25 V step | at most 200 ns | – | 54.7 ns | 69.3 ns, ss_hot | extracted |
 | output_swing, above 55 dB, at ss_cold | at least 0.6 Vpp | – | – | 0.911 Vpp, ss_cold fast | extracted |
-| mismatch_yield, 56 dB and 50 mV margin, 40 samples at ss_cold and ss_hot | at least 0.95 | – | – | 0.975, ss_hot fast | extracted |
+| mismatch_yield, 56 dB and 50 mV margin, 40 samples at ss_cold and ss_hot | at least 0.95 | – | – | 0.975, ss_hot fast | extracted core and CMFB |
 | power_fast, at tt | at most 0.8 mW | 0.634 mW | – | 0.634 mW, tt | extracted |
 | startup_time, 1 and 100 us supply ramps | at most 20 us | 6.3 us | – | 15.4 us, ss_cold 100 us ramp | extracted |
 | startup_state, output common-mode error | at most 10 mV | 0.7 mV | – | 2.9 mV, ff_cold | extracted |
 | bias_startup (own row), TAIL and VDN at their levels | at most 20 us | 6.3 us | – | 15.4 us, ss_cold 100 us ramp | extracted |
 | output_swing_mismatch (own row), 40 samples at ss_cold | at least 0.95 | – | – | 1, both modes | extracted |
-| model_settling, model against transistors | at most 15 % | – | – | model not built, pending | model |
+| model_settling, model against transistors, fast mode | at most 15 % | 6.8 % | – | 7.6 %, ff_hot | model against extracted |
+| model_fast_settling (own row), settling of the model, fast mode | at most 50 ns | 24.0 ns | – | 29.6 ns, ss_hot | model |
 | noise_fast (stretch), at 1 MHz, estimated from .noise | at most 12 nV/rtHz | 9.40 nV/rtHz | – | 11.16 nV/rtHz, ss_hot | extracted |
 | gain_typical (stretch), at tt | at least 66 dB | 72.9 dB | 80.2 dB | 72.9 dB, tt fast | extracted |
 | offset_sigma (stretch), untrimmed, 40 samples at tt | none | 1.03 mV | – | 1.03 mV, tt fast | extracted |
@@ -94,7 +95,7 @@ The specification sets mismatch_yield on schematic transistors. The run drew its
 
 ## 6 Typical curves
 
-The curves below come from `make datasheet` at commit 9e33bb5, which runs `signoff sim signoff/pemcas.toml settle gain loop swing startup noise --corner tt --samples 0 -j 2 --out build/datasheet/tt` and `signoff sim signoff/pemcas.toml swing --corner ss_cold --samples 0 -j 2 --out build/datasheet/ss_cold`, and draws them with pemcas/datasheet.py. Both runs simulate the core and the CMFB amplifier from their extracted layouts and the tail and bias blocks from their schematics. Each figure names its run, commit and corner in small text at the bottom, and its figures at tt agree with those of section 5.
+The curves below come from `make datasheet` at commit 2c16530, which runs `signoff sim signoff/pemcas.toml settle gain loop swing startup noise model --corner tt --samples 0 -j 2 --out build/datasheet/tt` and `signoff sim signoff/pemcas.toml swing --corner ss_cold --samples 0 -j 2 --out build/datasheet/ss_cold`, and draws them with pemcas/datasheet.py. Both runs simulate the core and the CMFB amplifier from their extracted layouts and the tail and bias blocks from their schematics. Each figure names its run, commit and corner in small text at the bottom, and its figures at tt agree with those of section 5.
 
 ![Step response](step_response.png)
 
@@ -195,7 +196,21 @@ The model bench (`python3 -m pemcas.model_bench`, bench model of signoff/pemcas.
 
 The output impedance is found by injecting a differential current into the outputs and removing the part that reaches the inputs through the loop that holds the DC point, so no run relies on that loop being open. The outputs of the DC sweeps are held at the free output common mode, so the CMFB amplifier stays at its own balance. The sweep moves both outputs apart, which sees both swing limits together, so the model's limits are set symmetric about vocm and give the same differential gain curve.
 
-The bench then runs the gain-of-two stage of section 7 twice, with the transistors and with the fitted model, in fast mode, and compares the settling times. The results are given in the following table. ROWS_PLACEHOLDER
+The bench then runs the gain-of-two stage of section 7 twice, with the transistors and with the fitted model, in fast mode, and compares the settling times. The results of `make model-cards` at commit 2c16530, which runs `signoff sim signoff/pemcas.toml model --samples 0 -j 3 --out build/model_cards`, are given in the following table. The transistor figures are those of the extracted core and CMFB, and they equal the settle bench's fast-mode figures of section 5.
+
+| Corner | Model, settling to 0.1 % | Transistors, settling to 0.1 % | settle_error_pct, limit 15 % |
+|---|---|---|---|
+| tt | 24.0 ns | 22.5 ns | 6.8 % |
+| ss_cold | 24.9 ns | 23.5 ns | 5.9 % |
+| ss_hot | 29.6 ns | 29.1 ns | 1.6 % |
+| ff_cold | 19.7 ns | 18.4 ns | 7.0 % |
+| ff_hot | 23.6 ns | 21.9 ns | 7.6 % |
+
+The model settles 0.5 to 1.7 ns later than the transistors at every corner. At tt the fitted tanh gives 1 to 2 % less current than the held-output sweep of the transistors at the 60 to 80 mV that the step first puts across the inputs. The transistors also show a slow tail near 0.002 % of the step after 40 ns, far inside the 0.1 % band, which the model does not have.
+
+![Model and transistors](model_step.png)
+
+The fast-mode step at tt is shown on the transistors and on the model fitted at tt, from the model bench run of `make datasheet` (section 6).
 
 The row model_fast_settling holds the model's settling to the specification's 50 ns, so a fault that slows the fast mode moves a figure of the model. The planted fault mode_phase_swapped, which drives the gate switch of the tail's fast fingers from the wrong phase of MODE, leaves fast mode with the slow currents, and the fitted model then settles in 47.5 to 71.9 ns over the five corners, past 50 ns at four of them and within 7.5 % of the patched transistors (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied).
 
@@ -205,7 +220,14 @@ A deck loads the compiled model with `osdi build/model/pemcas_ota.osdi` in its .
 
 ### 9.2 Linearity on the model
 
-Records too long for CI use the model. LINEARITY_PLACEHOLDER
+Records too long for CI use the model. `make linearity` fits the model at tt and at ss_cold as the model bench does and runs the gain-of-two stage on it for 305 clock cycles in fast mode, with a 100 ns reset and a 200 ns amplify phase: 256 cycles of a coherent sine (13 periods, 0.6 Vpp differential at the output, the specification's swing) and 49 cycles of an amplitude sweep up to 1.2 Vpp, past the model's swing limits. Each output sample is the mean of the last 10 ns of its amplify phase. The results of `signoff sim records/pemcas_linearity.toml linearity --corner CORNER --samples 0 -j 1 --out build/linearity/CORNER` at commit 038f7b7 are given in the following table, and doc/linearity.md, which the target writes, holds the same figures.
+
+| Corner | THD, 0.6 Vpp sine | SFDR, 0.6 Vpp sine | Largest deviation from a line, within 0.6 Vpp | Largest deviation from a line, within 1.2 Vpp |
+|---|---|---|---|---|
+| tt | -105.7 dB | 106.3 dB | 0.0025 mV | 2.09 mV |
+| ss_cold | -85.4 dB | 85.5 dB | 0.029 mV | 6.28 mV |
+
+These are figures of the model, whose only nonlinearities are the tanh input stage and the output clip fitted to the transistors' gain curve. The transistors' distortion from charge injection of the reset switches is in the record, because the switches are the kit's devices, but the distortion of the transistors' own output stage is only as good as the fitted gain curve, and no transistor run of the same length was made.
 
 ## 10 Layout
 
@@ -233,4 +255,4 @@ The offset is untrimmed, since the OTA has no trim, and is given as the sigma of
 
 The CMFB difference pairs are plain pairs in moderate inversion and were not widened. At ss_cold in fast mode the output common mode moved 19.0 mV at the 55 dB ends of the swing against a design budget of 15 mV, in the schematic run at commit bdefe28. The swing run of section 6, with the core and the CMFB amplifier extracted, gives 13.0 mV at the same corner. The row output_swing_mismatch still holds 40 of 40 samples in both modes.
 
-The recovery after a MODE change while running is not measured yet, and the Verilog-A model is not built, so model_settling stands as pending.
+The model carries no noise, offset or mismatch, no supply rejection, and neither the start-up of the bias nor the transient after a change of MODE, in which it moves to the other parameter set at once. Its swing limits are symmetric about vocm, which gives the differential gain curve of the transistors but not a common-mode excursion near a rail. It was compared with the transistors in fast mode at every corner (section 9) and in slow mode at tt and ss_hot, where it settled in 58.5 and 71.9 ns against 54.7 and 69.3 ns, 6.9 and 3.7 % (`signoff sim signoff/pemcas.toml model --corner tt,ss_hot --at fast=0 --samples 0 -j 2` at commit 038f7b7).
