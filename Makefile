@@ -16,7 +16,11 @@ CROSSINGS_BENCHES := gain settle startup
 CROSSINGS_OPTIONS := -j 2 --samples 0
 CROSSINGS_RUNS    := build/crossings
 
-.PHONY: stage layout plot test pytest signoff pending layout-rules crossings clean
+RECORDS_CONFIG    := records/pemcas_records.toml
+MODE_CORNERS      := tt ss_cold ss_hot
+MODE_RUNS         := build/mode_change
+
+.PHONY: stage layout plot test pytest signoff pending layout-rules crossings mode-change clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage:
@@ -80,6 +84,20 @@ crossings:
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	done
 	CROSSINGS_OPTIONS="$(CROSSINGS_OPTIONS)" $(PYTHON) -m pemcas.crossings table $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.md $(CROSSINGS_BENCHES)
+
+# recovery after a MODE change while the stage runs, outside CI, and its table
+# signoff sim exits with 0 when a stretch row misses and with 1 when a run
+# gives no value, which the table then refuses. More than 1 is a failure.
+mode-change: layout
+	@for corner in $(MODE_CORNERS); do \
+	  echo "== mode change $$corner"; \
+	  signoff sim $(RECORDS_CONFIG) mode_change --corner $$corner --samples 0 -j 2 \
+	    --out $(MODE_RUNS)/$$corner; \
+	  status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	done
+	$(PYTHON) -m pemcas.mode_change_table $(MODE_RUNS) doc/mode_change.md $(MODE_CORNERS)
+	@cat doc/mode_change.md
 
 clean:
 	rm -rf build spec
