@@ -6,7 +6,7 @@
 .include ../circuits/pemcas.sp
 
 .param start_fast = 1
-.param cycles_before = 4
+.param cycles_before = 8
 .param cycles_after  = 24
 .param treset  = 100n
 .param tgap    = 5n

@@ -96,7 +96,7 @@ def state_lines(corner, results):
         after, reference = results[start], results[1 - start]
         output = [(after[f"steady_{sign}_v"] - reference[f"before_{sign}_v"]) * 1e6 for sign in ("up", "down")]
         nodes = [(after[f"{name}_after_v"] - reference[f"{name}_before_v"]) * 1e3 for name in BIAS_NODES]
-        lines.append(f"| {corner} | {reached} | " + " | ".join(f"{value:+.1f}" for value in output) + " | "
+        lines.append(f"| {corner} | {reached} | " + " | ".join(f"{value:+.0f}" for value in output) + " | "
                      + " | ".join(f"{value:+.3f}" for value in nodes) + " |")
     return lines
 
@@ -157,7 +157,8 @@ def document(runs, corners, commit):
         "",
         "Each time runs from the MODE edge to the end of the first amplify phase from which on the node, taken "
         "as its mean over the last 20 ns of each phase, stays within 1 mV of its steady value. The clocks move "
-        "these nodes by more than 1 mV within a cycle, so the times come in steps of one cycle, "
+        "TAIL, VCMFB and VICM by more than 1 mV within a cycle, so every node is taken at the ends of the "
+        "phases and the times come in steps of one cycle, "
         f"{cycle * 1e6:.3f} us.",
         "",
         f"| Corner | Change | {node_heads} |",
@@ -173,7 +174,7 @@ def document(runs, corners, commit):
         "|---" * (4 + len(BIAS_NODES)) + "|",
         *states,
         "",
-        f"Each run took {min(cpu):.0f} to {max(cpu):.0f} s of ngspice analysis time on one core.",
+        f"Each run took {min(cpu):.0f} to {max(cpu):.0f} s by ngspice's own analysis timer, one core a run.",
         "",
     ]
     return "\n".join(text)

@@ -9,14 +9,15 @@ import shutil
 import numpy as np
 import pytest
 
-from pemcas import mode_change
+from pemcas import mode_change, mode_change_table
 from pemcas.mode_change import amplify_phases, node_settle, recovery
+from pemcas.runlog import logged_value
 from pemcas.waveform import MeasurementError
 
 FIRST_EDGE = 105e-9
 CYCLE      = 507e-9
 AMPLIFY    = 400e-9
-BEFORE     = 4
+BEFORE     = 8
 STEP_V     = 0.25
 TAU        = 5e-9
 NODES      = ["v(outp)", "v(outn)", *mode_change.BIAS_NODES.values()]
@@ -72,7 +73,7 @@ def geometric_errors(count, first, ratio, start):
 
 def test_phases_alternate_in_sign():
     phases, _ = timing(after=2)
-    assert [phase.sign for phase in phases] == [1, -1, 1, -1, 1, -1, 1]
+    assert [phase.sign for phase in phases] == [1, -1] * 5 + [1]
     assert phases[3].edge == pytest.approx(FIRST_EDGE + 3 * CYCLE)
     assert phases[3].end - phases[3].edge == pytest.approx(AMPLIFY)
 
@@ -257,14 +258,22 @@ def test_bias_node_still_moving():
 # Bench
 # =============================================================================
 
+def deck_timing(folder):
+    """Amplify phases and MODE edge as the deck printed them."""
+    value = {name: logged_value(folder, name)
+             for name in ("mode_edge_s", "first_edge_s", "cycle_s", "amplify_s", "cycle_count")}
+    phases = amplify_phases(value["first_edge_s"], value["cycle_s"], value["amplify_s"], value["cycle_count"])
+    return phases, value["mode_edge_s"]
+
+
 @pytest.fixture
 def run(tmp_path, cases):
     """A run folder with the deck's log and a synthetic waveform of a known recovery."""
-    shutil.copy(cases / "mode_change" / "run.log", tmp_path / "run.log")
-    phases, edge = timing(after=24)
-    assert edge == pytest.approx(2.333e-6)
+    shutil.copy(cases / "mode_change" / "run_start_fast_1.log", tmp_path / "run.log")
+    phases, edge = deck_timing(tmp_path)
+    cut = next(index for index, phase in enumerate(phases) if phase.end > edge)
     time = sample_times(phases)
-    output = step_train(time, phases, geometric_errors(len(phases), 0.02, 0.5, start=BEFORE))
+    output = step_train(time, phases, geometric_errors(len(phases), 0.02, 0.5, start=cut))
     columns = [time, STEP_V + output / 2, STEP_V - output / 2]
     columns += [bias_node(time, edge, 0.52, 0.47, 1e-6)] * len(mode_change.BIAS_NODES)
     rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns))
@@ -331,3 +340,72 @@ def test_bench_refuses_a_run_too_short(run, monkeypatch, capsys):
 
 def test_bench_takes_no_arguments(capsys):
     assert mode_change.main(["settle"]) == 2
+
+
+# =============================================================================
+# Table of the runs
+# =============================================================================
+
+@pytest.fixture
+def runs(tmp_path, cases):
+    """Runs at two corners from the logs of one real pair of runs at tt."""
+    for corner in ("tt", "ss_hot"):
+        for start in (0, 1):
+            folder = tmp_path / corner / "spec" / "mode_change" / f"{corner}_start_fast_{start}"
+            folder.mkdir(parents=True)
+            shutil.copy(cases / "mode_change" / f"run_start_fast_{start}.log", folder / "run.log")
+            shutil.copy(cases / "mode_change" / f"post_start_fast_{start}.log", folder / "post.log")
+    return tmp_path
+
+
+def test_table_of_known_runs(runs, cases):
+    text = mode_change_table.document(runs, ["tt", "ss_hot"], "abc1234")
+    post = figures((cases / "mode_change" / "post_start_fast_1.log").read_text())
+    assert f"--corner CORNER --samples 0 -j 2 --out {runs}/CORNER` at commit abc1234." in text
+    phases, edge = deck_timing(runs / "tt" / "spec" / "mode_change" / "tt_start_fast_1")
+    cut = next(index for index, phase in enumerate(phases) if phase.end > edge)
+    assert f"1 ns edge 200 ns into amplify phase {cut + 1}, and {len(phases) - cut - 1} cycles follow" in text
+    assert "disturbs nothing reads 0.200 us" in text and "only that phase reads 0.707 us" in text
+    rows = [line for line in text.splitlines() if line.startswith("| ss_hot | fast to slow | ")]
+    assert rows[0].split(" | ")[2:4] == [f"{post['recovery_us']:.3f}", f"{post['cycles_lost']:.0f}"]
+    assert rows[1].split(" | ")[2] == f"{post['tail_settle_us']:.3f}"
+    assert len([line for line in text.splitlines() if line.startswith("| tt | ")]) == 6
+
+
+def test_state_after_the_change_against_the_other_run(runs, cases):
+    text = mode_change_table.document(runs, ["tt"], "abc1234")
+    slow = figures((cases / "mode_change" / "post_start_fast_0.log").read_text())
+    fast = figures((cases / "mode_change" / "post_start_fast_1.log").read_text())
+    line = next(line for line in text.splitlines() if line.startswith("| tt | fast | "))
+    cells = line.strip("| ").split(" | ")
+    assert float(cells[2]) == pytest.approx((slow["steady_up_v"] - fast["before_up_v"]) * 1e6, abs=0.6)
+    assert float(cells[4]) == pytest.approx((slow["tail_after_v"] - fast["tail_before_v"]) * 1e3, abs=6e-4)
+
+
+def test_table_refuses_a_missing_direction(runs):
+    shutil.rmtree(runs / "ss_hot" / "spec" / "mode_change" / "ss_hot_start_fast_0")
+    with pytest.raises(MeasurementError, match="not both"):
+        mode_change_table.document(runs, ["tt", "ss_hot"], "abc1234")
+
+
+def test_table_refuses_a_run_whose_post_failed(runs):
+    path = runs / "tt" / "spec" / "mode_change" / "tt_start_fast_1" / "post.log"
+    path.write_text("error: the last 3 cycles of sign -1 disagree\n")
+    with pytest.raises(MeasurementError, match="prints recovery_us 0 times"):
+        mode_change_table.document(runs, ["tt"], "abc1234")
+
+
+def test_table_refuses_a_run_without_its_analysis_time(runs):
+    path = runs / "tt" / "spec" / "mode_change" / "tt_start_fast_0" / "run.log"
+    path.write_text(re.sub(r"(?m)^Total analysis time.*\n", "", path.read_text()))
+    with pytest.raises(MeasurementError, match="analysis time 0 times"):
+        mode_change_table.document(runs, ["tt"], "abc1234")
+
+
+def test_table_refuses_a_missing_corner(runs):
+    with pytest.raises(MeasurementError, match="no runs of mode_change at ss_cold"):
+        mode_change_table.document(runs, ["ss_cold"], "abc1234")
+
+
+def test_table_command_needs_a_corner():
+    assert mode_change_table.main(["build/mode_change", "doc/mode_change.md"]) == 2

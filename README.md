@@ -128,6 +128,14 @@ make crossings
 
 It runs the gain, settle and startup benches once at each corner that crossings/pemcas_crossings.toml adds to the sign-off configuration, two cores at a time unless CROSSINGS_OPTIONS says otherwise, and writes doc/crossings.md with each corner, bench, row, value and result and the commit that made them. The corners are the fast process at 85 C and 1.08 V, the skewed processes sf and fs at -20 C and 85 C at 1.08 V, where the stack has the least headroom, and the slow and fast processes with the passives of the opposite corner at both temperature ends. These three benches are the shortest that show each block failing. The gain bench lists every device's saturation margin and the margin levels of the bias generator, the settle bench runs the whole stage with its CMFB loop, and the startup bench is the only one that starts the bias generator.
 
+A last command measures how the gain-of-two stage recovers when MODE changes while it runs, which CI never runs either.
+
+```
+make mode-change
+```
+
+It runs the mode_change bench of records/pemcas_records.toml at tt, ss_cold and ss_hot, starting in each mode, two cores at a time, and writes doc/mode_change.md with the recovery time, the error of the first phase after the change, the phases lost and the settling times of the bias nodes, and the commit that made them. The configuration includes the sign-off configuration and adds only stretch rows, so it gates nothing, and `make signoff` never reads it.
+
 ## 5 Tools
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, Magic 8.3 with the kit's magicrc for the layouts, KLayout 0.30 for the layout pictures, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the EXTBlock step of the layouts, the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
@@ -143,4 +151,5 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 | tests/ | pytest cases, with the project's own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing corners, run by `make crossings` and never by CI |
+| records/ | measured records outside the sign-off, run by `make mode-change` and never by CI |
 | doc/ | the design review table, the notes on design failures and the generated plots |
