@@ -56,8 +56,8 @@ The plan was reviewed against the specification before design work, and each fin
    * - R9
      - A MODE change while running leaves the outputs at a rail for about 1 us, and a floating MODE leaves the switches half on.
      - minor
-     - A weak pull-down (0.15 um by 10 um) selects slow when MODE floats. The recovery time after a MODE change is not measured yet and stands on the pending list.
-     - pending: mode_change
+     - A weak pull-down (0.15 um by 10 um) selects slow when MODE floats. A change while the stage runs spoils only the amplify phase that it cuts, by up to 12.9 % at ss_hot from slow to fast, and the first phase after the following reset ends within 0.055 % of its steady value at tt, ss_cold and ss_hot in both directions, so the recovery is 0.707 us from the edge. TAIL is the slowest bias node, within 1 mV after at most 2.74 us (``make mode-change`` at commit 746d6ca).
+     - mode_change bench, stretch records at tt, ss_cold and ss_hot, outside CI
    * - R10
      - An input pair at L of 1 um has 0.45 to 1 pF of gate, which lowers the feedback factor.
      - minor
