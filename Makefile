@@ -30,7 +30,11 @@ DATASHEET_RUNS    := build/datasheet
 DATASHEET_TYPICAL := signoff sim $(DATASHEET_CONFIG) $(DATASHEET_BENCHES) --corner tt $(DATASHEET_OPTIONS) --out $(DATASHEET_RUNS)/tt
 DATASHEET_SWING   := signoff sim $(DATASHEET_CONFIG) swing --corner ss_cold $(DATASHEET_OPTIONS) --out $(DATASHEET_RUNS)/ss_cold
 
-.PHONY: stage model model-cards layout plot test pytest signoff pending layout-rules crossings linearity datasheet clean
+RECORDS_CONFIG    := records/pemcas_records.toml
+MODE_CORNERS      := tt ss_cold ss_hot
+MODE_RUNS         := build/mode_change
+
+.PHONY: stage model model-cards layout plot test pytest signoff pending layout-rules crossings linearity mode-change datasheet clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage: $(MODEL)
@@ -134,6 +138,20 @@ datasheet: layout plot $(MODEL)
 	$(DATASHEET_SWING) || exit 1; \
 	$(PYTHON) -m pemcas.datasheet --commit "$$commit" --typical "$(DATASHEET_TYPICAL)" \
 	  --swing "$(DATASHEET_SWING)" doc
+
+# recovery after a MODE change while the stage runs, outside CI, and its table
+# signoff sim exits with 0 when a stretch row misses and with 1 when a run
+# gives no value, which the table then refuses. More than 1 is a failure.
+mode-change: layout $(MODEL)
+	@for corner in $(MODE_CORNERS); do \
+	  echo "== mode change $$corner"; \
+	  signoff sim $(RECORDS_CONFIG) mode_change --corner $$corner --samples 0 -j 2 \
+	    --out $(MODE_RUNS)/$$corner; \
+	  status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	done
+	$(PYTHON) -m pemcas.mode_change_table $(MODE_RUNS) doc/mode_change.md $(MODE_CORNERS)
+	@cat doc/mode_change.md
 
 clean:
 	rm -rf build spec
