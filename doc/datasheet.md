@@ -158,7 +158,25 @@ During reset the summing nodes are held at VICM and the outputs are shorted toge
 
 ## 8 MODE use and recovery
 
-This section will describe how MODE is used and how the OTA recovers after MODE changes while it runs.
+MODE is a static pin. Driven to VDD, through 1 kohm or less, it selects the fast currents, and driven to VSS or left open it selects the slow ones, since a weak pull-down of about 0.5 Mohm holds an open pin low. The two modes at tt are compared in the following table, from the settle bench of the `make datasheet` run of section 6.
+
+| Mode | MODE | Settling to 0.1 % at tt | Worst settling | Power at tt |
+|---|---|---|---|---|
+| fast | VDD | 22.5 ns | 29.1 ns, ss_hot | 0.634 mW |
+| slow | VSS or open | 54.7 ns | 69.3 ns, ss_hot | 0.234 mW |
+
+A change of MODE moves the tail, the booster legs, LEG and the fixed loads, each at its own speed, and the bias generator follows LEG. `make mode-change` runs the gain-of-two stage with 100 ns resets and 400 ns amplify phases, changes MODE with a 1 ns edge 200 ns into an amplify phase, and keeps clocking for 24 more cycles, at tt, ss_cold and ss_hot in both directions. The results of `signoff sim records/pemcas_records.toml mode_change --corner CORNER --samples 0 -j 2 --out build/mode_change/CORNER` at commit 746d6ca, with the core and the CMFB amplifier extracted, are given in the following table, and doc/mode_change.md holds the whole record.
+
+| Corner | Change | Error of the cut phase | Error of the next phase | Recovery from the edge | TAIL within 1 mV |
+|---|---|---|---|---|---|
+| tt | slow to fast | -0.19 % | -0.011 % | 0.707 us | 1.72 us |
+| tt | fast to slow | +0.55 % | -0.005 % | 0.707 us | 2.23 us |
+| ss_cold | slow to fast | -4.2 % | -0.0003 % | 0.707 us | 1.72 us |
+| ss_cold | fast to slow | +0.52 % | -0.054 % | 0.707 us | 2.23 us |
+| ss_hot | slow to fast | -12.9 % | +0.036 % | 0.707 us | 2.23 us |
+| ss_hot | fast to slow | +0.59 % | -0.014 % | 0.707 us | 2.74 us |
+
+The recovery is longer than one reset phase. The amplify phase in which MODE changes is wrong by up to 12.9 %, and at the slow corners the output common mode swings from about 0.26 to 0.97 V during it. The first amplify phase after the next reset ends within 0.1 % of its steady value at every corner and in both directions, although TAIL takes up to 2.7 us to come within 1 mV of its final level. The user must therefore discard the sample of the amplify phase in which MODE changes, and the sample after the next reset is valid. A change during a reset phase or a pause was not run. Once the change has settled, the outputs and the bias nodes agree within 4 uV with a run that started in the new mode, so the bias comes to no other state.
 
 ## 9 Model
 
@@ -253,6 +271,6 @@ The noise figures are estimates from .noise at the operating point of the amplif
 
 The offset is untrimmed, since the OTA has no trim, and is given as the sigma of 40 mismatch samples at tt in fast mode.
 
-The CMFB difference pairs are plain pairs in moderate inversion and were not widened. At ss_cold in fast mode the output common mode moved 19.0 mV at the 55 dB ends of the swing against a design budget of 15 mV, in the schematic run at commit bdefe28. The swing run of section 6, with the core and the CMFB amplifier extracted, gives 13.0 mV at the same corner. The row output_swing_mismatch still holds 40 of 40 samples in both modes.
+The CMFB difference pairs are plain pairs in moderate inversion and were not widened into the ratioed multi-tanh pairs that the design plan calls for. At ss_cold in fast mode the output common mode moved 19.0 mV at the 55 dB ends of the swing against the plan's budget of 15 mV, in the schematic run at commit bdefe28, and 13.0 mV in the swing run of section 6 with the core and the CMFB amplifier extracted. The row output_swing_mismatch still holds 40 of 40 samples in both modes.
 
 The model carries no noise, offset or mismatch, no supply rejection, and neither the start-up of the bias nor the transient after a change of MODE, in which it moves to the other parameter set at once. Its swing limits are symmetric about vocm, which gives the differential gain curve of the transistors but not a common-mode excursion near a rail. It was compared with the transistors in fast mode at every corner (section 9) and in slow mode at tt and ss_hot, where it settled in 58.5 and 71.9 ns against 54.7 and 69.3 ns, 6.9 and 3.7 % (`signoff sim signoff/pemcas.toml model --corner tt,ss_hot --at fast=0 --samples 0 -j 2` at commit 038f7b7).
