@@ -72,6 +72,8 @@ Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 5` at
 
 The specification sets mismatch_yield on schematic transistors; signoff draws the samples on the same netlists as every other row, so the core and the CMFB amplifier are extracted there too. In the one failing sample of 40 at ss_hot fast the least margin of any device was 47.7 mV in `.ci/run` at commit 22b7b06, with the same circuits. The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 30 and 82 MHz at tt, slow and fast, against 20 and 52 MHz for the differential loop.
 
+A change of MODE while the stage runs spoils the amplify phase that it cuts, by up to 12.9 % at ss_hot from slow to fast, and the first phase after the next reset is right to 0.1 % at tt, ss_cold and ss_hot in both directions (`make mode-change` at commit 746d6ca, extracted), so the recovery takes 0.707 us from the edge, longer than one reset phase, and the cut sample must be discarded. Section 8 of the datasheet gives the figures.
+
 The model bench fits the model from block runs at the corner, runs the gain-of-two stage on the model and on the transistors in fast mode, and prints both settling times. At tt the model settles in 24.0 ns against 22.5 ns, and at ss_hot in 29.6 ns against 29.1 ns. The fit, the model's equations and the cards for every corner are described in section 9 of the datasheet.
 
 Two planted circuit faults are run by the same sign-off. startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.

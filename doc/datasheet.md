@@ -6,7 +6,7 @@ Fully differential telescopic cascode OTA with gain-boosted NMOS cascodes, IHP S
 
 Pemcas is a fully differential telescopic cascode OTA that drives the gain-of-two switched-capacitor sampling stage of a sensor or audio front end. It runs from one supply of 1.08 to 1.32 V between -20 and 85 C and gives at least 68 dB of differential DC gain at every corner from a single stage. The output resistance is near gm·ro², so the load capacitance alone compensates the loop and no second pole is needed.
 
-Each NMOS cascode is regulated by a small folded-cascode booster that holds its source at the reference VDN, because the kit's NMOS devices reach a gm/gds of only 15 to 35 in the headroom that the stack leaves them. The PMOS side then sets the gain. Every bias margin follows the devices' saturation voltage plus 60 mV over temperature, and the output common mode is held at the centre of the output window by a common-mode feedback amplifier with a replica tail reference. A static pin (MODE) selects a fast tail current for 50 ns settling or a slow one for 200 ns settling at lower power.
+Each NMOS cascode is regulated by a small folded-cascode booster that holds its source at the reference VDN, because the kit's NMOS devices reach a gm/gds of only 15 to 35 in the headroom that the stack leaves them. The PMOS side then sets the gain. Every bias margin follows the devices' saturation voltage plus 60 mV over temperature, and the output common mode is held at the centre of the output window by a common-mode feedback amplifier with a replica tail reference. A static pin (MODE) selects a fast tail current for 50 ns settling or a slow one for 200 ns settling at lower power. A Verilog-A model, fitted from the transistors at each corner, comes with the IP for system simulation (section 9).
 
 ## 2 Block diagram
 
