@@ -3,15 +3,14 @@
 # =============================================================================
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from pemcas.crossings import commit_of
 from pemcas.mode_change import BIAS_NODES
 from pemcas.runlog import LOG_FILE, logged_value
 from pemcas.waveform import MeasurementError, finite_number
 
-ROOT      = Path(__file__).resolve().parent.parent
 CONFIG    = "records/pemcas_records.toml"
 BENCH     = "mode_change"
 POST_LOG  = "post.log"
@@ -76,18 +75,6 @@ def corner_runs(runs, corner):
 # =============================================================================
 # Document
 # =============================================================================
-
-def commit_of():
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise MeasurementError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-
-    commit = git("rev-parse", "--short=7", "HEAD")
-    changed = git("status", "--porcelain", "--", "circuits", "benches", "pemcas", "signoff", "records")
-    return commit + (" with uncommitted changes" if changed else "")
-
 
 def state_lines(corner, results):
     """The state that each change reaches against the run that starts in that mode."""
