@@ -71,13 +71,13 @@ The plan was reviewed against the specification before design work, and each fin
    * - C1
      - A 0.9 mV gate error between the VBP reference and the fixed loads shifts their share by 3 %, and at the swing ends the DDA then moves the output common mode by about 70 mV, so parts with ordinary mismatch miss 0.6 Vpp while the nominal swing row passes.
      - serious
-     - The project's own row output_swing_mismatch runs the swing bench on 40 fixed-seed samples at ss_cold and prints swing_pass, 1 where the swing reaches 0.6 Vpp. With the static demand near zero it is 1 in both modes. The DDA is not widened, and cm_shift_mv is 19.0 mV at the swing ends in fast mode against the 15 mV budget, which stays on the pending list. The DDA's linear range is not widened beyond moderate inversion.
+     - The project's own row output_swing_mismatch runs the swing bench on 40 fixed-seed samples at ss_cold and prints swing_pass, 1 where the swing reaches 0.6 Vpp. With the static demand near zero it is 1 in both modes. The DDA is not widened beyond moderate inversion, and cm_shift_mv is 19.0 mV at the swing ends in fast mode on the schematic and 13.0 mV with the core and CMFB extracted (``make datasheet`` at commit 2c16530), against a 15 mV budget that the plan sets for the 3-sigma mismatch demand, which is not measured. The widening stays on the pending list.
      - swing bench, output_swing_mismatch
    * - C2
      - Signed error figures would pass rows that have only an upper limit, and a start-up timed to the run's own final value counts a dead circuit as settled.
      - serious
-     - ocm_error_mv is a magnitude. start_us is timed to the design levels, the tail and input devices' own vdss + 60 mV saved during the run, and a run that never reaches them prints its own length, which fails. The model's settle_error_pct must be a magnitude too; the model is not built yet.
-     - startup bench; pytest cases on errors of both signs; the planted fault startup_disconnected
+     - ocm_error_mv is a magnitude. start_us is timed to the design levels, the tail and input devices' own vdss + 60 mV saved during the run, and a run that never reaches them prints its own length, which fails. The model's settle_error_pct is a magnitude too, in percent of the transistors' settling time.
+     - startup bench; model bench; pytest cases on errors of both signs (tests/test_model_fit.py for the model); the planted faults startup_disconnected and mode_phase_swapped
    * - R12
      - VCP pins the load's Vsd as VDN pins the input drain, so at the swing ends only the cascodes give up margin, and a VOCM fixed at 0.59 of VDD leaves 0.55 Vpp at ss, -20 C.
      - serious
