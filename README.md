@@ -78,7 +78,7 @@ The model bench fits the model from block runs at the corner, runs the gain-of-t
 
 Two planted circuit faults are run by the same sign-off. startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
-`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. The project's pending list still holds dda_range, the widening of the CMFB difference pairs that the design plan calls for, which signoff does not judge. Over the 40 mismatch samples of that release run the output common mode moves up to 48.6 mV in fast mode and 69.8 mV in slow mode at the ends of the 0.6 Vpp swing at ss_cold, against the plan's 15 mV, although every sample still meets the swing row.
+`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. The project's pending list still holds dda_range, the widening of the CMFB difference pairs that the design plan calls for, which signoff does not judge. Over the 40 mismatch samples of that release run at ss_cold the output common mode moves by up to 48.6 mV in fast mode and 69.8 mV in slow mode within the band where the gain stays above 55 dB, which reaches past the ±0.15 V a side at which the plan sets its 15 mV budget, and every sample still meets the swing row.
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 

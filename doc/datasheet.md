@@ -271,6 +271,6 @@ The noise figures are estimates from .noise at the operating point of the amplif
 
 The offset is untrimmed, since the OTA has no trim, and is given as the sigma of 40 mismatch samples at tt in fast mode.
 
-The CMFB difference pairs are plain pairs in moderate inversion and were not widened into the ratioed multi-tanh pairs that the design plan calls for. They lose transconductance at the swing ends, so the static demand of the CMFB moves the output common mode there. At ss_cold the shift at the 55 dB ends of the swing is 13.0 mV in fast mode and 4.1 mV in slow mode at nominal, in the swing run of section 6. Over the 40 mismatch samples of output_swing_mismatch (`signoff run --release signoff/pemcas.toml` at commit e5c9537) it is 18.3 mV on average with a sigma of 11.3 mV and 48.6 mV at worst in fast mode, and 25.2, 19.3 and 69.8 mV in slow mode, well past the plan's budget of 15 mV. Every sample still reaches the specification's 0.6 Vpp, so output_swing_mismatch holds 40 of 40 in both modes, but the margin of the swing under mismatch is smaller than the nominal figure suggests.
+The CMFB difference pairs are plain pairs in moderate inversion and were not widened into the ratioed multi-tanh pairs that the design plan calls for. They lose transconductance at the swing ends, so the static demand of the CMFB moves the output common mode there. At ss_cold the largest shift within the band where the gain stays above 55 dB is 13.0 mV in fast mode and 4.1 mV in slow mode at nominal, in the swing run of section 6. Over the 40 mismatch samples of output_swing_mismatch (`signoff run --release signoff/pemcas.toml` at commit e5c9537) it is 18.3 mV on average with a sigma of 11.3 mV and 48.6 mV at worst in fast mode, and 25.2, 19.3 and 69.8 mV in slow mode, well past the plan's budget of 15 mV, which the plan sets at ±0.15 V a side, nearer the centre than the ends of that band. Every sample still reaches the specification's 0.6 Vpp, so output_swing_mismatch holds 40 of 40 in both modes, but the margin of the swing under mismatch is smaller than the nominal figure suggests.
 
 The model carries no noise, offset or mismatch, no supply rejection, and neither the start-up of the bias nor the transient after a change of MODE, in which it moves to the other parameter set at once. Its swing limits are symmetric about vocm, which gives the differential gain curve of the transistors but not a common-mode excursion near a rail. It was compared with the transistors in fast mode at every corner (section 9) and in slow mode at tt and ss_hot, where it settled in 58.5 and 71.9 ns against 54.7 and 69.3 ns, 6.9 and 3.7 % (`signoff sim signoff/pemcas.toml model --corner tt,ss_hot --at fast=0 --samples 0 -j 2` at commit 038f7b7).
