@@ -13,7 +13,7 @@ from pemcas.runlog import command, input_cm_error, logged_value, run_folder
 from pemcas.saturation import level_margin, mismatch_pass, saturation_margin
 from pemcas.settle import closed_gain, settle, worst_gain, worst_settle
 from pemcas.startup import abs_error, level_error, start_time, supply_t90
-from pemcas.swing import swing
+from pemcas.swing import cm_shift_within, swing
 from pemcas.waveform import MeasurementError, finite_number, read_show, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -282,6 +282,7 @@ def swing_bench(folder):
     show("swing_low_v", result.low)
     show("swing_high_v", result.high)
     show("cm_shift_mv", result.cm_shift * 1e3)
+    show("cm_shift_swing_mv", cm_shift_within(output, output_cm, SWING_MIN_VPP / 2) * 1e3)
     show("swing_pass", 1.0 if result.swing_vpp >= SWING_MIN_VPP else 0.0)
 
 

@@ -87,3 +87,26 @@ def swing(input_diff, output_diff, min_gain_db=55.0, output_cm=None):
         span = np.concatenate(([low_cm], output_cm[low_index:high_index + 1], [high_cm]))
         cm_shift = float(np.max(np.abs(span - output_cm[centre])))
     return Swing(high - low, low, high, cm_shift)
+
+
+def cm_shift_within(output_diff, output_cm, half_range):
+    """Largest move of the output common mode from vod = 0 while |vod| <= half_range.
+
+    The ends at +-half_range are interpolated, and the curve must reach both.
+    """
+    output = finite_array(output_diff, "output_diff")
+    output_cm = finite_array(output_cm, "output_cm")
+    same_length(output, output_cm, "output_diff", "output_cm")
+    half_range = finite_number(half_range, "half_range")
+    if half_range <= 0:
+        raise MeasurementError("half_range must be positive")
+    order = np.argsort(output)
+    output, output_cm = output[order], output_cm[order]
+    if output[0] > -half_range or output[-1] < half_range:
+        raise MeasurementError(
+            f"output_diff spans {output[0]:g} to {output[-1]:g} V, short of +-{half_range:g} V")
+    centre = float(np.interp(0.0, output, output_cm))
+    inside = np.abs(output) <= half_range
+    ends = np.interp([-half_range, half_range], output, output_cm)
+    span = np.concatenate((ends, output_cm[inside]))
+    return float(np.max(np.abs(span - centre)))

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from pemcas.swing import incremental_gain, swing
+from pemcas.swing import cm_shift_within, incremental_gain, swing
 from pemcas.waveform import MeasurementError
 
 GAIN      = 10 ** (66 / 20)
@@ -92,6 +92,20 @@ def test_common_mode_shift():
     vocm = 0.6 + 0.2 * vod ** 2
     result = swing(vid, vod, output_cm=vocm)
     assert result.cm_shift == pytest.approx(0.2 * (0.5 * ROOT) ** 2, rel=0.02)
+
+
+def test_common_mode_shift_within_the_swing():
+    vod = np.linspace(-0.5, 0.5, 201)[::-1]
+    vocm = 0.6 + 0.2 * (vod - 0.1) ** 2
+    # the centre value is 0.602, the far end at -0.3 V is 0.632
+    assert cm_shift_within(vod, vocm, 0.3) == pytest.approx(0.2 * 0.16 - 0.2 * 0.01, rel=1e-3)
+    assert cm_shift_within(vod, vocm, 0.15) == pytest.approx(0.2 * 0.0625 - 0.2 * 0.01, rel=1e-2)
+
+
+def test_common_mode_shift_needs_the_whole_range():
+    vod = np.linspace(-0.25, 0.5, 151)
+    with pytest.raises(MeasurementError, match="short of"):
+        cm_shift_within(vod, np.full(vod.size, 0.6), 0.3)
 
 
 def test_low_gain_gives_zero():
