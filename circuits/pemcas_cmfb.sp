@@ -44,25 +44,19 @@ xcrc4   ICM    VSS   cap_cmim  w=22.35u l=22.35u
 
 * pair tails
 * 37 to the reference's 24 in width, 19 uA fast and 5.2 uA slow each, the
-* third of a side's load current that VCMFB controls over k. Each tail is
-* split into two halves of 37 fingers of 2 um, one under each sub-pair.
-xmta1   sa1    VBCM  VSS   VSS  sg13_lv_nmos  w=74u    l=2u    ng=37
-xmta2   sa2    VBCM  VSS   VSS  sg13_lv_nmos  w=74u    l=2u    ng=37
-xmtb1   sb1    VBCM  VSS   VSS  sg13_lv_nmos  w=74u    l=2u    ng=37
-xmtb2   sb2    VBCM  VSS   VSS  sg13_lv_nmos  w=74u    l=2u    ng=37
+* third of a side's load current that VCMFB controls over k. The count takes
+* up what the narrow 0.4 mirror into ICM gives over. The array's common
+* centroid is built of finger pairs about a drain, so the 37 fingers of 4 um
+* are drawn as 74 of 2 um, with width and length unchanged.
+xmta    sa     VBCM  VSS   VSS  sg13_lv_nmos  w=148u   l=2u    ng=74
+xmtb    sb     VBCM  VSS   VSS  sg13_lv_nmos  w=148u   l=2u    ng=74
 
-* OUTP and OUTN each against VOCM, as a 10:1 and 1:10 doublet
-* The width ratio offsets the two sub-pairs by about nUt ln 10 either way,
-* so their sum keeps its CM transconductance out to the swing ends. Every
-* finger is 2 um, so the ratio is set by finger count.
-xma1w   nout   OUTP  sa1   VSS  sg13_lv_nmos  w=20u     l=0.5u  ng=10
-xma2n   VCMFB  VOCM  sa1   VSS  sg13_lv_nmos  w=2u      l=0.5u  ng=1
-xma1n   nout   OUTP  sa2   VSS  sg13_lv_nmos  w=2u      l=0.5u  ng=1
-xma2w   VCMFB  VOCM  sa2   VSS  sg13_lv_nmos  w=20u     l=0.5u  ng=10
-xmb1w   nout   OUTN  sb1   VSS  sg13_lv_nmos  w=20u     l=0.5u  ng=10
-xmb2n   VCMFB  VOCM  sb1   VSS  sg13_lv_nmos  w=2u      l=0.5u  ng=1
-xmb1n   nout   OUTN  sb2   VSS  sg13_lv_nmos  w=2u      l=0.5u  ng=1
-xmb2w   VCMFB  VOCM  sb2   VSS  sg13_lv_nmos  w=20u     l=0.5u  ng=10
+* OUTP and OUTN each against VOCM
+* at the replica's density
+xma1    nout   OUTP  sa    VSS  sg13_lv_nmos  w=9u     l=0.5u  ng=2
+xma2    VCMFB  VOCM  sa    VSS  sg13_lv_nmos  w=9u     l=0.5u  ng=2
+xmb1    nout   OUTN  sb    VSS  sg13_lv_nmos  w=9u     l=0.5u  ng=2
+xmb2    VCMFB  VOCM  sb    VSS  sg13_lv_nmos  w=9u     l=0.5u  ng=2
 
 * -----------------------------------------------------------------------------
 * Diodes
