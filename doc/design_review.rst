@@ -71,7 +71,7 @@ The plan was reviewed against the specification before design work, and each fin
    * - C1
      - A 0.9 mV gate error between the VBP reference and the fixed loads shifts their share by 3 %, and at the swing ends the DDA then moves the output common mode by about 70 mV, so parts with ordinary mismatch miss 0.6 Vpp while the nominal swing row passes.
      - serious
-     - The project's own row output_swing_mismatch runs the swing bench on 40 fixed-seed samples at ss_cold and prints swing_pass, 1 where the swing reaches 0.6 Vpp. With the static demand near zero it is 1 in both modes. The DDA is not widened beyond moderate inversion, and cm_shift_mv is 19.0 mV at the swing ends in fast mode on the schematic and 13.0 mV with the core and CMFB extracted (``make datasheet`` at commit 2c16530), against a 15 mV budget that the plan sets for the 3-sigma mismatch demand. Over the whole 55 dB band, which reaches past the ±0.15 V a side of that budget, the 40 mismatch samples at ss_cold reach 48.6 mV in fast mode and 69.8 mV in slow mode at worst (``signoff run --release`` at commit e5c9537), while every sample still reaches 0.6 Vpp. The widening stays on the pending list.
+     - The project's own row output_swing_mismatch runs the swing bench on 40 fixed-seed samples at ss_cold and prints swing_pass, 1 where the swing reaches 0.6 Vpp. With the static demand near zero it is 1 in both modes. The DDA is not widened beyond moderate inversion, and cm_shift_mv is 19.0 mV at the swing ends in fast mode on the schematic and 13.0 mV with the core and CMFB extracted (``make datasheet`` at commit 2c16530), against a 15 mV budget that the plan sets for the 3-sigma mismatch demand. Within 0.6 Vpp the 40 mismatch samples at ss_cold reach 40.1 mV in fast mode and 71.5 mV in slow mode at mean + 3 sigma (cm_shift_swing_mv, ``signoff sim signoff/pemcas.toml swing --corner ss_cold`` at commit 9fee39a, extracted), while every sample still reaches 0.6 Vpp. Three attempts at widening the pairs reached 9.3 mV in fast mode and 31.4 mV in slow mode at best (design note on widening the CMFB difference pairs), and the widening stays on the pending list.
      - swing bench, output_swing_mismatch
    * - C2
      - Signed error figures would pass rows that have only an upper limit, and a start-up timed to the run's own final value counts a dead circuit as settled.

@@ -70,7 +70,7 @@ Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 5` at
 | gain_typical (stretch) | at least 66 dB | 72.9 | 80.2 | | extracted | met |
 | offset_sigma (stretch, 40 samples) | none | 1.03 mV | | | extracted | measured |
 
-The specification sets mismatch_yield on schematic transistors; signoff draws the samples on the same netlists as every other row, so the core and the CMFB amplifier are extracted there too. In the one failing sample of 40 at ss_hot fast the least margin of any device was 47.7 mV in `.ci/run` at commit 22b7b06, with the same circuits. The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 30 and 82 MHz at tt, slow and fast, against 20 and 52 MHz for the differential loop.
+The specification sets mismatch_yield on schematic transistors, while signoff draws the samples on the same netlists as every other row, with the core and the CMFB amplifier extracted. On the schematics alone, `signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot --schematic -j 7` at commit 120fcc3 gives 0.95 at ss_hot fast, 38 of 40 and so exactly at the limit, and 1 at the other three points. Its two failing samples hold the tail 49.99 and 49.0 mV above vdss with more than 67 dB of gain. The same schematics give 37 of 40 for the project's row output_swing_mismatch in both modes (doc/notes/dda-range-attempts.md), against 40 of 40 extracted, because the mismatch draws differ between the two netlists and the CMFB pairs leave little room at the swing ends. The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 30 and 82 MHz at tt, slow and fast, against 20 and 52 MHz for the differential loop.
 
 A change of MODE while the stage runs spoils the amplify phase that it cuts, by up to 12.9 % at ss_hot from slow to fast, and the first phase after the next reset is right to 0.1 % at tt, ss_cold and ss_hot in both directions (`make mode-change` at commit 746d6ca, extracted), so the recovery takes 0.707 us from the edge, longer than one reset phase, and the cut sample must be discarded. Section 8 of the datasheet gives the figures.
 
@@ -78,7 +78,7 @@ The model bench fits the model from block runs at the corner, runs the gain-of-t
 
 Two planted circuit faults are run by the same sign-off. startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
-`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. The project's pending list still holds dda_range, the widening of the CMFB difference pairs that the design plan calls for, which signoff does not judge. Over the 40 mismatch samples of that release run at ss_cold the output common mode moves by up to 48.6 mV in fast mode and 69.8 mV in slow mode within the band where the gain stays above 55 dB, which reaches past the ±0.15 V a side at which the plan sets its 15 mV budget, and every sample still meets the swing row.
+`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. The project's pending list still holds dda_range, the widening of the CMFB difference pairs that the design plan calls for, which signoff does not judge. Within the specification's 0.6 Vpp the output common mode of the 40 mismatch samples at ss_cold moves by 40.1 mV in fast mode and 71.5 mV in slow mode at mean + 3 sigma, against the plan's budget of 15 mV (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 7` at commit 9fee39a, extracted), although every sample meets the swing row. Three attempts at widening the pairs on the schematics, recorded in doc/notes/dda-range-attempts.md, reach 9.3 mV in fast mode but 31.4 mV at best in slow mode.
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 

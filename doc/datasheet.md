@@ -91,7 +91,7 @@ The following table gives every row of the specification, of the locked limits a
 | gain_typical (stretch), at tt | at least 66 dB | 72.9 dB | 80.2 dB | 72.9 dB, tt fast | extracted |
 | offset_sigma (stretch), untrimmed, 40 samples at tt | none | 1.03 mV | – | 1.03 mV, tt fast | extracted |
 
-The specification sets mismatch_yield on schematic transistors. The run drew its samples on the same netlists as every other row, with the core and the CMFB amplifier extracted and the tail and bias blocks schematic. On the 100 us ramp the bias and the output common mode have settled before the supply reaches 90 %, so the start-up time there is 0 and the typical figure is that of the 1 us ramp.
+The specification sets mismatch_yield on schematic transistors. The run drew its samples on the same netlists as every other row, with the core and the CMFB amplifier extracted and the tail and bias blocks schematic. On the schematics alone (`signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot --schematic -j 7` at commit 120fcc3) mismatch_yield is 0.95 at ss_hot fast, exactly the limit, with two samples whose tail sits 49.99 and 49.0 mV above vdss, and 1 at the other three points. The same schematics hold output_swing_mismatch at 37 of 40 in both modes, below its 0.95, as section 11 explains. On the 100 us ramp the bias and the output common mode have settled before the supply reaches 90 %, so the start-up time there is 0 and the typical figure is that of the 1 us ramp.
 
 ## 6 Typical curves
 
@@ -271,6 +271,6 @@ The noise figures are estimates from .noise at the operating point of the amplif
 
 The offset is untrimmed, since the OTA has no trim, and is given as the sigma of 40 mismatch samples at tt in fast mode.
 
-The CMFB difference pairs are plain pairs in moderate inversion and were not widened into the ratioed multi-tanh pairs that the design plan calls for. They lose transconductance at the swing ends, so the static demand of the CMFB moves the output common mode there. At ss_cold the largest shift within the band where the gain stays above 55 dB is 13.0 mV in fast mode and 4.1 mV in slow mode at nominal, in the swing run of section 6. Over the 40 mismatch samples of output_swing_mismatch (`signoff run --release signoff/pemcas.toml` at commit e5c9537) it is 18.3 mV on average with a sigma of 11.3 mV and 48.6 mV at worst in fast mode, and 25.2, 19.3 and 69.8 mV in slow mode, well past the plan's budget of 15 mV, which the plan sets at ±0.15 V a side, nearer the centre than the ends of that band. Every sample still reaches the specification's 0.6 Vpp, so output_swing_mismatch holds 40 of 40 in both modes, but the margin of the swing under mismatch is smaller than the nominal figure suggests.
+The CMFB difference pairs are plain pairs in moderate inversion and were not widened into the ratioed multi-tanh pairs that the design plan calls for. They lose transconductance towards the swing ends, so the static demand of the CMFB under mismatch moves the output common mode there. At ss_cold the largest shift within the specification's 0.6 Vpp is 9.3 mV in fast mode and 3.9 mV in slow mode at nominal, and over the 40 mismatch samples of output_swing_mismatch it is 13.8 mV on average, 38.5 mV at worst and 40.1 mV at mean + 3 sigma in fast mode, and 21.7, 61.6 and 71.5 mV in slow mode, against the plan's budget of 15 mV at 3 sigma (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 7` at commit 9fee39a, extracted). Every extracted sample still reaches 0.6 Vpp, but on the schematics, whose mismatch draws differ, three samples in each mode miss it, so the margin of the swing under mismatch is small. Three attempts at widening the pairs, in doc/notes/dda-range-attempts.md, reached the budget in fast mode only.
 
 The model carries no noise, offset or mismatch, no supply rejection, and neither the start-up of the bias nor the transient after a change of MODE, in which it moves to the other parameter set at once. Its swing limits are symmetric about vocm, which gives the differential gain curve of the transistors but not a common-mode excursion near a rail. It was compared with the transistors in fast mode at every corner (section 9) and in slow mode at tt and ss_hot, where it settled in 58.5 and 71.9 ns against 54.7 and 69.3 ns, 6.9 and 3.7 % (`signoff sim signoff/pemcas.toml model --corner tt,ss_hot --at fast=0 --samples 0 -j 2` at commit 038f7b7).
