@@ -192,12 +192,7 @@ def bench():
         fast = int(float(fast))
 
         # fit at this corner, as the model bench does
-        fits, pins = {}, {}
-        for mode in model_bench.MODES:
-            fits[mode], mode_pins = model_bench.characterise(folder, header, netlist, mode)
-            pins.update(mode_pins)
-        card = folder / model_bench.MODEL_CARD
-        card.write_text(model_bench.model_card(fits, pins))
+        _, card = model_bench.fit_corner(folder, header, netlist)
 
         # record
         inputs = levels()

@@ -159,6 +159,17 @@ def model_card(fits, pins):
     return "\n".join(lines)
 
 
+def fit_corner(folder, header, netlist):
+    """Both parameter sets at the run's corner, and the card that holds them."""
+    fits, pins = {}, {}
+    for mode in MODES:
+        fits[mode], mode_pins = characterise(folder, header, netlist, mode)
+        pins.update(mode_pins)
+    card = Path(folder) / MODEL_CARD
+    card.write_text(model_card(fits, pins))
+    return fits, card
+
+
 # =============================================================================
 # Stage runs
 # =============================================================================
@@ -188,13 +199,7 @@ def bench():
         if fast not in (0, 1):
             raise MeasurementError(f"SIGNOFF_FAST is {fast}, expected 0 or 1")
 
-        # fit both parameter sets
-        fits, pins = {}, {}
-        for mode in MODES:
-            fits[mode], mode_pins = characterise(folder, header, netlist, mode)
-            pins.update(mode_pins)
-        card = folder / MODEL_CARD
-        card.write_text(model_card(fits, pins))
+        fits, card = fit_corner(folder, header, netlist)
 
         # the stage on transistors and on the model
         transistor = settle_figures(run(folder / "stage_transistor",
