@@ -152,6 +152,9 @@ def model_card(fits, pins):
             lines.append(f"+ {name}_{mode}={value:.9g}")
     for name, value in pins.items():
         lines.append(f"+ {name}={value:.9g}")
+
+    # the gain at the clip limits, as the fit took it
+    lines.append(f"+ a_clip={10 ** (model_fit.CLIP_LIMIT_DB / 20):.9g}")
     lines += ["",
               ".subckt pemcas VDD VSS INP INN OUTP OUTN IREF MODE VICM",
               f"nota VDD VSS INP INN OUTP OUTN IREF MODE VICM {MODEL_NAME}",

@@ -229,3 +229,11 @@ def test_cards_carry_their_origin(tmp_path):
 def test_cards_refuse_an_empty_run(tmp_path):
     with pytest.raises(MeasurementError, match="no fitted card"):
         model_bench.cards(tmp_path, tmp_path / "cards", "make model-cards", "abc1234")
+
+
+def test_card_carries_the_fit_clip_gain():
+    fit = model_fit.ModeFit(gm=2e-3, isr=1e-4, rout=2e6, cout=4e-13, tau2=2e-10, cin=3e-13, gcm=3e-4,
+                            taucm=1e-8, vocm=0.65, vicm=0.5, vhi=0.9, vlo=0.4, vclip=0.02, idd=5e-4)
+    card = model_bench.model_card({"fast": fit, "slow": fit}, {"rvicm": 3e4})
+    assert f"+ a_clip={10 ** (model_fit.CLIP_LIMIT_DB / 20):.9g}" in card
+    assert "+ gm_slow=0.002" in card and "+ rvicm=30000" in card
