@@ -214,7 +214,7 @@ The model bench (`python3 -m pemcas.model_bench`, bench model of signoff/pemcas.
 
 The output impedance is found by injecting a differential current into the outputs and removing the part that reaches the inputs through the loop that holds the DC point, so no run relies on that loop being open. The outputs of the DC sweeps are held at the free output common mode, so the CMFB amplifier stays at its own balance. The sweep moves both outputs apart, which sees both swing limits together, so the model's limits are set symmetric about vocm and give the same differential gain curve.
 
-The bench then runs the gain-of-two stage of section 7 twice, with the transistors and with the fitted model, in fast mode, and compares the settling times. The results of `make model-cards` at commit 2c16530, which runs `signoff sim signoff/pemcas.toml model --samples 0 -j 3 --out build/model_cards`, are given in the following table. The transistor figures are those of the extracted core and CMFB, and they equal the settle bench's fast-mode figures of section 5.
+The bench then runs the gain-of-two stage of section 7 twice, with the transistors and with the fitted model, in fast mode, and compares the settling times. The results of `make model-cards` at commit 8fb9ec4, which runs `signoff sim signoff/pemcas.toml model --samples 0 -j 3 --out build/model_cards`, are given in the following table. The transistor figures are those of the extracted core and CMFB, and they equal the settle bench's fast-mode figures of section 5.
 
 | Corner | Model, settling to 0.1 % | Transistors, settling to 0.1 % | settle_error_pct, limit 15 % |
 |---|---|---|---|
