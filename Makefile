@@ -34,10 +34,10 @@ RECORDS_CONFIG    := records/pemcas_records.toml
 MODE_CORNERS      := tt ss_cold ss_hot
 MODE_RUNS         := build/mode_change
 
-.PHONY: stage model model-cards layout plot test pytest signoff pending layout-rules crossings linearity mode-change datasheet clean
+.PHONY: stage model model-cards layout plot net-pairs test pytest signoff pending layout-rules crossings linearity mode-change datasheet clean
 
 # gain-of-two stage at typical, both modes, and its plot
-stage: $(MODEL)
+stage: layout $(MODEL)
 	signoff sim signoff/pemcas.toml settle --corner tt
 	$(PYTHON) -m pemcas.plot build/signoff/pemcas.sim.settle/spec/settle doc/stage_tt.png
 
@@ -64,7 +64,7 @@ layout: $(LAYOUTS)
 # Magic ends a failed script with exit status 0, so the GDS is removed first
 # and its absence afterwards is the failure. Magic writes rppd without
 # EXTBlock, which the kit's rules and Magic's own GDS reader need.
-build/gds/%.gds: layout/%.tcl layout/add_extblock.py
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/add_extblock.py
 	@mkdir -p build/gds
 	@rm -f $@
 	$(MAGIC) $< > build/$*.magic.log 2>&1 < /dev/null
@@ -76,6 +76,13 @@ plot: doc/pemcas_core_layout.png doc/pemcas_cmfb_layout.png
 
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
+# extracted capacitance of the matched nets of both drawn blocks
+net-pairs: layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+	$(PYTHON) -m pemcas.net_pairs $(foreach cell,$(LAYOUT_CELLS),$(cell) build/extracted/$(cell).spice)
 
 # what CI runs
 test: pytest signoff layout-rules pending

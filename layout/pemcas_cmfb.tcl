@@ -113,69 +113,7 @@ set bottom_inset   0.3
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-# a 0.2 um via with end caps: the metal below vertical, the one above
-# horizontal, as the kit's via procedures draw them
-proc via {kind x y} {
-    set below [dict get {via1 m1 via2 m2 via3 m3 via4 m4} $kind]
-    set above [dict get {via1 m2 via2 m3 via3 m4 via4 m5} $kind]
-    rect $kind  [expr {$x - 0.1}]   [expr {$y - 0.1}]   [expr {$x + 0.1}]   [expr {$y + 0.1}]
-    rect $below [expr {$x - 0.1}]   [expr {$y - 0.145}] [expr {$x + 0.1}]   [expr {$y + 0.145}]
-    rect $above [expr {$x - 0.145}] [expr {$y - 0.1}]   [expr {$x + 0.145}] [expr {$y + 0.1}]
-}
-
-# Via2 to Via4 stacked, with Metal3 and Metal4 pads of the minimum area
-proc stack {x y} {
-    via via2 $x $y
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via via3 $x $y
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via via4 $x $y
-}
-
-# TopVia1 from Metal5 to TopMetal1, with the Metal5 pad for a Via4 below
-proc topvia {x y} {
-    rect m5   [expr {$x - 0.5}]  [expr {$y - 0.5}]  [expr {$x + 0.5}]  [expr {$y + 0.5}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-}
-
-# net of every strip between fingers, trying both drain-source phases
-proc strip_nets {keys} {
-    global device
-    set count [llength $keys]
-    if {"-" in [lrange $keys 1 end-1]} {error "row $keys has a dummy inside"}
-    foreach lead {0 1} {
-        set nets {}
-        set clash 0
-        for {set k 0} {$k <= $count} {incr k} {
-            set role [expr {($k + $lead) % 2 == 0 ? 1 : 3}]
-            set net ""
-            foreach index [list [expr {$k - 1}] $k] {
-                set key [lindex $keys $index]
-                if {$index < 0 || $index >= $count || $key eq "-"} continue
-                set own [lindex $device($key) $role]
-                if {$net ne "" && $net ne $own} {set clash "$net and $own"}
-                set net $own
-            }
-            lappend nets $net
-        }
-        if {$clash eq "0"} break
-    }
-    if {$clash ne "0"} {error "row $keys shares a strip between $clash"}
-
-    # a dummy takes the net of the strip that it shares
-    if {[lindex $keys 0] eq "-"} {lset nets 0 [lindex $nets 1]}
-    if {[lindex $keys end] eq "-"} {lset nets end [lindex $nets end-1]}
-    return $nets
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # -----------------------------------------------------------------------------
 # Start
@@ -214,7 +152,7 @@ foreach row $rows {
     set w $finger($family,w)
     set l $finger($family,l)
     set count [llength $keys]
-    set nets [strip_nets $keys]
+    set nets [strip_nets $keys 0 {1 3}]
     set supply [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
 
     # device, placed by the lower left corner of its ring

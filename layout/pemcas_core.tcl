@@ -242,69 +242,12 @@ row boostn nmos rsink xbfm
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
+source [file join [file dirname [info script]] common.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-# A 0.2 um via with end caps, the metal below vertical and the one above
-# horizontal, as the kit's via procedures draw them. The centre is snapped
-# first, so that the cut keeps its full 0.2 um.
-proc via {kind x y} {
-    set x [snap $x]
-    set y [snap $y]
-    set below [dict get {via1 m1 via2 m2 via3 m3 via4 m4} $kind]
-    set above [dict get {via1 m2 via2 m3 via3 m4 via4 m5} $kind]
-    rect $kind  [expr {$x - 0.1}]   [expr {$y - 0.1}]   [expr {$x + 0.1}]   [expr {$y + 0.1}]
-    rect $below [expr {$x - 0.1}]   [expr {$y - 0.145}] [expr {$x + 0.1}]   [expr {$y + 0.145}]
-    rect $above [expr {$x - 0.145}] [expr {$y - 0.1}]   [expr {$x + 0.145}] [expr {$y + 0.1}]
-}
-
-# strip to track: Via1 and Via2 stacked on a Metal2 pad of the minimum area
-proc strap {x y} {
-    via via1 $x $y
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.26}] [expr {$x + 0.14}] [expr {$y + 0.26}]
-    via via2 $x $y
-}
-
-proc pin {net layer x y} {
-    box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
-        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
-    label $net c $layer
-}
-
-# net of every strip between fingers of one diffusion, trying both
-# drain-source phases from the preferred one
-proc strip_nets {keys lead_first} {
-    global device dummy_nets
-    set count [llength $keys]
-    if {"-" in [lrange $keys 1 end-1]} {error "diffusion $keys has a dummy inside"}
-    foreach lead [list $lead_first [expr {1 - $lead_first}]] {
-        set nets {}
-        set clash 0
-        for {set k 0} {$k <= $count} {incr k} {
-            set role [expr {($k + $lead) % 2 == 0 ? 0 : 2}]
-            set net ""
-            foreach index [list [expr {$k - 1}] $k] {
-                set key [lindex $keys $index]
-                if {$index < 0 || $index >= $count || $key eq "-"} continue
-                set own [lindex $device($key) $role]
-                if {$net ne "" && $net ne $own} {set clash "$net and $own"}
-                set net $own
-            }
-            lappend nets $net
-        }
-        if {$clash eq "0"} break
-    }
-    if {$clash ne "0"} {error "diffusion $keys shares a strip between $clash"}
-
-    # a dummy takes the net of the strip that it shares
-    if {[lindex $keys 0] eq "-"} {lset nets 0 [lindex $nets 1]}
-    if {[lindex $keys end] eq "-"} {lset nets end [lindex $nets end-1]}
+# nets of a diffusion's strips, whose end dummies must sit on a dummy net
+proc diffusion_nets {keys lead_first} {
+    global dummy_nets
+    set nets [strip_nets $keys $lead_first {0 2}]
     foreach index {0 end} {
         if {[lindex $keys $index] eq "-" && [lindex $nets $index] ni $dummy_nets} {
             error "diffusion $keys puts a dummy on [lindex $nets $index]"
@@ -539,7 +482,7 @@ foreach row $placed {
         set xc [dict get $part xc]
         set count [llength $keys]
         set lead [expr {$xc > $centre + 0.01 ? $count % 2 : 0}]
-        set nets [strip_nets $keys $lead]
+        set nets [diffusion_nets $keys $lead]
         for {set k 0} {$k <= $count} {incr k} {
             lappend strips [expr {$xc + ($k - $count / 2.0) * $pitch}] [lindex $nets $k]
         }
