@@ -140,6 +140,35 @@ def corner_results(folder, rows):
     return results
 
 
+def device_name(text):
+    name = text.removeprefix("n.xstage.xota.")
+    for suffix in (".nsg13_lv_nmos", ".nsg13_lv_pmos"):
+        name = name.removesuffix(suffix)
+    return name
+
+
+def least_margins(folder, corner):
+    """Least saturation margin and its device of each gain run at one corner."""
+    runs = sorted((Path(folder) / "spec" / "gain").glob(f"{corner}_*/post.log"))
+    if not runs:
+        raise MeasurementError(f"{folder}: no gain run at {corner}")
+    margins = []
+    for path in runs:
+        margin, device = None, None
+        for line in path.read_text().splitlines():
+            if line.startswith("sat_margin_mv = "):
+                margin = finite_number(line.split("=", 1)[1], f"sat_margin_mv in {path}")
+            elif line.startswith("least margin in "):
+                device = device_name(line.removeprefix("least margin in ").strip())
+        if margin is None or not device:
+            raise MeasurementError(f"{path}: no least saturation margin with its device")
+        setting = path.parent.name.removeprefix(f"{corner}_")
+        name, _, value = setting.rpartition("_")
+        where = f"{name}={float(value):g}" if name else setting
+        margins.append((where, margin, device))
+    return margins
+
+
 # =============================================================================
 # Document
 # =============================================================================
@@ -191,6 +220,12 @@ def document(config_path, runs, benches, commit, root=None):
             lines.append(f"| {name} | {row['figure'].split('.')[0]} | {row['name']} | {row['figure']} "
                          f"| {value_words(result['values'])} | {result['limit']} | {verdict} |")
 
+    margin_lines = []
+    if "gain" in benches:
+        for name in names:
+            for where, margin, device in least_margins(Path(runs) / name, name):
+                margin_lines.append(f"| {name} | {where} | {margin:.1f} mV | {device} |")
+
     options = os.environ.get("CROSSINGS_OPTIONS")
     if not options:
         raise MeasurementError("CROSSINGS_OPTIONS is not set, so the command of the runs is unknown")
@@ -221,6 +256,18 @@ def document(config_path, runs, benches, commit, root=None):
         *lines,
         "",
     ]
+    if margin_lines:
+        text += [
+            "## Least saturation margin",
+            "",
+            "The least drain-source voltage above vdss over every OTA device at the gain bench's operating "
+            "point, and the device that sets it, are given in the following table.",
+            "",
+            "| Corner | Setting | Margin | Device |",
+            "|---|---|---|---|",
+            *margin_lines,
+            "",
+        ]
     return "\n".join(text)
 
 

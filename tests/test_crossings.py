@@ -30,6 +30,10 @@ def runs(tmp_path, case):
         spec.mkdir(parents=True)
         shutil.copy(case / f"{corner}_table.md", spec / "table.md")
         shutil.copy(case / f"{corner}_values.csv", spec / "values.csv")
+        for fast in (0, 1):
+            run = spec / "gain" / f"{corner}_fast_{fast}.0"
+            run.mkdir(parents=True)
+            shutil.copy(case / f"{corner}_gain_fast_{fast}.log", run / "post.log")
     return tmp_path
 
 
@@ -89,6 +93,34 @@ def test_document_of_known_runs(case, runs):
     assert f"--corner CORNER -j 3 --samples 0 --out {runs}/CORNER" in text
     assert "| hot | ff | 1.08 V | 85 C | res bcs, cap bcs |" in text
     assert "| cold | sf | 1.08 V | -20 C | typical |" in text
+
+
+def test_least_margin_of_each_run(case, runs):
+    text = crossings.document(case / "crossings.toml", runs, BENCHES, "abc1234", case)
+    assert "| hot | fast=0 | 41.2 mV | xbias.xmhs |" in text
+    assert "| hot | fast=1 | 57.5 mV | xtail.xmts |" in text
+    assert "| cold | fast=0 | 63.0 mV | xcore.xmnc1 |" in text
+    assert "| cold | fast=1 | 61.8 mV | xbias.xmrp |" in text
+
+
+def test_missing_gain_run(case, runs):
+    shutil.rmtree(runs / "cold" / "spec" / "gain")
+    with pytest.raises(MeasurementError, match="no gain run at cold"):
+        crossings.document(case / "crossings.toml", runs, BENCHES, "abc1234", case)
+
+
+def test_gain_run_without_device(case, runs):
+    log = runs / "hot" / "spec" / "gain" / "hot_fast_1.0" / "post.log"
+    log.write_text(log.read_text().replace("least margin in", "least in"))
+    with pytest.raises(MeasurementError, match="no least saturation margin"):
+        crossings.document(case / "crossings.toml", runs, BENCHES, "abc1234", case)
+
+
+def test_garbled_margin(case, runs):
+    log = runs / "hot" / "spec" / "gain" / "hot_fast_0.0" / "post.log"
+    log.write_text(log.read_text().replace("41.2", "4l.2"))
+    with pytest.raises(MeasurementError, match="sat_margin_mv"):
+        crossings.document(case / "crossings.toml", runs, BENCHES, "abc1234", case)
 
 
 def test_main_writes_the_table(case, runs, monkeypatch):
