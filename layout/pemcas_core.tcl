@@ -258,8 +258,9 @@ proc diffusion_nets {keys lead_first} {
 
 # Tracks from the bottom. Where a row carries both sides of the main path,
 # each side's nets mirror the other's about the middle, so that both see the
-# same neighbours, and the supply goes to both edges when it cannot sit in
-# the middle.
+# same neighbours, and the supply goes to both edges. The edge tracks shield
+# the row's path nets from the gate tracks of the row below, where the lowest
+# track would otherwise couple into one side's gate alone.
 proc track_order {nets supply} {
     global sides_of_path
     set low {}
@@ -274,9 +275,6 @@ proc track_order {nets supply} {
     set middle {}
     foreach net $nets {
         if {$net ni $low && $net ni $high && $net ne $supply} {lappend middle $net}
-    }
-    if {[llength $middle] % 2 == 0} {
-        return [concat $low $middle [list $supply] $high]
     }
     return [concat [list $supply] $low $middle $high [list $supply]]
 }
