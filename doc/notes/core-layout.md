@@ -41,3 +41,17 @@ A configuration of kind analog with only the area row stopped with "no binding r
 ## Device names of the extracted core
 
 With the core extracted, the gain bench's post counted 360 devices against 122, and the startup deck stopped on "no such vector @n.xstage.xota.xcore.xmin1.nsg13_lv_nmos[vdss]", since the extracted netlist has one device a finger under new names. The posts now count the devices in the cells that the run simulated, pass over shorted dummies, and find a schematic device's fingers by its gate, drain and source nets. The startup deck reads the input pair's vdss from a listing at the end of the run in place of a saved vector.
+
+## One output coupled into one input
+
+The extracted core coupled OUTN into INP by 0.427 fF against 0.004 fF from OUTP into INN (`make net-pairs` at commit 70907da). The input pair's gate tracks run above its row, INP uppermost, and the lowest track of the NMOS cascode row above them was OUTN, because a row with an even number of middle nets put its supply track in the middle. Every row that carries both sides of the path now has its supply track at both edges, which shields the path tracks from the gate tracks of the row below. `make net-pairs` at commit f31ea9c gives 0.083 fF against 0.004 fF, and the paired nets of the core are given in the following table (extracted wiring capacitance, in fF).
+
+| Nets | Total, first | Total, second | To VSS, first | To VSS, second | Between |
+|---|---|---|---|---|---|
+| OUTP, OUTN | 52.00 | 52.58 | 7.92 | 7.95 | 1.09 |
+| INP, INN | 24.77 | 23.64 | 12.60 | 11.40 | 7.98 |
+| dinp, dinn | 43.94 | 43.38 | 12.00 | 11.23 | 0.76 |
+| BOOSTP, BOOSTN | 18.26 | 18.50 | 6.44 | 6.58 | 0.00 |
+| CASCP, CASCN | 25.06 | 24.88 | 15.45 | 15.28 | 1.92 |
+
+The remaining 0.08 fF and the 1.2 fF difference between INP and INN to VSS come from the trunk channels, which were not changed. The settle bench at tt (`signoff sim signoff/pemcas.toml settle --corner tt -j 2` at f31ea9c) gives 22.5 ns and 54.7 ns, as before, and a closed gain of 1.998 and 1.999.
