@@ -17,15 +17,53 @@ xmref   IREF  IREF  VSS   VSS  sg13_lv_nmos  w=33u    l=1u    ng=10
 * about 1 uA at 1.2 V, so a floating pin reads as slow
 xmpd    MODE  VDD   VSS   VSS  sg13_lv_nmos  w=0.15u  l=10u   ng=1
 
+* MODE Schmitt trigger
+* Long input devices keep the crowbar current small while MODE sits
+* inside the hysteresis band. The feedback pair sets the band to about
+* 0.1 VDD about mid-supply, so no static level leaves MODEB between rails.
+xmsp1   nsp   MODE  VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
+xmsp2   MODEB MODE  nsp   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
+xmsn2   MODEB MODE  nsn   VSS  sg13_lv_nmos  w=0.5u   l=0.5u  ng=1
+xmsn1   nsn   MODE  VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.5u  ng=1
+xmsfp   VSS   MODEB nsp   VDD  sg13_lv_pmos  w=0.3u   l=0.13u ng=1
+xmsfn   VDD   MODEB nsn   VSS  sg13_lv_nmos  w=0.3u   l=0.13u ng=1
+
 * MODE inverter
-xminvn  MODEB MODE  VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
-xminvp  MODEB MODE  VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+xminvn  MODES MODEB VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xminvp  MODES MODEB VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+
+* break-before-make drive
+* FAST rises only once SLOW is low, and SLOW only once FASTD, the delayed
+* copy of FASTB, shows both switch devices off.
+xmfap1  nfa   MODEB VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+xmfap2  FAST  SLOW  nfa   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+xmfan1  FAST  MODEB VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xmfan2  FAST  SLOW  VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xmfbn   FASTB FAST  VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xmfbp   FASTB FAST  VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+xmfdn   FASTD FASTB VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xmfdp   FASTD FASTB VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+xmsbp1  nsb   MODES VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+xmsbp2  SLOW  FASTD nsb   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+xmsbn1  SLOW  MODES VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xmsbn2  SLOW  FASTD VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
 
 * fast gate switch
 * the fast devices are switched at their gates, never in series with the tail
-xmswn   IREF  MODE  NGF   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
-xmswp   IREF  MODEB NGF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
-xmoff   NGF   MODEB VSS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+xmswn   IREF  FAST  NGF   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+xmswp   IREF  FASTB NGF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
+xmoff   NGF   SLOW  VSS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+
+* wire loads of the mode logic
+xcw40   MODES VSS  cparasitic  c=2f
+xcw41   FAST  VSS  cparasitic  c=2f
+xcw42   FASTB VSS  cparasitic  c=2f
+xcw43   FASTD VSS  cparasitic  c=1f
+xcw44   SLOW  VSS  cparasitic  c=2f
+xcw45   nsp   VSS  cparasitic  c=1f
+xcw46   nsn   VSS  cparasitic  c=1f
+xcw47   nfa   VSS  cparasitic  c=1f
+xcw48   nsb   VSS  cparasitic  c=1f
 
 * -----------------------------------------------------------------------------
 * Core tail

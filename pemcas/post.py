@@ -50,8 +50,11 @@ LEVELS = {
 # Devices that are switches or off by design, with the reason
 EXCUSED = {
     "xtail.xmpd": "weak pull-down on MODE, a linear resistor to VSS when MODE is low",
-    "xtail.xminvn": "MODE inverter, one half is in its linear region by design",
-    "xtail.xminvp": "MODE inverter, one half is in its linear region by design",
+    **{f"xtail.{name}": "MODE Schmitt trigger, at a rail with one stack in its linear region"
+       for name in ("xmsp1", "xmsp2", "xmsn1", "xmsn2", "xmsfp", "xmsfn")},
+    **{f"xtail.{name}": "MODE logic gate, its output at a rail through devices in their linear region"
+       for name in ("xminvn", "xminvp", "xmfap1", "xmfap2", "xmfan1", "xmfan2", "xmfbn", "xmfbp",
+                    "xmfdn", "xmfdp", "xmsbp1", "xmsbp2", "xmsbn1", "xmsbn2")},
     "xtail.xmswn": "gate switch of the fast tail fingers, conducts at zero Vds",
     "xtail.xmswp": "gate switch of the fast tail fingers, conducts at zero Vds",
     "xtail.xmoff": "holds the fast gates at VSS in slow mode, at zero Vds",
