@@ -21,12 +21,12 @@ xmpd    MODE  VDD   VSS   VSS  sg13_lv_nmos  w=0.15u  l=10u   ng=1
 * Long input devices keep the crowbar current small while MODE sits
 * inside the hysteresis band. The feedback pair sets the band to about
 * 0.1 VDD about mid-supply, so no static level leaves MODEB between rails.
-xmsp1   nsp   MODE  VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
-xmsp2   MODEB MODE  nsp   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
-xmsn2   MODEB MODE  nsn   VSS  sg13_lv_nmos  w=0.5u   l=0.5u  ng=1
-xmsn1   nsn   MODE  VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.5u  ng=1
-xmsfp   VSS   MODEB nsp   VDD  sg13_lv_pmos  w=0.3u   l=0.13u ng=1
-xmsfn   VDD   MODEB nsn   VSS  sg13_lv_nmos  w=0.3u   l=0.13u ng=1
+xmhp1   nhp   MODE  VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
+xmhp2   MODEB MODE  nhp   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
+xmhn2   MODEB MODE  nhn   VSS  sg13_lv_nmos  w=0.5u   l=0.5u  ng=1
+xmhn1   nhn   MODE  VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.5u  ng=1
+xmhfp   VSS   MODEB nhp   VDD  sg13_lv_pmos  w=0.3u   l=0.13u ng=1
+xmhfn   VDD   MODEB nhn   VSS  sg13_lv_nmos  w=0.3u   l=0.13u ng=1
 
 * MODE inverter
 xminvn  MODES MODEB VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
@@ -60,8 +60,8 @@ xcw41   FAST  VSS  cparasitic  c=2f
 xcw42   FASTB VSS  cparasitic  c=2f
 xcw43   FASTD VSS  cparasitic  c=1f
 xcw44   SLOW  VSS  cparasitic  c=2f
-xcw45   nsp   VSS  cparasitic  c=1f
-xcw46   nsn   VSS  cparasitic  c=1f
+xcw45   nhp   VSS  cparasitic  c=1f
+xcw46   nhn   VSS  cparasitic  c=1f
 xcw47   nfa   VSS  cparasitic  c=1f
 xcw48   nsb   VSS  cparasitic  c=1f
 
