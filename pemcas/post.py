@@ -11,7 +11,7 @@ import numpy as np
 
 from pemcas.runlog import command, input_cm_error, logged_value, run_folder
 from pemcas.saturation import level_margin, mismatch_pass, saturation_margin
-from pemcas.settle import closed_gain, settle, worst_gain, worst_settle
+from pemcas.settle import closed_gain, recovery_error_pct, settle, worst_gain, worst_settle
 from pemcas.startup import abs_error, level_error, start_time, supply_t90
 from pemcas.swing import cm_shift_within, swing
 from pemcas.waveform import MeasurementError, finite_number, read_show, read_table
@@ -51,7 +51,7 @@ LEVELS = {
 EXCUSED = {
     "xtail.xmpd": "weak pull-down on MODE, a linear resistor to VSS when MODE is low",
     **{f"xtail.{name}": "MODE Schmitt trigger, at a rail with one stack in its linear region"
-       for name in ("xmsp1", "xmsp2", "xmsn1", "xmsn2", "xmsfp", "xmsfn")},
+       for name in ("xmhp1", "xmhp2", "xmhn1", "xmhn2", "xmhfp", "xmhfn")},
     **{f"xtail.{name}": "MODE logic gate, its output at a rail through devices in their linear region"
        for name in ("xminvn", "xminvp", "xmfap1", "xmfap2", "xmfan1", "xmfan2", "xmfbn", "xmfbp",
                     "xmfdn", "xmfdp", "xmsbp1", "xmsbp2", "xmsbn1", "xmsbn2")},
@@ -245,8 +245,36 @@ def settle_figures(folder):
     }
 
 
+def settle_phase_figures(folder):
+    """Settling after the full-swing step, and the normal step after an overload against the first one.
+
+    Both normal steps are positive and equally long, so their final values
+    are the same sample.
+    """
+    folder = Path(folder)
+    timing = logged_values(folder, ["edge_first_s", "end_first_s", "step_in_v", "edge_full_s", "end_full_s",
+                                    "step_full_v", "edge_after_s", "end_after_s"])
+    data = read_table(folder / "settle.txt", ["v(outp)", "v(outn)"])
+    time, output = data["time"], data["v(outp)"] - data["v(outn)"]
+    if not timing["end_first_s"] < timing["edge_full_s"] < timing["end_full_s"] < timing["edge_after_s"]:
+        raise MeasurementError("the full-swing and overload phases do not follow the first step in order")
+    first_length = timing["end_first_s"] - timing["edge_first_s"]
+    after_length = timing["end_after_s"] - timing["edge_after_s"]
+    if abs(after_length - first_length) > 1e-3 * first_length:
+        raise MeasurementError(f"the step after the overload lasts {after_length:g} s, the first {first_length:g} s")
+
+    first = settle(time, output, timing["edge_first_s"], timing["end_first_s"])
+    full = settle(time, output, timing["edge_full_s"], timing["end_full_s"])
+    after = settle(time, output, timing["edge_after_s"], timing["end_after_s"])
+    return {
+        "settle_full_ns": full.settle_s * 1e9,
+        "full_gain": closed_gain(full.final, timing["step_full_v"]),
+        "overload_error_pct": recovery_error_pct(after.final, first.final),
+    }
+
+
 def settle_bench(folder):
-    for name, value in settle_figures(folder).items():
+    for name, value in {**settle_figures(folder), **settle_phase_figures(folder)}.items():
         show(name, value)
 
 
