@@ -178,9 +178,12 @@ def fit_corner(folder, header, netlist):
 # =============================================================================
 
 def stage_text(header, fast, ota_lines):
+    # The model is compared on the normal steps alone, so the full-swing and
+    # overload phases are left out of both stage runs.
     replacements = [(r"^\.include sc_stage\.sp\s*$", f".include {STAGE}"),
                     (r"^\.include \.\./circuits/pemcas\.sp\s*$", "\n".join([f".include {header}"] + ota_lines)),
-                    (r"^\.param fast    = 1\s*$", f".param fast    = {fast}")]
+                    (r"^\.param fast    = 1\s*$", f".param fast    = {fast}"),
+                    (r"^\.param extended = 1\s*$", ".param extended = 0")]
     return substitute(SETTLE_DECK.read_text(), replacements, SETTLE_DECK)
 
 

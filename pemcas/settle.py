@@ -131,3 +131,14 @@ def worst_gain(gains, nominal):
     if not gains:
         raise MeasurementError("no gains")
     return max(gains, key=lambda gain: abs(gain - nominal))
+
+
+def recovery_error_pct(final, reference):
+    """Distance of a final value from the same sample's value in an undisturbed phase, in percent of the latter."""
+    final = finite_number(final, "final")
+    reference = finite_number(reference, "reference")
+    if reference == 0.0:
+        raise MeasurementError("reference final value is 0")
+    if (final > 0) != (reference > 0):
+        raise MeasurementError(f"final value {final} and reference {reference} differ in sign")
+    return abs(final - reference) / abs(reference) * 100
