@@ -267,17 +267,27 @@ def test_level_refuses_a_missing_listing(tmp_path):
 # Settle bench
 # -----------------------------------------------------------------------------
 
-def settle_run(folder, tau, gain, sign_second=-1.0):
-    edges, ends, step = (100e-9, 600e-9), (500e-9, 1000e-9), 0.125
-    time = np.unique(np.concatenate([np.linspace(0, 1e-6, 4001), np.array(edges)]))
+EDGES = (100e-9, 600e-9, 1100e-9, 1600e-9, 1800e-9)
+ENDS  = (500e-9, 1000e-9, 1500e-9, 1700e-9, 2200e-9)
+
+
+def settle_run(folder, tau, gain, sign_second=-1.0, tau_full=None, after_error=0.0, log=None):
+    """Five phases: the two normal steps, the full-swing step, a clipped overload and the normal step again."""
+    step, full_step = 0.125, 0.15
+    tau_full = tau if tau_full is None else tau_full
+    time = np.unique(np.concatenate([np.linspace(0, 2.2e-6, 8801), np.array(EDGES)]))
     output = np.zeros_like(time)
-    for edge, end, sign in zip(edges, ends, (1.0, sign_second)):
-        inside = (time >= edge) & (time <= end)
-        output[inside] = sign * gain * step * (1 - np.exp(-(time[inside] - edge) / tau))
+    phases = [(1.0, step, tau, 0.0), (sign_second, step, tau, 0.0), (1.0, full_step, tau_full, 0.0),
+              (1.0, 0.5, tau, 0.0), (1.0, step, tau, after_error)]
+    for edge, end, (sign, size, constant, error) in zip(EDGES, ENDS, phases):
+        inside = (time >= edge) & (time <= end * (1 + 1e-9))
+        output[inside] = sign * gain * size * (1 + error) * (1 - np.exp(-(time[inside] - edge) / constant))
     write_table(folder / "settle.txt", ["time", "v(outp)", "v(outn)"], [time, output / 2, -output / 2])
-    (folder / "run.log").write_text(
-        f"edge_first_s = {edges[0]}\nend_first_s = {ends[0]}\n"
-        f"edge_second_s = {edges[1]}\nend_second_s = {ends[1]}\nstep_in_v = {step}\n")
+    names = ["edge_first_s", "end_first_s", "edge_second_s", "end_second_s", None, None, "edge_after_s", "end_after_s"]
+    values = [EDGES[0], ENDS[0], EDGES[1], ENDS[1], None, None, EDGES[4], ENDS[4]]
+    text = "".join(f"{name} = {value}\n" for name, value in zip(names, values) if name)
+    text += f"step_in_v = {step}\nedge_full_s = {EDGES[2]}\nend_full_s = {ENDS[2]}\nstep_full_v = {full_step}\n"
+    (folder / "run.log").write_text(text if log is None else log(text))
 
 
 def test_settle_bench_gives_the_rc_answer(tmp_path, capsys):
@@ -292,6 +302,39 @@ def test_settle_bench_sees_a_wrong_sign(tmp_path, capsys):
     settle_run(tmp_path, 5e-9, 1.98, sign_second=+1.0)
     post.settle_bench(tmp_path)
     assert figures(capsys.readouterr().out)["closed_gain"] == pytest.approx(-1.98, abs=1e-4)
+
+
+def test_full_swing_step_gives_its_own_rc_answer(tmp_path, capsys):
+    settle_run(tmp_path, 5e-9, 1.98, tau_full=12e-9)
+    post.settle_bench(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["settle_full_ns"] == pytest.approx(12 * np.log(1000), rel=0.01)
+    assert found["settle_ns"] == pytest.approx(5 * np.log(1000), rel=0.01)
+    assert found["full_gain"] == pytest.approx(1.98, abs=1e-4)
+
+
+@pytest.mark.parametrize("error", [0.004, -0.004])
+def test_overload_error_is_the_step_after_against_the_first(tmp_path, capsys, error):
+    settle_run(tmp_path, 5e-9, 1.98, after_error=error)
+    post.settle_bench(tmp_path)
+    assert figures(capsys.readouterr().out)["overload_error_pct"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_overload_error_of_a_clean_run_is_zero(tmp_path):
+    settle_run(tmp_path, 5e-9, 1.98)
+    assert post.settle_phase_figures(tmp_path)["overload_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("edge_after_s = 1.8e-06\n", ""),
+    lambda text: text.replace("step_full_v = 0.15", "step_full_v = failed"),
+    lambda text: text.replace("end_after_s = 2.2e-06", "end_after_s = 2.1e-06"),
+    lambda text: text.replace("edge_full_s = 1.1e-06", "edge_full_s = 3e-07"),
+])
+def test_phase_figures_refuse_a_missing_garbled_or_misplaced_phase(tmp_path, change):
+    settle_run(tmp_path, 5e-9, 1.98, log=change)
+    with pytest.raises(MeasurementError):
+        post.settle_phase_figures(tmp_path)
 
 
 # -----------------------------------------------------------------------------

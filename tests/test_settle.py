@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from pemcas.settle import Settle, closed_gain, settle, worst_gain, worst_settle
+from pemcas.settle import Settle, closed_gain, recovery_error_pct, settle, worst_gain, worst_settle
 from pemcas.waveform import MeasurementError, read_table
 
 TAU   = 5e-9
@@ -250,3 +250,16 @@ def test_worst_gain_errors():
         worst_gain([], 2.0)
     with pytest.raises(MeasurementError):
         worst_gain([2.0, float("nan")], 2.0)
+
+
+@pytest.mark.parametrize("final, reference, expected", [(0.2495, 0.25, 0.2), (0.2505, 0.25, 0.2),
+                                                         (-0.2495, -0.25, 0.2), (0.25, 0.2, 25.0)])
+def test_recovery_error(final, reference, expected):
+    assert recovery_error_pct(final, reference) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("final, reference", [(0.25, 0.0), (-0.25, 0.25), ("x", 0.25), (float("nan"), 0.25)])
+def test_recovery_error_refuses(final, reference):
+    with pytest.raises(MeasurementError):
+        recovery_error_pct(final, reference)
+
