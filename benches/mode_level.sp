@@ -7,7 +7,9 @@
 
 .param thold   = 4u
 .param tedge   = 100n
-.param tstop   = {9 * thold}
+.param tramp   = 10u
+.param tlevels = {9 * thold}
+.param tstop   = {tlevels + 2 * tramp}
 
 * MODE levels as fractions of VDD, up through the band and back down
 .param level0 = 0
@@ -26,7 +28,8 @@ iref   vdda  iref 10u
 rir    vdda  iref 1meg
 cir    vdda  iref 0.5p
 
-* MODE through 1 kohm, each level held for thold after a tedge ramp
+* MODE through 1 kohm, each level held for thold after a tedge ramp, then a
+* slow ramp up and down for the trigger's thresholds
 vmode  nmode 0  pwl(0 {level0*vdd}
 + {1*thold} {level0*vdd} {1*thold+tedge} {level1*vdd}
 + {2*thold} {level1*vdd} {2*thold+tedge} {level2*vdd}
@@ -35,7 +38,8 @@ vmode  nmode 0  pwl(0 {level0*vdd}
 + {5*thold} {level4*vdd} {5*thold+tedge} {level5*vdd}
 + {6*thold} {level5*vdd} {6*thold+tedge} {level6*vdd}
 + {7*thold} {level6*vdd} {7*thold+tedge} {level7*vdd}
-+ {8*thold} {level7*vdd} {8*thold+tedge} {level8*vdd})
++ {8*thold} {level7*vdd} {8*thold+tedge} {level8*vdd}
++ {tlevels} {level8*vdd} {tlevels+tramp} {vdd} {tlevels+2*tramp} 0)
 rmode  nmode mode 1k
 
 xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf  pemcas_tail
@@ -52,15 +56,16 @@ xmicm  icm   icm   0     0  sg13_lv_nmos  w=1u   l=4u    ng=1
 .tran 10n {tstop} 0 20n
 
 .meas tran hold_s  param='thold'
+.meas tran ramp_s  param='tramp'
 .meas tran iref_a  param='10u'
 .meas tran vdd_v   param='vdd'
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(mode) i(vpair) @n.xtail.xmoff.nsg13_lv_nmos[ids]
+save v(mode) v(xtail.fast) i(vpair) @n.xtail.xmoff.nsg13_lv_nmos[ids]
 run
-wrdata mode_level.txt v(mode) i(vpair) @n.xtail.xmoff.nsg13_lv_nmos[ids]
+wrdata mode_level.txt v(mode) v(xtail.fast) i(vpair) @n.xtail.xmoff.nsg13_lv_nmos[ids]
 quit
 .endc
 

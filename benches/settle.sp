@@ -91,6 +91,8 @@ xstage vdda 0 sp sn rst rstb iref mode sump sumn sump sumn outp outn outp outn v
 .meas tran step_full_v   param='2*vfull'
 .meas tran edge_after_s  param='extended > 0.5 ? tedge5 : 0'
 .meas tran end_after_s   param='extended > 0.5 ? tend5 : 0'
+.meas tran overload_s    param={tover}
+.meas tran mode_level_vdd param={mode_fraction}
 
 * supply power over both phases
 .meas tran supply_avg avg i(vdda) from={tedge1} to={tend2}

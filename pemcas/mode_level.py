@@ -13,6 +13,7 @@ from pemcas.waveform import MeasurementError, finite_number, read_table
 
 WAVEFORMS   = "mode_level.txt"
 MODE        = "v(mode)"
+FAST_DRIVE  = "v(xtail.fast)"
 TAIL        = "i(vpair)"
 SWITCH_SINK = "@n.xtail.xmoff.nsg13_lv_nmos[ids]"
 
@@ -69,6 +70,40 @@ def held_levels(time, mode, tail, sink, hold, vdd, levels=LEVELS):
 
 
 # =============================================================================
+# Trigger thresholds
+# =============================================================================
+
+def thresholds(time, mode, drive, start, ramp, vdd):
+    """MODE at the fast drive's first crossing of VDD/2 on the rising ramp and on the falling ramp.
+
+    The ramps run from start to start + ramp and back to start + 2 ramp.
+    """
+    time, mode = sampled_waveform(time, mode)
+    _, drive = sampled_waveform(time, drive)
+    start, ramp, vdd = (finite_number(value, name) for value, name in ((start, "start"), (ramp, "ramp"), (vdd, "vdd")))
+    if ramp <= 0 or vdd <= 0:
+        raise MeasurementError("ramp and vdd must be positive")
+    if time[-1] < (start + 2 * ramp) * (1 - 1e-9):
+        raise MeasurementError(f"run ends at {time[-1]:.4g} s, before the ramps end at {start + 2 * ramp:.4g} s")
+
+    found = []
+    for begin, rising in ((start, True), (start + ramp, False)):
+        inside = (time >= begin) & (time <= begin + ramp)
+        high = drive[inside] > vdd / 2
+        if high.size < 2 or high[0] == rising:
+            raise MeasurementError(f"the fast drive does not start {'low' if rising else 'high'} on the "
+                                   f"{'rising' if rising else 'falling'} ramp")
+        changes = np.flatnonzero(high != high[0])
+        if changes.size == 0:
+            raise MeasurementError(f"the fast drive never switches on the {'rising' if rising else 'falling'} ramp")
+        k = int(changes[0])
+        seg_time, seg_drive, seg_mode = time[inside], drive[inside], mode[inside]
+        fraction = (vdd / 2 - seg_drive[k - 1]) / (seg_drive[k] - seg_drive[k - 1])
+        found.append(float(seg_mode[k - 1] + fraction * (seg_mode[k] - seg_mode[k - 1])))
+    return found[0], found[1]
+
+
+# =============================================================================
 # Figures
 # =============================================================================
 
@@ -101,13 +136,18 @@ def mode_errors(levels, iref, slow=SLOW_LEVEL, fast=FAST_LEVEL):
 
 def mode_level_figures(folder):
     hold = logged_value(folder, "hold_s")
+    ramp = logged_value(folder, "ramp_s")
     iref = logged_value(folder, "iref_a")
     vdd = logged_value(folder, "vdd_v")
-    data = read_table(folder / WAVEFORMS, [MODE, TAIL, SWITCH_SINK])
+    data = read_table(folder / WAVEFORMS, [MODE, FAST_DRIVE, TAIL, SWITCH_SINK])
 
     levels = held_levels(data["time"], data[MODE], data[TAIL], data[SWITCH_SINK], hold, vdd)
     tail_error, drain = mode_errors(levels, iref)
+    rise, fall = thresholds(data["time"], data[MODE], data[FAST_DRIVE], len(LEVELS) * hold, ramp, vdd)
     return {
+        "mode_rise_pct": rise / vdd * 100,
+        "mode_fall_pct": fall / vdd * 100,
+        "hysteresis_pct": (rise - fall) / vdd * 100,
         "tail_slow_ua": levels[SLOW_LEVEL].tail * 1e6,
         "tail_fast_ua": levels[FAST_LEVEL].tail * 1e6,
         "tail_error_pct": tail_error,

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from pemcas import mode_level
-from pemcas.mode_level import Level, held_levels, mode_errors
+from pemcas.mode_level import Level, held_levels, mode_errors, thresholds
 from pemcas.waveform import MeasurementError
 
 HOLD  = 4e-6
@@ -16,7 +16,10 @@ VDD   = 1.2
 SLOW  = 60e-6
 FAST  = 220e-6
 IREF  = 10e-6
-NAMES = ["time", mode_level.MODE, mode_level.TAIL, mode_level.SWITCH_SINK]
+RAMP  = 10e-6
+RISE  = 0.57 * VDD
+FALL  = 0.45 * VDD
+NAMES = ["time", mode_level.MODE, mode_level.FAST_DRIVE, mode_level.TAIL, mode_level.SWITCH_SINK]
 
 
 def staircase(tails, drains=None, levels=mode_level.LEVELS):
@@ -33,7 +36,28 @@ def staircase(tails, drains=None, levels=mode_level.LEVELS):
     return time, mode, tail, sink
 
 
-def write_run(folder, columns, log="hold_s = 4e-06\niref_a = 1e-05\nvdd_v = 1.2\n"):
+def ramps(rise=RISE, fall=FALL, start=len(mode_level.LEVELS) * HOLD):
+    """MODE ramped from 0 to VDD and back, and a fast drive that switches at rise and at fall."""
+    time = np.linspace(start, start + 2 * RAMP, 4001)
+    mode = np.where(time <= start + RAMP, (time - start) / RAMP, (start + 2 * RAMP - time) / RAMP) * VDD
+    up = time <= start + RAMP
+    drive = np.where(up, mode > rise, mode > fall) * VDD
+    return time, mode, drive
+
+
+def full_run(tails, drains=None, rise=RISE, fall=FALL):
+    time, mode, tail, sink = staircase(tails, drains)
+    ramp_time, ramp_mode, ramp_drive = ramps(rise, fall)
+    drive = np.where(mode > VDD / 2, VDD, 0.0)
+    return (np.concatenate([time, ramp_time[1:]]), np.concatenate([mode, ramp_mode[1:]]),
+            np.concatenate([drive, ramp_drive[1:]]), np.concatenate([tail, np.full(ramp_time.size - 1, tail[-1])]),
+            np.concatenate([sink, np.zeros(ramp_time.size - 1)]))
+
+
+LOG = "hold_s = 4e-06\nramp_s = 1e-05\niref_a = 1e-05\nvdd_v = 1.2\n"
+
+
+def write_run(folder, columns, log=LOG):
     rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns))
     (folder / mode_level.WAVEFORMS).write_text(" " + " ".join(NAMES) + "\n" + rows + "\n")
     (folder / "run.log").write_text(log)
@@ -111,30 +135,61 @@ def test_swapped_references_fail():
 
 
 # -----------------------------------------------------------------------------
+# Thresholds
+# -----------------------------------------------------------------------------
+
+def test_thresholds_of_a_known_trigger():
+    rise, fall = thresholds(*ramps(), len(mode_level.LEVELS) * HOLD, RAMP, VDD)
+    assert rise == pytest.approx(RISE, abs=2e-3)
+    assert fall == pytest.approx(FALL, abs=2e-3)
+
+
+def test_thresholds_keep_their_order_when_swapped():
+    rise, fall = thresholds(*ramps(rise=0.45 * VDD, fall=0.57 * VDD), len(mode_level.LEVELS) * HOLD, RAMP, VDD)
+    assert rise == pytest.approx(0.45 * VDD, abs=2e-3)
+    assert fall == pytest.approx(0.57 * VDD, abs=2e-3)
+
+
+def test_thresholds_refuse_a_drive_that_never_switches():
+    time, mode, drive = ramps()
+    with pytest.raises(MeasurementError, match="never switches"):
+        thresholds(time, mode, np.where(time <= time[0] + RAMP, 0.0, VDD), time[0], RAMP, VDD)
+
+
+def test_thresholds_refuse_a_drive_that_starts_high():
+    time, mode, drive = ramps()
+    with pytest.raises(MeasurementError, match="does not start low"):
+        thresholds(time, mode, np.full(time.size, VDD), time[0], RAMP, VDD)
+
+
+# -----------------------------------------------------------------------------
 # Run folder
 # -----------------------------------------------------------------------------
 
 def test_figures_of_a_run(tmp_path):
     tails = list(GOOD)
     tails[3] = 0.94 * FAST
-    write_run(tmp_path, staircase(tails, [0, 0, 0.2e-6, 0, 0, 0, 0, 0, 0]))
+    write_run(tmp_path, full_run(tails, [0, 0, 0.2e-6, 0, 0, 0, 0, 0, 0]))
     figures = mode_level.mode_level_figures(tmp_path)
     assert figures["tail_slow_ua"] == pytest.approx(60.0)
     assert figures["tail_fast_ua"] == pytest.approx(220.0)
     assert figures["tail_error_pct"] == pytest.approx(6.0, rel=1e-6)
     assert figures["iref_drain_pct"] == pytest.approx(2.0, rel=1e-6)
     assert figures["mode_error_pct"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["mode_rise_pct"] == pytest.approx(57.0, abs=0.2)
+    assert figures["mode_fall_pct"] == pytest.approx(45.0, abs=0.2)
+    assert figures["hysteresis_pct"] == pytest.approx(12.0, abs=0.3)
 
 
-@pytest.mark.parametrize("log", ["hold_s = 4e-06\nvdd_v = 1.2\n", "hold_s = failed\niref_a = 1e-05\nvdd_v = 1.2\n"])
+@pytest.mark.parametrize("log", [LOG.replace("iref_a = 1e-05\n", ""), LOG.replace("hold_s = 4e-06", "hold_s = failed")])
 def test_a_run_with_a_missing_or_garbled_value_fails(tmp_path, log):
-    write_run(tmp_path, staircase(GOOD), log)
+    write_run(tmp_path, full_run(GOOD), log)
     with pytest.raises(MeasurementError):
         mode_level.mode_level_figures(tmp_path)
 
 
 def test_a_run_with_a_garbled_table_fails(tmp_path):
-    write_run(tmp_path, staircase(GOOD))
+    write_run(tmp_path, full_run(GOOD))
     path = tmp_path / mode_level.WAVEFORMS
     lines = path.read_text().splitlines()
     lines[40] = re.sub(r"\S+$", "nan", lines[40])
@@ -144,7 +199,7 @@ def test_a_run_with_a_garbled_table_fails(tmp_path):
 
 
 def test_a_run_without_its_table_fails(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text("hold_s = 4e-06\niref_a = 1e-05\nvdd_v = 1.2\n")
+    (tmp_path / "run.log").write_text(LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert mode_level.main([]) == 1
     assert "not found" in capsys.readouterr().err
