@@ -5,9 +5,9 @@
 .include ../circuits/pemcas_tail.sp
 .include ../circuits/pemcas_bias.sp
 
-.param thold   = 4u
+.param thold   = 2u
 .param tedge   = 100n
-.param tramp   = 10u
+.param tramp   = 5u
 .param tlevels = {9 * thold}
 .param tstop   = {tlevels + 2 * tramp}
 
@@ -53,7 +53,9 @@ xmin2  npair vicm  tail  0  sg13_lv_nmos  w=70u  l=0.5u  ng=20
 * CMFB tail reference on ICM, the sink that the CMFB loop balances
 xmicm  icm   icm   0     0  sg13_lv_nmos  w=1u   l=4u    ng=1
 
-.tran 10n {tstop} 0 20n
+* The 2 ns step limit lets ngspice follow the trigger's snap on the ramps,
+* which stopped with a timestep too small at 20 ns.
+.tran 1n {tstop} 0 2n
 
 .meas tran hold_s  param='thold'
 .meas tran ramp_s  param='tramp'
@@ -63,9 +65,9 @@ xmicm  icm   icm   0     0  sg13_lv_nmos  w=1u   l=4u    ng=1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(mode) v(xtail.fast) i(vpair) @n.xtail.xmoff.nsg13_lv_nmos[ids]
+save v(mode) v(xtail.ngf) v(iref) i(vpair) @n.xtail.xmoff.nsg13_lv_nmos[ids]
 run
-wrdata mode_level.txt v(mode) v(xtail.fast) i(vpair) @n.xtail.xmoff.nsg13_lv_nmos[ids]
+wrdata mode_level.txt v(mode) v(xtail.ngf) v(iref) i(vpair) @n.xtail.xmoff.nsg13_lv_nmos[ids]
 quit
 .endc
 

@@ -18,15 +18,15 @@ xmref   IREF  IREF  VSS   VSS  sg13_lv_nmos  w=33u    l=1u    ng=10
 xmpd    MODE  VDD   VSS   VSS  sg13_lv_nmos  w=0.15u  l=10u   ng=1
 
 * MODE Schmitt trigger
-* Long input devices keep the crowbar current small while MODE sits
-* inside the hysteresis band. The feedback pair sets the band to about
-* 0.1 VDD about mid-supply, so no static level leaves MODEB between rails.
+* Long input devices keep the crowbar current small while MODE sits inside
+* the band. The weak feedback pair puts the thresholds near 0.55 and 0.44
+* of VDD, so no static level of MODE leaves the drive between the modes.
 xmhp1   nhp   MODE  VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
 xmhp2   MODEB MODE  nhp   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
 xmhn2   MODEB MODE  nhn   VSS  sg13_lv_nmos  w=0.5u   l=0.5u  ng=1
 xmhn1   nhn   MODE  VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.5u  ng=1
-xmhfp   VSS   MODEB nhp   VDD  sg13_lv_pmos  w=0.3u   l=0.13u ng=1
-xmhfn   VDD   MODEB nhn   VSS  sg13_lv_nmos  w=0.3u   l=0.13u ng=1
+xmhfp   VSS   MODEB nhp   VDD  sg13_lv_pmos  w=0.15u l=2u ng=1
+xmhfn   VDD   MODEB nhn   VSS  sg13_lv_nmos  w=0.15u l=0.3u ng=1
 
 * MODE inverter
 xminvn  MODES MODEB VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1

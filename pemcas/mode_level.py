@@ -13,7 +13,8 @@ from pemcas.waveform import MeasurementError, finite_number, read_table
 
 WAVEFORMS   = "mode_level.txt"
 MODE        = "v(mode)"
-FAST_DRIVE  = "v(xtail.fast)"
+FAST_GATE   = "v(xtail.ngf)"
+REFERENCE   = "v(iref)"
 TAIL        = "i(vpair)"
 SWITCH_SINK = "@n.xtail.xmoff.nsg13_lv_nmos[ids]"
 
@@ -74,9 +75,10 @@ def held_levels(time, mode, tail, sink, hold, vdd, levels=LEVELS):
 # =============================================================================
 
 def thresholds(time, mode, drive, start, ramp, vdd):
-    """MODE at the fast drive's first crossing of VDD/2 on the rising ramp and on the falling ramp.
+    """MODE where drive first changes sign on the rising ramp and on the falling ramp.
 
-    The ramps run from start to start + ramp and back to start + 2 ramp.
+    drive is positive in fast mode. The ramps run from start to start + ramp
+    and back to start + 2 ramp.
     """
     time, mode = sampled_waveform(time, mode)
     _, drive = sampled_waveform(time, drive)
@@ -89,16 +91,16 @@ def thresholds(time, mode, drive, start, ramp, vdd):
     found = []
     for begin, rising in ((start, True), (start + ramp, False)):
         inside = (time >= begin) & (time <= begin + ramp)
-        high = drive[inside] > vdd / 2
+        high = drive[inside] > 0
         if high.size < 2 or high[0] == rising:
-            raise MeasurementError(f"the fast drive does not start {'low' if rising else 'high'} on the "
+            raise MeasurementError(f"the fast gate does not start {'low' if rising else 'high'} on the "
                                    f"{'rising' if rising else 'falling'} ramp")
         changes = np.flatnonzero(high != high[0])
         if changes.size == 0:
-            raise MeasurementError(f"the fast drive never switches on the {'rising' if rising else 'falling'} ramp")
+            raise MeasurementError(f"the fast gate never switches on the {'rising' if rising else 'falling'} ramp")
         k = int(changes[0])
         seg_time, seg_drive, seg_mode = time[inside], drive[inside], mode[inside]
-        fraction = (vdd / 2 - seg_drive[k - 1]) / (seg_drive[k] - seg_drive[k - 1])
+        fraction = -seg_drive[k - 1] / (seg_drive[k] - seg_drive[k - 1])
         found.append(float(seg_mode[k - 1] + fraction * (seg_mode[k] - seg_mode[k - 1])))
     return found[0], found[1]
 
@@ -139,11 +141,13 @@ def mode_level_figures(folder):
     ramp = logged_value(folder, "ramp_s")
     iref = logged_value(folder, "iref_a")
     vdd = logged_value(folder, "vdd_v")
-    data = read_table(folder / WAVEFORMS, [MODE, FAST_DRIVE, TAIL, SWITCH_SINK])
+    data = read_table(folder / WAVEFORMS, [MODE, FAST_GATE, REFERENCE, TAIL, SWITCH_SINK])
 
     levels = held_levels(data["time"], data[MODE], data[TAIL], data[SWITCH_SINK], hold, vdd)
     tail_error, drain = mode_errors(levels, iref)
-    rise, fall = thresholds(data["time"], data[MODE], data[FAST_DRIVE], len(LEVELS) * hold, ramp, vdd)
+    # The fast fingers' gate follows IREF in fast mode and sits at VSS in slow mode.
+    drive = data[FAST_GATE] - data[REFERENCE] / 2
+    rise, fall = thresholds(data["time"], data[MODE], drive, len(LEVELS) * hold, ramp, vdd)
     return {
         "mode_rise_pct": rise / vdd * 100,
         "mode_fall_pct": fall / vdd * 100,

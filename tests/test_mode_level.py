@@ -19,7 +19,9 @@ IREF  = 10e-6
 RAMP  = 10e-6
 RISE  = 0.57 * VDD
 FALL  = 0.45 * VDD
-NAMES = ["time", mode_level.MODE, mode_level.FAST_DRIVE, mode_level.TAIL, mode_level.SWITCH_SINK]
+GATE  = 0.25
+NAMES = ["time", mode_level.MODE, mode_level.FAST_GATE, mode_level.REFERENCE, mode_level.TAIL,
+         mode_level.SWITCH_SINK]
 
 
 def staircase(tails, drains=None, levels=mode_level.LEVELS):
@@ -37,20 +39,21 @@ def staircase(tails, drains=None, levels=mode_level.LEVELS):
 
 
 def ramps(rise=RISE, fall=FALL, start=len(mode_level.LEVELS) * HOLD):
-    """MODE ramped from 0 to VDD and back, and a fast drive that switches at rise and at fall."""
+    """MODE ramped from 0 to VDD and back, and a fast gate that follows IREF from rise down to fall."""
     time = np.linspace(start, start + 2 * RAMP, 4001)
     mode = np.where(time <= start + RAMP, (time - start) / RAMP, (start + 2 * RAMP - time) / RAMP) * VDD
     up = time <= start + RAMP
-    drive = np.where(up, mode > rise, mode > fall) * VDD
-    return time, mode, drive
+    gate = np.where(up, mode > rise, mode > fall) * GATE
+    return time, mode, gate
 
 
 def full_run(tails, drains=None, rise=RISE, fall=FALL):
     time, mode, tail, sink = staircase(tails, drains)
-    ramp_time, ramp_mode, ramp_drive = ramps(rise, fall)
-    drive = np.where(mode > VDD / 2, VDD, 0.0)
-    return (np.concatenate([time, ramp_time[1:]]), np.concatenate([mode, ramp_mode[1:]]),
-            np.concatenate([drive, ramp_drive[1:]]), np.concatenate([tail, np.full(ramp_time.size - 1, tail[-1])]),
+    ramp_time, ramp_mode, ramp_gate = ramps(rise, fall)
+    gate = np.where(mode > VDD / 2, GATE, 0.0)
+    every = np.concatenate([time, ramp_time[1:]])
+    return (every, np.concatenate([mode, ramp_mode[1:]]), np.concatenate([gate, ramp_gate[1:]]),
+            np.full(every.size, GATE), np.concatenate([tail, np.full(ramp_time.size - 1, tail[-1])]),
             np.concatenate([sink, np.zeros(ramp_time.size - 1)]))
 
 
@@ -138,28 +141,33 @@ def test_swapped_references_fail():
 # Thresholds
 # -----------------------------------------------------------------------------
 
+def drive(rise=RISE, fall=FALL):
+    time, mode, gate = ramps(rise, fall)
+    return time, mode, gate - GATE / 2
+
+
 def test_thresholds_of_a_known_trigger():
-    rise, fall = thresholds(*ramps(), len(mode_level.LEVELS) * HOLD, RAMP, VDD)
+    rise, fall = thresholds(*drive(), len(mode_level.LEVELS) * HOLD, RAMP, VDD)
     assert rise == pytest.approx(RISE, abs=2e-3)
     assert fall == pytest.approx(FALL, abs=2e-3)
 
 
 def test_thresholds_keep_their_order_when_swapped():
-    rise, fall = thresholds(*ramps(rise=0.45 * VDD, fall=0.57 * VDD), len(mode_level.LEVELS) * HOLD, RAMP, VDD)
+    rise, fall = thresholds(*drive(rise=0.45 * VDD, fall=0.57 * VDD), len(mode_level.LEVELS) * HOLD, RAMP, VDD)
     assert rise == pytest.approx(0.45 * VDD, abs=2e-3)
     assert fall == pytest.approx(0.57 * VDD, abs=2e-3)
 
 
 def test_thresholds_refuse_a_drive_that_never_switches():
-    time, mode, drive = ramps()
+    time, mode, _ = drive()
     with pytest.raises(MeasurementError, match="never switches"):
-        thresholds(time, mode, np.where(time <= time[0] + RAMP, 0.0, VDD), time[0], RAMP, VDD)
+        thresholds(time, mode, np.where(time <= time[0] + RAMP, -0.1, 0.1), time[0], RAMP, VDD)
 
 
 def test_thresholds_refuse_a_drive_that_starts_high():
-    time, mode, drive = ramps()
+    time, mode, _ = drive()
     with pytest.raises(MeasurementError, match="does not start low"):
-        thresholds(time, mode, np.full(time.size, VDD), time[0], RAMP, VDD)
+        thresholds(time, mode, np.full(time.size, 0.1), time[0], RAMP, VDD)
 
 
 # -----------------------------------------------------------------------------
