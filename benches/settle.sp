@@ -1,5 +1,5 @@
 * =============================================================================
-* settle.sp  Gain-of-two stage step response, both signs
+* settle.sp  Gain-of-two stage steps, full swing and overload recovery
 * =============================================================================
 
 .include sc_stage.sp
