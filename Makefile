@@ -34,7 +34,11 @@ RECORDS_CONFIG    := records/pemcas_records.toml
 MODE_CORNERS      := tt ss_cold ss_hot
 MODE_RUNS         := build/mode_change
 
-.PHONY: stage model model-cards layout plot test pytest signoff pending layout-rules crossings linearity mode-change datasheet clean
+STEPS_CORNERS     := ss_cold ss_hot
+STEPS_RUNS        := build/settle_steps
+STEPS_SIM          = signoff sim $(RECORDS_CONFIG) settle_steps --corner CORNER --samples 0 -j 2 --at fast=0,1 --out $(STEPS_RUNS)/CORNER
+
+.PHONY: stage model model-cards layout plot test pytest signoff pending layout-rules crossings linearity mode-change settle-steps datasheet clean
 
 # gain-of-two stage at typical, both modes, and its plot
 stage: $(MODEL)
@@ -152,6 +156,19 @@ mode-change: layout $(MODEL)
 	done
 	$(PYTHON) -m pemcas.mode_change_table $(MODE_RUNS) doc/mode_change.md $(MODE_CORNERS)
 	@cat doc/mode_change.md
+
+# settling against step size at the slow corners, outside CI, and its table
+# signoff sim exits with 1 when a run gives no value, which the table then
+# refuses. More than 1 is a failure.
+settle-steps: layout $(MODEL)
+	@commit="$$($(PYTHON) -c 'from pemcas.crossings import commit_of; print(commit_of())')" || exit 1; \
+	for corner in $(STEPS_CORNERS); do \
+	  echo "== settle steps $$corner"; \
+	  $(subst CORNER,$$corner,$(STEPS_SIM)); \
+	  status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	done; \
+	$(PYTHON) -m pemcas.settle_steps table $(STEPS_RUNS) doc/settle_steps.md doc/settle_steps.png "$(STEPS_SIM)" "$$commit" $(STEPS_CORNERS)
 
 clean:
 	rm -rf build spec
