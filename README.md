@@ -161,6 +161,14 @@ make mode-change
 
 It runs the mode_change bench of records/pemcas_records.toml at tt, ss_cold and ss_hot, starting in each mode, two cores at a time, and writes doc/mode_change.md with the recovery time, the error of the first phase after the change, the phases lost and the settling times of the bias nodes, and the commit that made them. The configuration includes the sign-off configuration and adds only stretch rows, so it gates nothing, and `make signoff` never reads it.
 
+Settling against the size of the step is recorded by a further command outside CI.
+
+```
+make settle-steps
+```
+
+It runs the settle_steps bench of records/pemcas_records.toml at ss_cold and ss_hot in both modes, two cores at a time. Each run resets the stage before each of nine steps from 0.1 to 0.9 V differential at the output, and pemcas/settle_steps.py writes doc/settle_steps.md and doc/settle_steps.png with the settling times, the command and the commit. The target takes about 20 minutes.
+
 ## 5 Tools
 
 The project needs ngspice 45 with the kit's OSDI models, OpenVAF for the Verilog-A model, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy and scipy, Magic 8.3 with the kit's magicrc for the layouts, KLayout 0.30 for the layout pictures, the KLayout Python module in $PYTHON_EXE (/opt/eda/bin/python3) for the EXTBlock step of the layouts, the layout rules and their tests, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list, and SIGNOFF FAIL means that something failed that is not on it.
@@ -177,5 +185,5 @@ The project needs ngspice 45 with the kit's OSDI models, OpenVAF for the Verilog
 | tests/ | pytest cases, with the project's own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing corners, run by `make crossings` and never by CI |
-| records/ | configurations of the records outside the sign-off, run by `make linearity` and `make mode-change` and never by CI |
+| records/ | configurations of the records outside the sign-off, run by `make linearity`, `make mode-change` and `make settle-steps` and never by CI |
 | doc/ | the datasheet, the design review table, the notes on design failures, the generated plots and the records |

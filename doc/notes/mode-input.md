@@ -20,7 +20,7 @@ The row mode_level holds MODE at 0, 0.4, 0.5, 0.6 and 1 of VDD and back down, 2 
 
 The hysteresis is 10.5 to 13.7 % of VDD. At 0.5 VDD, inside the band, the tail keeps the mode that it had, slow on the way up and fast on the way down.
 
-With MODE held at 0.5 of VDD from the start, the gain-of-two stage at tt settles in 22.5 ns in both runs, so the operating point comes up in fast mode, and the supply power is 0.639 mW against 0.634 mW with MODE at VDD. The 4 uW difference is the trigger's crowbar current inside the band. The command was `signoff sim signoff/pemcas.toml settle --corner tt --samples 0 -j 2 --at mode_fraction=0.5 --out build/mode_half` at commit ccd1a72, with the core and the CMFB amplifier extracted. The first release needed 540 ns there, with 69 uA of supply current at 0.6 V.
+With MODE held at 0.5 of VDD from the start, the gain-of-two stage at tt settles in 22.5 ns in both runs, so the operating point comes up in fast mode, and the supply power is 0.639 mW against 0.634 mW with MODE at VDD. The 4 uW difference is the trigger's crowbar current inside the band. The command was `signoff sim signoff/pemcas.toml settle --corner tt --samples 0 -j 2 --at mode_fraction=0.5 --out build/mode_half` at commit ccd1a72, with the core and the CMFB amplifier extracted. The first release needed 540 ns there, with 69 uA of supply current at 0.6 V (Pemcas architecture, section 12.1).
 
 ## Planted fault
 
