@@ -24,7 +24,7 @@ With MODE held at 0.5 of VDD from the start, the gain-of-two stage at tt settles
 
 ## Planted fault
 
-mode_no_hysteresis puts back the first release's plain inverter and the direct drive of the switch. It fails mode_level at every corner of the row, with 103 % at tt, 13.3 % at ss_cold and 109 % at ff_hot, because xmswn and xmoff conduct together at the middle levels (the same command at tt, ss_cold and ff_hot on a copy of commit ccd1a72 with the patch applied). A plain inverter in place of the trigger that still feeds the break-before-make drive is not caught. Its threshold lies at 0.51 to 0.52 of VDD over the five corners, and the gain of the five gates behind it brings every held level to a rail, so the row reads 0.008 % at most (the same command on a copy of commit 7fbb7ce with the trigger's feedback devices removed and its stacks replaced by one inverter). That slip leaves no static level between the modes except within a fraction of a millivolt of the threshold, so it is not used as the fault.
+mode_no_hysteresis puts back the first release's plain inverter and the direct drive of the switch. It fails mode_level at every corner of the row, with 103 % at tt, 13.3 % at ss_cold and 109 % at ff_hot, because xmswn and xmoff conduct together at the middle levels (the same command at tt, ss_cold and ff_hot on a copy of commit ccd1a72 with the patch applied). A plain inverter in place of the trigger that still feeds the break-before-make drive is not caught. Its switching levels lie at 50.7 to 52.1 % of VDD over the five corners, and the gates behind it bring every held level to a rail, so the row reads 0.008 % at most (`signoff sim signoff/pemcas.toml mode_level --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1` on a copy of commit 567bcfa with the trigger's feedback devices removed and its stacks replaced by one inverter). That slip leaves no static level between the modes except within a fraction of a millivolt of the threshold, so it is not used as the fault.
 
 ## Failures on the way
 
