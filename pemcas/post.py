@@ -252,8 +252,8 @@ def settle_phase_figures(folder):
     are the same sample.
     """
     folder = Path(folder)
-    timing = logged_values(folder, ["edge_first_s", "end_first_s", "step_in_v", "edge_full_s", "end_full_s",
-                                    "step_full_v", "edge_after_s", "end_after_s"])
+    timing = logged_values(folder, ["edge_first_s", "end_first_s", "edge_full_s", "end_full_s", "step_full_v",
+                                    "edge_after_s", "end_after_s"])
     data = read_table(folder / "settle.txt", ["v(outp)", "v(outn)"])
     time, output = data["time"], data["v(outp)"] - data["v(outn)"]
     if not timing["end_first_s"] < timing["edge_full_s"] < timing["end_full_s"] < timing["edge_after_s"]:
