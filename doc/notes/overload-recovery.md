@@ -18,10 +18,10 @@ The 0.3 V differential output step from reset settles within the limits at every
 
 ## Cause
 
-At ss_cold the error matches the 0.57 % that the first release showed in fast mode, which the Pemcas architecture, section 12.3, lays on the slow bias lines VDN and VCP that the overload kicks.
+At ss_cold the error matches the 0.57 % that the first release showed in fast mode, which the Pemcas architecture, section 12.3, lays on the slow bias lines VDN and VCP that the overload kicks. The run in fast mode, repeated with those nodes saved, points at the reset instead. At the end of the reset after the overload the booster outputs, the input drains and VDN are back within 1 mV of their levels in the first reset, and TAIL and VCP sit 3 and 7 mV low, which moves both sides alike. The outputs, though, still differ by 0.9 mV, and the summing nodes by 0.3 mV, after the output short and the summing-node switches of the stage have discharged 0.87 V and 85 mV of differential voltage for 100 ns. Held on Cf and Cs, those two residues add up to about 1.9 mV of output, against the 1.7 mV (0.67 %) that the phase ends short. The reset switches of the stage were sized for the summing-node kick of a normal step, so an overload leaves them a residue of 1 to 4 thousandths of the voltage that they short.
 
-At ff_cold in slow mode the error comes from the booster on the OUTP side. The overload drives its output to 1.30 V, near VDD, and at the end of the 100 ns reset the input drain on that side (dinp) still sits 122 mV above its 0.358 V, with the booster output at 0.74 V against 0.61 V. Both are back within 100 ns after the reset, but the summing node floats by then, so the drain's return couples charge through the input device's gate-drain capacitance into the sample. At the end of the phase the OTA's inner nodes match those of the first step within 0.2 mV, while OUTP sits 7.9 mV low and OUTN 0.2 mV low. These figures come from the ff_cold slow run of the command above, run again with ngspice on a copy of its deck that saves the core's inner nodes.
+At ff_cold in slow mode the error comes from the booster on the OUTP side. The overload drives its output to 1.30 V, near VDD, and at the end of the 100 ns reset the input drain on that side (dinp) still sits 122 mV above its 0.358 V, with the booster output at 0.74 V against 0.61 V. Both are back within 100 ns after the reset, but the summing node floats by then, so the drain's return couples charge through the input device's gate-drain capacitance into the sample. At the end of the phase the OTA's inner nodes match those of the first step within 0.2 mV, while OUTP sits 7.9 mV low and OUTN 0.2 mV low. These figures, and those at ss_cold, come from the ff_cold slow and ss_cold fast runs of the command above, run again with ngspice on copies of their decks that save the inner nodes.
 
 ## Fix
 
-No fix is part of this change. The bias lines of section 12.3, which shed a kick within 25 ns, are the planned fix for ss_cold. At ff_cold the slow-mode booster must recover within the reset, for example by keeping its output off the rail during an overload. The row stands in signoff/pending with the figures above until its run meets 0.1 % at every corner in both modes.
+No fix is part of this change. At ss_cold the bias lines of section 12.3, which shed a kick within 25 ns, would leave the residue of the reset, which needs stronger reset switches in the stage or a longer reset after an overload. At ff_cold the slow-mode booster must recover within the reset, for example by keeping its output off the rail during an overload. The row stands in signoff/pending with the figures above until its run meets 0.1 % at every corner in both modes.
