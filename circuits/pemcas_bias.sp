@@ -90,34 +90,39 @@ xcgf     flaty      VSS  cap_cmim  w=18.3u  l=18.3u
 * -----------------------------------------------------------------------------
 
 * PTAT and flat parts summed in one NMOS diode, then turned round into a
-* PMOS line for the levels above VSS
+* PMOS line for the levels above VSS. The PMOS line runs at W/L of 4, so
+* that xmbt keeps its vdss + 50 mV under tailshunt at ss, -20 C.
 xmxp     mixn       ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 xmxf     mixn       flatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 xmxd     mixn       mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
 xmxn     mixp       mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
-xmxq     mixp       mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xmxq     mixp       mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
 
 * -----------------------------------------------------------------------------
 * Tail margin
 * -----------------------------------------------------------------------------
 
 * reference
-xmst     tailgate   mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-* 0.5 uA a square holds the diode's Vgs above its vdss + 60 mV
-xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=12u   l=2u    ng=2
-xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=113.2u  b=0
-xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=113.2u  b=0
+xmst     tailgate   mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
+* 1.2 uA a square holds the diode's Vgs above its vdss + 60 mV at ff, 85 C
+xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=10u   l=2u    ng=2
+xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=113.6u  b=0
+xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=113.6u  b=0
 
 * follower
 * The VICM replica current lands on tail, not on the string. xmft copies
 * tailref at the reference current, and xmki and xmht absorb the rest.
-xmbt     tailshunt  mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xmbt     tailshunt  mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
 * twin of xmrt
-xmft     tailshunt  tailgate   tail       VSS  sg13_lv_nmos  w=12u   l=2u    ng=2
+xmft     tailshunt  tailgate   tail       VSS  sg13_lv_nmos  w=10u   l=2u    ng=2
 * The shunt's gate hangs one follower Vgs under tailshunt, which lifts
 * xmft clear of its vdss, so the shunt can run long and at low density.
-xmhf     VDD        tailshunt  shuntgate  VSS  sg13_lv_nmos  w=1u    l=1u    ng=1
-xmhs     shuntgate  legn       VSS        VSS  sg13_lv_nmos  w=4u    l=1u    ng=2
+* Short L raises the follower's threshold through the halo implant, which
+* xmft needs at ff, 85 C.
+xmhf     VDD        tailshunt  shuntgate  VSS  sg13_lv_nmos  w=0.5u  l=0.25u ng=1
+* A sink device here would sit at the shunt's weak-inversion Vgs, under
+* its own vdss at ff, 85 C, so the follower works into 130 kohm instead.
+xrhs     shuntgate  VSS        VSS  rppd  w=1u  l=500u  b=0
 xmht     tail       shuntgate  VSS        VSS  sg13_lv_nmos  w=16u   l=1u    ng=2
 * 1.5 pF puts the follower crossover near 3 MHz with 50 degrees of margin
 xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
@@ -127,11 +132,11 @@ xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 * -----------------------------------------------------------------------------
 
 * VDN drives only booster gates, so the string node serves directly.
-xmsd     VDN        mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l=125u  b=0
-xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=125u  b=0
-xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=125u  b=0
-xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=125u  b=0
+xmsd     VDN        mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
+xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l=122.5u  b=0
+xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=122.5u  b=0
+xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=122.5u  b=0
+xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=122.5u  b=0
 * 2 pF keeps the booster inputs' coupling off VDN
 xcvdn    VDN        VSS  cap_cmim  w=36.5u  l=36.5u
 
@@ -208,11 +213,11 @@ xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
 * VOCM is a fixed blend of the two levels. It sits 10 mV under their
 * midpoint, the centre of the output window once the PMOS cascode's larger
 * vdss and the input drains' offset from their levels are counted.
-xmso     ocmref     mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l=125u  b=0
-xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l=125u  b=0
-xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l=125u  b=0
-xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l=125u  b=0
+xmso     ocmref     mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
+xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l=122.5u  b=0
+xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l=122.5u  b=0
+xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l=122.5u  b=0
+xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l=122.5u  b=0
 xrocm1   load       ocmtop     VSS  rppd  w=1u  l=400.8u  b=0
 xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l=400.8u  b=0
 xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l=100u  b=0
