@@ -41,10 +41,12 @@ xcdead   VDD        dead       cap_cmim  w=10u    l=10u
 * While the core is dead this pull-up clamps the pair gate to VDD, so the
 * leakage of xmck cannot start the loop and the core waits for the start-up.
 * It acts on the pair gate and not on ptat, so it steals no current from a
-* half-started core. The inverter trips near 60 % of VDD and lets
-* go of the clamp while xmstart is still at full strength.
-xminvp   alive      dead       VDD        VDD  sg13_lv_pmos  w=1u    l=0.5u  ng=1
-xminvn   alive      dead       VSS        VSS  sg13_lv_nmos  w=0.15u l=4u    ng=1
+* half-started core. The inverter's PMOS has about 8,000 times the W/L of
+* its 40 um NMOS, so it lets go of the clamp once VDD clears the resting
+* dead node by less than a PMOS threshold (near 0.73 V at ss, -20 C), while
+* xmstart is still at full strength.
+xminvp   alive      dead       VDD        VDD  sg13_lv_pmos  w=8u    l=0.25u ng=1
+xminvn   alive      dead       VSS        VSS  sg13_lv_nmos  w=0.15u l=40u   ng=1
 * 1 um square holds the pair gate within a few mV of VDD
 xmhold   pairgate   alive      VDD        VDD  sg13_lv_pmos  w=1u    l=1u    ng=1
 
@@ -53,8 +55,9 @@ xmhold   pairgate   alive      VDD        VDD  sg13_lv_pmos  w=1u    l=1u    ng=
 * -----------------------------------------------------------------------------
 
 * pulls the pair gate into the mirror gate while dead is high
-* eight squares, many times stronger than xmhold
-xmstart  pairgate   dead       ptat       VSS  sg13_lv_nmos  w=4u    l=0.5u  ng=1
+* 32 squares, many times stronger than xmhold. Its width also sets how low
+* the dead node rests during the hold-off, and with it the release supply.
+xmstart  pairgate   dead       ptat       VSS  sg13_lv_nmos  w=16u   l=0.5u  ng=1
 
 * -----------------------------------------------------------------------------
 * PTAT legs
