@@ -8,7 +8,9 @@
 .param fast    = 1
 .param ramp_us = 1
 .param tramp   = {ramp_us * 1u}
-.param tstop   = {tramp + 40u}
+* The run ends 25 us after the ramp, so a bias that never settles prints a
+* start time above the 20 us limit.
+.param tstop   = {tramp + 25u}
 
 * supply and reference ramp together from 0 V
 vdda   vdda  0  pwl(0 0 {tramp} {vdd})
@@ -29,7 +31,7 @@ esn    sn    0  vdda 0 0.5
 xstage vdda 0 sp sn rst rstb iref mode sump sumn sump sumn outp outn outp outn vicm
 +      pemcas_stage
 
-.tran 5n {tstop} 0 20n uic
+.tran 5n {tstop} 0 80n uic
 
 .control
 set wr_singlescale
