@@ -16,7 +16,7 @@ CURRENT_BAND = 0.1
 RELEASE_SHARE = 0.5
 LEVEL_BAND_V = 5e-3
 LEAST_CORE_DROP_V = 5e-3
-RAMP_END_SHARE = 0.999
+RAMP_END_TOLERANCE_V = 1e-6
 
 SUPPLY      = "v(vdda)"
 ALIVE       = "v(xbias.alive)"
@@ -65,11 +65,11 @@ def core_start_supply(time, supply, alive, core_drop):
 # -----------------------------------------------------------------------------
 
 def ramp_end(time, supply):
-    """Time at which the supply first reaches 99.9 % of its end value."""
+    """Time at which the supply first reaches its end value, the ramp's breakpoint."""
     time, supply = sampled_waveform(time, supply)
     if supply[-1] <= 0:
         raise MeasurementError(f"supply ends at {supply[-1]} V, not a positive ramp")
-    return float(time[np.flatnonzero(supply >= RAMP_END_SHARE * supply[-1])[0]])
+    return float(time[np.flatnonzero(supply >= supply[-1] - RAMP_END_TOLERANCE_V)[0]])
 
 
 def levels_after_ramp(time, supply, levels):
