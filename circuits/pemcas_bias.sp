@@ -134,13 +134,24 @@ xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 * Input-drain margin, VDN
 * -----------------------------------------------------------------------------
 
-* VDN drives only booster gates, so the string node serves directly.
-xmsd     VDN        mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
-xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l=122.5u  b=0
-xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=122.5u  b=0
-xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=122.5u  b=0
-xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=122.5u  b=0
-* 2 pF keeps the booster inputs' coupling off VDN
+* string level, lifted by the Vgs of a replica of the follower
+xmsd     vdnref     mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
+* 1.8 uA a square at ff, 85 C holds the diode's Vgs above its vdss + 50 mV
+xmdr     vdnref     vdnref     vdnstring  VSS  sg13_lv_nmos  w=4u    l=2u    ng=1
+xrdrain1 vdnstring  draintap1  VSS  rppd  w=1u  l=121.3u  b=0
+xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=121.3u  b=0
+xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=121.3u  b=0
+xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=121.3u  b=0
+
+* follower
+* The string alone sheds a kick from the booster inputs in 0.27 us. The
+* follower runs at twice the replica's width into half the string's
+* resistance, so both work at one density and VDN equals the string level
+* at every corner, and its 6 kohm clears a kick within 25 ns.
+xmdf     VDD        vdnref     VDN        VSS  sg13_lv_nmos  w=8u    l=2u    ng=2
+xrdf1    VDN        dftap      VSS  rppd  w=1u  l=121.3u  b=0
+xrdf2    dftap      VSS        VSS  rppd  w=1u  l=121.3u  b=0
+* 2 pF keeps the booster inputs' coupling small
 xcvdn    VDN        VSS  cap_cmim  w=36.5u  l=36.5u
 
 * -----------------------------------------------------------------------------
@@ -189,8 +200,8 @@ xmsi     vicmint    LEG        VDD        VDD  sg13_lv_pmos  w=32u   l=3u    ng=
 xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w=7u  l=0.5u  ng=2
 * takes most of the replica current, so xmht carries only the rest
 xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w=42u  l=1u    ng=21
-* Isolation from the 2 pF keeps the tail follower stable.
-xrvicm   vicmint    VICM       VSS  rppd  w=1u  l=76.9u  b=0
+* 8 kohm isolates the 2 pF from the tail follower, which keeps it stable
+xrvicm   vicmint    VICM       VSS  rppd  w=1u  l=30.8u  b=0
 * 2 pF against the reset switches
 xcvicm   VICM       VSS  cap_cmim  w=36.5u  l=36.5u
 
@@ -204,8 +215,9 @@ xmkp     load       legq       VDD        VDD  sg13_lv_pmos  w=200u  l=1u    ng=
 xmrp     vcpint     vcpint     load       VDD  sg13_lv_pmos  w=12u   l=0.5u  ng=2
 * ten 0.55 uA fingers set the replica current
 xmsp     vcpint     legn       VSS        VSS  sg13_lv_nmos  w=20u   l=1u    ng=10
-* 50 kohm keeps the 1.5 pF of cascode gates off the load follower
-xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
+* 20 kohm keeps the cascode gates off the load follower, and with them sheds
+* a kick within 25 ns
+xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=76.9u  b=0
 
 * -----------------------------------------------------------------------------
 * VOCM
@@ -277,5 +289,8 @@ xcw43    ocmbottom  VSS  cparasitic  c=2f
 xcw44    legq       VSS  cparasitic  c=3f
 xcw45    shuntgate  VSS  cparasitic  c=2f
 xcw46    loadsg     VSS  cparasitic  c=2f
+xcw47    vdnref     VSS  cparasitic  c=3f
+xcw48    vdnstring  VSS  cparasitic  c=2f
+xcw49    dftap      VSS  cparasitic  c=2f
 
 .ends pemcas_bias
