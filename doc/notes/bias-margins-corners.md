@@ -1,0 +1,72 @@
+# Bias generator margins at the slow corners and at ff, 85 C
+
+## Failure
+
+The gain bench at the five corners (`signoff sim signoff/pemcas.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit 9295190, core and CMFB extracted) gave the following margins of the bias generator's devices and levels, in mV above vdss.
+
+| Item | ss_cold fast | ss_hot fast | ff_hot fast | ff_hot slow |
+|---|---|---|---|---|
+| tail level (xtail.xmts) | 57.7 | 55.2 | 59.4 | 58.9 |
+| xbias.xmhs, follower sink | | | -28.0 | -14.2 |
+| xbias.xmft, tail follower twin | | | 7.0 | -49.1 |
+| xbias.xmlnd, LEG replica diode | | | 32.3 | -12.8 |
+| xbias.xmrt, tail reference diode | | | 45.7 | 45.7 |
+
+## Cause
+
+The tail level sat 4.8 mV under its vdss + 60 mV target at ss_hot, a plain shortfall of the xrtail string.
+
+At ff, 85 C the NMOS threshold is lowest, and a device in weak inversion at a few tenths of a uA a square has a Vgs of only 0.11 to 0.17 V, while its vdss never falls below about 0.13 V. Every diode at that density, and every device whose Vds is such a Vgs, is therefore short. xmhs sat at the Vgs of the shunt xmht, xmrt and xmlnd are diodes, and xmft had only the follower's and the shunt's Vgs less the tail level. Longer devices do not help, because the kit's halo implant gives shorter devices the higher threshold. At 0.1 uA a square and ff, 85 C, single-device runs give a diode margin of -16 mV at L = 1 um, -57 mV at 10 um and +60 mV at 0.25 um.
+
+## Fixes
+
+The results of the same command at commit 7403add (core and CMFB extracted) are given in the following table, in mV above vdss.
+
+| Item | ss_cold fast | ss_hot fast | ff_hot fast | ff_hot slow |
+|---|---|---|---|---|
+| tail level | 63.2 | 61.0 | 63.9 | 68.1 |
+| input level (input pair) | 71.7 | 70.7 | 87.9 | 102.2 |
+| load level (PMOS load) | 64.1 | 65.3 | 85.8 | 105.0 |
+| xbias.xmft | | | 13.8 | 24.2 |
+| xbias.xmlnd | | | 32.3 | -12.8 |
+| xbias.xmrt | | | 57.7 | 57.7 |
+
+The changes are these.
+1. xrtail is 113.6 um a segment, so the tail level lies 61.0 mV above vdss at ss_hot and 63.2 mV at ss_cold.
+2. xmhs is gone. The tail follower works into 130 kohm of rppd (xrhs), which has no saturation to lose.
+3. xmrt and xmft are 10 um by 2 um, about 1.5 times denser, which brings the diode to 57.7 mV.
+4. The follower xmhf is 0.5 um by 0.25 um, whose halo threshold lifts xmft's drain.
+5. The PMOS line of the mixed margin current (xmxq, xmst, xmbt, xmsd, xmso) runs at W/L of 4 (32 um by 8 um), so that xmbt keeps its margin under the higher tailshunt at ss, -20 C.
+
+The VDN string was trimmed from 125 to 121.3 um a segment in two steps, once for the new PMOS line and once for the VDN follower of the bias-line note. The input level keeps the 66 to 72 mV that the input pair needs under the boosters' offset. The OCM string went to 122.5 um with it.
+
+## Attempts on xmft
+
+The tail follower's drain node tailshunt sits at the follower's Vgs plus the shunt's Vgs. Both are NMOS thresholds, so tailshunt moves by about 0.5 V between ff, 85 C and ss, -20 C, while xmft needs it high at ff_hot and xmbt needs it low at ss_cold. Each attempt below is a scratch copy of the circuit on its way to commit c1873e4, with xmhs already replaced by xrhs and the named sizes, simulated with `signoff sim signoff/pemcas.toml gain --corner ss_cold,ff_hot,ss_hot --samples 0 -j 1 --schematic` (fast mode, mV above vdss).
+
+| Attempt | xmhf | xmrt, xmft | PMOS line | xmft at ff_hot | xmbt at ss_cold |
+|---|---|---|---|---|---|
+| 1 | 1 um by 0.5 um | 12 um by 2 um | 16 um by 16 um | -37 | 125 |
+| 2 | 0.5 um by 0.25 um | 12 um by 2 um | 16 um by 16 um | 12 | 45 |
+| 3 | 0.5 um by 0.25 um | 8 um by 2 um | 32 um by 8 um | 3 | 119 |
+| 4 | 0.3 um by 0.25 um | 8 um by 2 um | 32 um by 8 um | 26 | 79 |
+| 5 | 0.2 um by 0.25 um | 10 um by 2 um | 32 um by 8 um | 49 | 47 |
+| 6 | 0.15 um by 0.25 um | 10 um by 2 um | 32 um by 8 um | 46 | 33 |
+
+No size clears both ends, and a follower as narrow as attempt 5 adds a large Vgs mismatch to tailshunt at ss_cold, where saturation_spread judges the margin. The design keeps attempt 3's follower with attempt 5's twins, which holds xmbt clear at the slow corners and leaves xmft at 13.8 mV (fast) and 24.2 mV (slow) at ff_hot. A fix needs a follower whose level shift does not carry two thresholds, for example a PMOS shunt that feeds tail from VDD against a fixed sink.
+
+## Still short at ff, 85 C
+
+xmlnd, the diode of the LEG replica line, is 32.3 mV (fast) and -12.8 mV (slow) above vdss at ff_hot. Its sinks on tail must stay below the core tail's density, so the diode cannot simply run denser; a level-shifted diode is needed. Devices in other blocks fail at ff_hot for the same reason (weak-inversion diodes and the devices that sit at their Vgs). Their margins in the same run are listed in the following table, in mV above vdss.
+
+| Device | Block | ff_hot fast | ff_hot slow |
+|---|---|---|---|
+| xtail.xmprc | VBP reference cascode | 29.9 | -25.5 |
+| xtail.xmref | IREF diode | 24.6 | 24.6 |
+| xtail.xmfd | VBF diode | | 14.8 |
+| xcore.xbfm | booster fold mirror diode | 30.0 | -16.7 |
+| xcore.xbsn1, xcore.xbsp1 | booster fold sinks | 43.4 | 3.2 |
+| xcore.xbsn2, xcore.xbsp2 | booster fold sinks | | 18.7 |
+| xcmfb.xmrk | CMFB replica | | 45.0 |
+
+The core names are those of the schematic, because the extracted core numbers its devices.
