@@ -169,7 +169,9 @@ xmbl     loadshunt  mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=
 * twin of xmrl
 xmfl     loadshunt  loadgate   load       VDD  sg13_lv_pmos  w=64u   l=2u    ng=4
 * as in the tail follower, one follower Vsg between loadshunt and the gate
-xmhg     VSS        loadshunt  loadsg     VDD  sg13_lv_pmos  w=64u   l=0.5u  ng=4
+* 128 um keeps that Vsg small, so xmbl keeps its margin under mismatch at
+* ss, -20 C
+xmhg     VSS        loadshunt  loadsg     VDD  sg13_lv_pmos  w=128u  l=0.5u  ng=8
 xmhq     loadsg     legq       VDD        VDD  sg13_lv_pmos  w=40u   l=1u    ng=2
 xmhl     load       loadsg     VDD        VDD  sg13_lv_pmos  w=64u   l=1u    ng=4
 * 0.7 pF for 65 degrees
