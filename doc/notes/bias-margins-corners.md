@@ -20,25 +20,26 @@ At ff, 85 C the NMOS threshold is lowest, and a device in weak inversion at a fe
 
 ## Fixes
 
-The results of the same command at commit 7403add (core and CMFB extracted) are given in the following table, in mV above vdss.
+The results of the same command at commit c377c8b (core and CMFB extracted) are given in the following table, in mV above vdss.
 
 | Item | ss_cold fast | ss_hot fast | ff_hot fast | ff_hot slow |
 |---|---|---|---|---|
-| tail level | 63.2 | 61.0 | 63.9 | 68.1 |
-| input level (input pair) | 71.7 | 70.7 | 87.9 | 102.2 |
-| load level (PMOS load) | 64.1 | 65.3 | 85.8 | 105.0 |
+| tail level | 63.0 | 60.8 | 63.7 | 67.9 |
+| input level (input pair) | 68.6 | 67.0 | 84.0 | 98.4 |
+| load level (PMOS load) | 64.0 | 65.2 | 85.7 | 104.9 |
 | xbias.xmft | | | 13.8 | 24.2 |
 | xbias.xmlnd | | | 32.3 | -12.8 |
 | xbias.xmrt | | | 57.7 | 57.7 |
 
 The changes are these.
-1. xrtail is 113.6 um a segment, so the tail level lies 61.0 mV above vdss at ss_hot and 63.2 mV at ss_cold.
+1. xrtail is 113.6 um a segment, so the tail level lies 60.8 mV above vdss at ss_hot and 63.0 mV at ss_cold in fast mode.
 2. xmhs is gone. The tail follower works into 130 kohm of rppd (xrhs), which has no saturation to lose.
 3. xmrt and xmft are 10 um by 2 um, about 1.5 times denser, which brings the diode to 57.7 mV.
 4. The follower xmhf is 0.5 um by 0.25 um, whose halo threshold lifts xmft's drain.
 5. The PMOS line of the mixed margin current (xmxq, xmst, xmbt, xmsd, xmso) runs at W/L of 4 (32 um by 8 um), so that xmbt keeps its margin under the higher tailshunt at ss, -20 C.
+6. The load follower's level shift xmhg is 128 um wide (was 64 um). The sink xmbl sits at VDD less the Vsg of xmhl and xmhg, which are largest at ss, -20 C, and it was the least device in 24 of 40 mismatch samples there, which left saturation_spread at 49.56 mV in fast mode (`signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot -j 2` at commit 7403add, core and CMFB extracted). It now keeps 79 mV nominal at ss_cold in fast mode, and xmfl, which gives up the same Vds, keeps 111 mV or more at every corner.
 
-The VDN string was trimmed from 125 to 121.3 um a segment in two steps, once for the new PMOS line and once for the VDN follower of the bias-line note. The input level keeps the 66 to 72 mV that the input pair needs under the boosters' offset. The OCM string went to 122.5 um with it.
+The VDN string was trimmed from 125 to 121.3 um a segment in two steps, once for the new PMOS line and once for the VDN follower of the bias-line note. The input level keeps the 67 to 69 mV in fast mode at the slow corners that the input pair needs under the boosters' offset. The OCM string went to 122.5 um with it.
 
 ## Attempts on xmft
 
@@ -61,12 +62,12 @@ xmlnd, the diode of the LEG replica line, is 32.3 mV (fast) and -12.8 mV (slow) 
 
 | Device | Block | ff_hot fast | ff_hot slow |
 |---|---|---|---|
-| xtail.xmprc | VBP reference cascode | 29.9 | -25.5 |
+| xtail.xmprc | VBP reference cascode | 30.1 | -25.4 |
 | xtail.xmref | IREF diode | 24.6 | 24.6 |
-| xtail.xmfd | VBF diode | | 14.8 |
+| xtail.xmfd | VBF diode | 63.3 | 14.8 |
 | xcore.xbfm | booster fold mirror diode | 30.0 | -16.7 |
-| xcore.xbsn1, xcore.xbsp1 | booster fold sinks | 43.4 | 3.2 |
-| xcore.xbsn2, xcore.xbsp2 | booster fold sinks | | 18.7 |
-| xcmfb.xmrk | CMFB replica | | 45.0 |
+| xcore.xbsn1, xcore.xbsp1 | booster fold sinks | 43.1 | 3.0 |
+| xcore.xbsn2, xcore.xbsp2 | booster fold sinks | 54.1 | 18.6 |
+| xcmfb.xmrk | CMFB replica | 81.8 | 45.2 |
 
 The core names are those of the schematic, because the extracted core numbers its devices.
