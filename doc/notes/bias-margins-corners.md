@@ -41,6 +41,18 @@ The changes are these.
 
 The VDN string was trimmed from 125 to 121.3 um a segment in two steps, once for the new PMOS line and once for the VDN follower of the bias-line note. The input level keeps the 67 to 69 mV in fast mode at the slow corners that the input pair needs under the boosters' offset. The OCM string went to 122.5 um with it.
 
+## Margins under mismatch
+
+The least saturation margin over 40 samples at the slow corners is given in the following table, in mV, as mean less 3 sigma, with the smallest sample in parentheses. mismatch_yield was 1 (40 of 40) at every point.
+
+| Run | ss_cold fast | ss_cold slow | ss_hot fast | ss_hot slow |
+|---|---|---|---|---|
+| commit 7403add, core and CMFB extracted | 49.6 (50.3) | 58.3 (60.8) | 51.2 (53.1) | 58.6 (60.8) |
+| commit c377c8b, core and CMFB extracted | 52.9 (54.4) | 58.3 (60.8) | | |
+| commit c377c8b, every block schematic | | | 52.8 (53.9) | 58.3 (59.7) |
+
+The runs are `signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot -j 2`, `signoff sim signoff/pemcas.toml gain --corner ss_cold -j 1` and `signoff sim signoff/pemcas.toml gain --corner ss_hot --schematic -j 1`. The change from 7403add to c377c8b touches only the load follower, whose devices keep more than 190 mV at ss_hot. At ss_cold in fast mode the least device is now the tail (18 samples) or a core device, and at ss_hot the tail.
+
 ## Attempts on xmft
 
 The tail follower's drain node tailshunt sits at the follower's Vgs plus the shunt's Vgs. Both are NMOS thresholds, so tailshunt moves by about 0.5 V between ff, 85 C and ss, -20 C, while xmft needs it high at ff_hot and xmbt needs it low at ss_cold. Each attempt below is a scratch copy of the circuit on its way to commit c1873e4, with xmhs already replaced by xrhs and the named sizes, simulated with `signoff sim signoff/pemcas.toml gain --corner ss_cold,ff_hot,ss_hot --samples 0 -j 1 --schematic` (fast mode, mV above vdss).
