@@ -25,7 +25,7 @@ The time constants before and after are given in the following table, with the l
 
 ## Fixes
 
-VDN is driven by an NMOS source follower (xmdf) whose gate sits one Vgs above the string level, on a replica diode (xmdr) in series with the string. The follower runs at twice the replica's width into an rppd load of half the string's resistance, so both devices work at one density and the string ratio holds their currents in step at every corner. The follower draws 6.2 uA at tt. Its larger Vds lowers its Vgs through DIBL by 4 to 8 mV against the replica, which the string's 121.3 um segments take back, and the input pair keeps 67 to 69 mV above vdss at the slow corners in fast mode.
+VDN is driven by an NMOS source follower (xmdf) whose gate sits one Vgs above the string level, on a replica diode (xmdr) in series with the string. The follower runs at twice the replica's width into an rppd load of half the string's resistance, so both devices work at one density and the string ratio holds their currents in step at every corner. The follower draws 6.2 uA at tt. Its larger Vds lowers its Vgs through DIBL by 4 to 8 mV against the replica, which the string's 121.3 um segments take back, and the input pair keeps 67 to 69 mV above vdss at the slow corners in fast mode. The offset grows with the supply, so at ff_hot VDN ends 19.4 mV above its design level in the startup bench (15.9 mV in the release), just inside the 20 mV band of bias_start_us (`signoff sim signoff/pemcas.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit c377c8b, and on a copy of commit 9295190 at ff_hot).
 
 VCP and VICM keep their isolation resistors, at 20 kohm (was 50 kohm) and 8 kohm (was 20 kohm). A charge kick of 100 fC into the bias generator alone, with its gate loads as capacitors (VCP 1.5 pF), shows no ringing in either follower loop: the opposite-going part of the recovery is at most 1.2 mV on VCP and 3.8 mV on VICM after kicks of 63 to 64 mV and 39 to 45 mV, at tt, ss_cold and ff_hot (scratch deck from benches/bias_ramp.sp at commit c377c8b).
 
