@@ -41,10 +41,12 @@ xcdead   VDD        dead       cap_cmim  w=10u    l=10u
 * While the core is dead this pull-up clamps the pair gate to VDD, so the
 * leakage of xmck cannot start the loop and the core waits for the start-up.
 * It acts on the pair gate and not on ptat, so it steals no current from a
-* half-started core. The inverter trips near 60 % of VDD and lets
-* go of the clamp while xmstart is still at full strength.
-xminvp   alive      dead       VDD        VDD  sg13_lv_pmos  w=1u    l=0.5u  ng=1
-xminvn   alive      dead       VSS        VSS  sg13_lv_nmos  w=0.15u l=4u    ng=1
+* half-started core. The inverter's PMOS has about 8,000 times the W/L of
+* its 40 um NMOS, so it lets go of the clamp once VDD clears the resting
+* dead node by less than a PMOS threshold (near 0.73 V at ss, -20 C), while
+* xmstart is still at full strength.
+xminvp   alive      dead       VDD        VDD  sg13_lv_pmos  w=8u    l=0.25u ng=1
+xminvn   alive      dead       VSS        VSS  sg13_lv_nmos  w=0.15u l=40u   ng=1
 * 1 um square holds the pair gate within a few mV of VDD
 xmhold   pairgate   alive      VDD        VDD  sg13_lv_pmos  w=1u    l=1u    ng=1
 
@@ -53,8 +55,9 @@ xmhold   pairgate   alive      VDD        VDD  sg13_lv_pmos  w=1u    l=1u    ng=
 * -----------------------------------------------------------------------------
 
 * pulls the pair gate into the mirror gate while dead is high
-* eight squares, many times stronger than xmhold
-xmstart  pairgate   dead       ptat       VSS  sg13_lv_nmos  w=4u    l=0.5u  ng=1
+* 32 squares, many times stronger than xmhold. Its width also sets how low
+* the dead node rests during the hold-off, and with it the release supply.
+xmstart  pairgate   dead       ptat       VSS  sg13_lv_nmos  w=16u   l=0.5u  ng=1
 
 * -----------------------------------------------------------------------------
 * PTAT legs
@@ -90,34 +93,39 @@ xcgf     flaty      VSS  cap_cmim  w=18.3u  l=18.3u
 * -----------------------------------------------------------------------------
 
 * PTAT and flat parts summed in one NMOS diode, then turned round into a
-* PMOS line for the levels above VSS
+* PMOS line for the levels above VSS. The PMOS line runs at W/L of 4, so
+* that xmbt keeps its vdss + 50 mV under tailshunt at ss, -20 C.
 xmxp     mixn       ptatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 xmxf     mixn       flatp      VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
 xmxd     mixn       mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
 xmxn     mixp       mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=8
-xmxq     mixp       mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xmxq     mixp       mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
 
 * -----------------------------------------------------------------------------
 * Tail margin
 * -----------------------------------------------------------------------------
 
 * reference
-xmst     tailgate   mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-* 0.5 uA a square holds the diode's Vgs above its vdss + 60 mV
-xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=12u   l=2u    ng=2
-xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=113.2u  b=0
-xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=113.2u  b=0
+xmst     tailgate   mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
+* 1.2 uA a square holds the diode's Vgs above its vdss + 60 mV at ff, 85 C
+xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=10u   l=2u    ng=2
+xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=113.6u  b=0
+xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=113.6u  b=0
 
 * follower
 * The VICM replica current lands on tail, not on the string. xmft copies
 * tailref at the reference current, and xmki and xmht absorb the rest.
-xmbt     tailshunt  mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
+xmbt     tailshunt  mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
 * twin of xmrt
-xmft     tailshunt  tailgate   tail       VSS  sg13_lv_nmos  w=12u   l=2u    ng=2
+xmft     tailshunt  tailgate   tail       VSS  sg13_lv_nmos  w=10u   l=2u    ng=2
 * The shunt's gate hangs one follower Vgs under tailshunt, which lifts
 * xmft clear of its vdss, so the shunt can run long and at low density.
-xmhf     VDD        tailshunt  shuntgate  VSS  sg13_lv_nmos  w=1u    l=1u    ng=1
-xmhs     shuntgate  legn       VSS        VSS  sg13_lv_nmos  w=4u    l=1u    ng=2
+* Short L raises the follower's threshold through the halo implant, which
+* xmft needs at ff, 85 C.
+xmhf     VDD        tailshunt  shuntgate  VSS  sg13_lv_nmos  w=0.5u  l=0.25u ng=1
+* A sink device here would sit at the shunt's weak-inversion Vgs, under
+* its own vdss at ff, 85 C, so the follower works into 130 kohm instead.
+xrhs     shuntgate  VSS        VSS  rppd  w=1u  l=500u  b=0
 xmht     tail       shuntgate  VSS        VSS  sg13_lv_nmos  w=16u   l=1u    ng=2
 * 1.5 pF puts the follower crossover near 3 MHz with 50 degrees of margin
 xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
@@ -126,13 +134,24 @@ xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 * Input-drain margin, VDN
 * -----------------------------------------------------------------------------
 
-* VDN drives only booster gates, so the string node serves directly.
-xmsd     VDN        mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xrdrain1 VDN        draintap1  VSS  rppd  w=1u  l=125u  b=0
-xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=125u  b=0
-xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=125u  b=0
-xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=125u  b=0
-* 2 pF keeps the booster inputs' coupling off VDN
+* string level, lifted by the Vgs of a replica of the follower
+xmsd     vdnref     mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
+* 1.8 uA a square at ff, 85 C holds the diode's Vgs above its vdss + 50 mV
+xmdr     vdnref     vdnref     vdnstring  VSS  sg13_lv_nmos  w=4u    l=2u    ng=1
+xrdrain1 vdnstring  draintap1  VSS  rppd  w=1u  l=121.3u  b=0
+xrdrain2 draintap1  draintap2  VSS  rppd  w=1u  l=121.3u  b=0
+xrdrain3 draintap2  draintap3  VSS  rppd  w=1u  l=121.3u  b=0
+xrdrain4 draintap3  VSS        VSS  rppd  w=1u  l=121.3u  b=0
+
+* follower
+* The string alone sheds a kick from the booster inputs in 0.27 us. The
+* follower runs at twice the replica's width into half the string's
+* resistance, so both work at one density and VDN equals the string level
+* at every corner, and its 6 kohm clears a kick within 25 ns.
+xmdf     VDD        vdnref     VDN        VSS  sg13_lv_nmos  w=8u    l=2u    ng=2
+xrdf1    VDN        dftap      VSS  rppd  w=1u  l=121.3u  b=0
+xrdf2    dftap      VSS        VSS  rppd  w=1u  l=121.3u  b=0
+* 2 pF keeps the booster inputs' coupling small
 xcvdn    VDN        VSS  cap_cmim  w=36.5u  l=36.5u
 
 * -----------------------------------------------------------------------------
@@ -150,7 +169,9 @@ xmbl     loadshunt  mixn       VSS        VSS  sg13_lv_nmos  w=16u   l=36u   ng=
 * twin of xmrl
 xmfl     loadshunt  loadgate   load       VDD  sg13_lv_pmos  w=64u   l=2u    ng=4
 * as in the tail follower, one follower Vsg between loadshunt and the gate
-xmhg     VSS        loadshunt  loadsg     VDD  sg13_lv_pmos  w=64u   l=0.5u  ng=4
+* 128 um keeps that Vsg small, so xmbl keeps its margin under mismatch at
+* ss, -20 C
+xmhg     VSS        loadshunt  loadsg     VDD  sg13_lv_pmos  w=128u  l=0.5u  ng=8
 xmhq     loadsg     legq       VDD        VDD  sg13_lv_pmos  w=40u   l=1u    ng=2
 xmhl     load       loadsg     VDD        VDD  sg13_lv_pmos  w=64u   l=1u    ng=4
 * 0.7 pF for 65 degrees
@@ -181,8 +202,8 @@ xmsi     vicmint    LEG        VDD        VDD  sg13_lv_pmos  w=32u   l=3u    ng=
 xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w=7u  l=0.5u  ng=2
 * takes most of the replica current, so xmht carries only the rest
 xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w=42u  l=1u    ng=21
-* Isolation from the 2 pF keeps the tail follower stable.
-xrvicm   vicmint    VICM       VSS  rppd  w=1u  l=76.9u  b=0
+* 8 kohm isolates the 2 pF from the tail follower, which keeps it stable
+xrvicm   vicmint    VICM       VSS  rppd  w=1u  l=30.8u  b=0
 * 2 pF against the reset switches
 xcvicm   VICM       VSS  cap_cmim  w=36.5u  l=36.5u
 
@@ -196,8 +217,9 @@ xmkp     load       legq       VDD        VDD  sg13_lv_pmos  w=200u  l=1u    ng=
 xmrp     vcpint     vcpint     load       VDD  sg13_lv_pmos  w=12u   l=0.5u  ng=2
 * ten 0.55 uA fingers set the replica current
 xmsp     vcpint     legn       VSS        VSS  sg13_lv_nmos  w=20u   l=1u    ng=10
-* 50 kohm keeps the 1.5 pF of cascode gates off the load follower
-xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
+* 20 kohm keeps the cascode gates off the load follower, and with them sheds
+* a kick within 25 ns
+xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=76.9u  b=0
 
 * -----------------------------------------------------------------------------
 * VOCM
@@ -208,11 +230,11 @@ xrvcp    vcpint     VCP        VSS  rppd  w=1u  l=192.3u  b=0
 * VOCM is a fixed blend of the two levels. It sits 10 mV under their
 * midpoint, the centre of the output window once the PMOS cascode's larger
 * vdss and the input drains' offset from their levels are counted.
-xmso     ocmref     mixp       VDD        VDD  sg13_lv_pmos  w=16u   l=16u   ng=1
-xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l=125u  b=0
-xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l=125u  b=0
-xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l=125u  b=0
-xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l=125u  b=0
+xmso     ocmref     mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
+xrocm5   ocmref     ocmtap1    VSS  rppd  w=1u  l=122.5u  b=0
+xrocm6   ocmtap1    ocmtap2    VSS  rppd  w=1u  l=122.5u  b=0
+xrocm7   ocmtap2    ocmtap3    VSS  rppd  w=1u  l=122.5u  b=0
+xrocm8   ocmtap3    VSS        VSS  rppd  w=1u  l=122.5u  b=0
 xrocm1   load       ocmtop     VSS  rppd  w=1u  l=400.8u  b=0
 xrocm2   ocmtop     VOCM       VSS  rppd  w=1u  l=400.8u  b=0
 xrocm3   VOCM       ocmbottom  VSS  rppd  w=1u  l=100u  b=0
@@ -269,5 +291,8 @@ xcw43    ocmbottom  VSS  cparasitic  c=2f
 xcw44    legq       VSS  cparasitic  c=3f
 xcw45    shuntgate  VSS  cparasitic  c=2f
 xcw46    loadsg     VSS  cparasitic  c=2f
+xcw47    vdnref     VSS  cparasitic  c=3f
+xcw48    vdnstring  VSS  cparasitic  c=2f
+xcw49    dftap      VSS  cparasitic  c=2f
 
 .ends pemcas_bias

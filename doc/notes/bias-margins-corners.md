@@ -1,0 +1,85 @@
+# Bias generator margins at the slow corners and at ff, 85 C
+
+## Failure
+
+The gain bench at the five corners (`signoff sim signoff/pemcas.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit 9295190, core and CMFB extracted) gave the following margins of the bias generator's devices and levels, in mV above vdss.
+
+| Item | ss_cold fast | ss_hot fast | ff_hot fast | ff_hot slow |
+|---|---|---|---|---|
+| tail level (xtail.xmts) | 57.7 | 55.2 | 59.4 | 58.9 |
+| xbias.xmhs, follower sink | | | -28.0 | -14.2 |
+| xbias.xmft, tail follower twin | | | 7.0 | -49.1 |
+| xbias.xmlnd, LEG replica diode | | | 32.3 | -12.8 |
+| xbias.xmrt, tail reference diode | | | 45.7 | 45.7 |
+
+## Cause
+
+The tail level sat 4.8 mV under its vdss + 60 mV target at ss_hot, a plain shortfall of the xrtail string.
+
+At ff, 85 C the NMOS threshold is lowest, and a device in weak inversion at a few tenths of a uA a square has a Vgs of only 0.11 to 0.17 V, while its vdss never falls below about 0.13 V. Every diode at that density, and every device whose Vds is such a Vgs, is therefore short. xmhs sat at the Vgs of the shunt xmht, xmrt and xmlnd are diodes, and xmft had only the follower's and the shunt's Vgs less the tail level. Longer devices do not help, because the kit's halo implant gives shorter devices the higher threshold. At 0.1 uA a square and ff, 85 C, single-device runs give a diode margin of -16 mV at L = 1 um, -57 mV at 10 um and +60 mV at 0.25 um.
+
+## Fixes
+
+The results of the same command at commit c377c8b (core and CMFB extracted) are given in the following table, in mV above vdss.
+
+| Item | ss_cold fast | ss_hot fast | ff_hot fast | ff_hot slow |
+|---|---|---|---|---|
+| tail level | 63.0 | 60.8 | 63.7 | 67.9 |
+| input level (input pair) | 68.6 | 67.0 | 84.0 | 98.4 |
+| load level (PMOS load) | 64.0 | 65.2 | 85.7 | 104.9 |
+| xbias.xmft | | | 13.8 | 24.2 |
+| xbias.xmlnd | | | 32.3 | -12.8 |
+| xbias.xmrt | | | 57.7 | 57.7 |
+
+The changes are these.
+1. xrtail is 113.6 um a segment, so the tail level lies 60.8 mV above vdss at ss_hot and 63.0 mV at ss_cold in fast mode.
+2. xmhs is gone. The tail follower works into 130 kohm of rppd (xrhs), which has no saturation to lose.
+3. xmrt and xmft are 10 um by 2 um, about 1.5 times denser, which brings the diode to 57.7 mV.
+4. The follower xmhf is 0.5 um by 0.25 um, whose halo threshold lifts xmft's drain.
+5. The PMOS line of the mixed margin current (xmxq, xmst, xmbt, xmsd, xmso) runs at W/L of 4 (32 um by 8 um), so that xmbt keeps its margin under the higher tailshunt at ss, -20 C.
+6. The load follower's level shift xmhg is 128 um wide (was 64 um). The sink xmbl sits at VDD less the Vsg of xmhl and xmhg, which are largest at ss, -20 C, and it was the least device in 24 of 40 mismatch samples there, which left saturation_spread at 49.56 mV in fast mode (`signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot -j 2` at commit 7403add, core and CMFB extracted). It now keeps 79 mV nominal at ss_cold in fast mode, and xmfl, which gives up the same Vds, keeps 111 mV or more at every corner.
+
+The VDN string was trimmed from 125 to 121.3 um a segment in two steps, once for the new PMOS line and once for the VDN follower of the bias-line note. The input level keeps the 67 to 69 mV in fast mode at the slow corners that the input pair needs under the boosters' offset. The OCM string went to 122.5 um with it.
+
+## Margins under mismatch
+
+The least saturation margin over 40 samples at the slow corners is given in the following table, in mV, as mean less 3 sigma, with the smallest sample in parentheses. mismatch_yield was 1 (40 of 40) at every point.
+
+| Run | ss_cold fast | ss_cold slow | ss_hot fast | ss_hot slow |
+|---|---|---|---|---|
+| commit 7403add, core and CMFB extracted | 49.6 (50.3) | 58.3 (60.8) | 51.2 (53.1) | 58.6 (60.8) |
+| commit c377c8b, core and CMFB extracted | 52.9 (54.4) | 58.3 (60.8) | | |
+| commit c377c8b, every block schematic | | | 52.8 (53.9) | 58.3 (59.7) |
+
+The runs are `signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot -j 2`, `signoff sim signoff/pemcas.toml gain --corner ss_cold -j 1` and `signoff sim signoff/pemcas.toml gain --corner ss_hot --schematic -j 1`. The change from 7403add to c377c8b touches only the load follower, whose devices keep more than 190 mV at ss_hot. At ss_cold in fast mode the least device is now the tail (18 samples) or a core device, and at ss_hot the tail.
+
+## Attempts on xmft
+
+The tail follower's drain node tailshunt sits at the follower's Vgs plus the shunt's Vgs. Both are NMOS thresholds, so tailshunt moves by about 0.5 V between ff, 85 C and ss, -20 C, while xmft needs it high at ff_hot and xmbt needs it low at ss_cold. Each attempt below is a scratch copy of the circuit on its way to commit c1873e4, with xmhs already replaced by xrhs and the named sizes, simulated with `signoff sim signoff/pemcas.toml gain --corner ss_cold,ff_hot,ss_hot --samples 0 -j 1 --schematic` (fast mode, mV above vdss).
+
+| Attempt | xmhf | xmrt, xmft | PMOS line | xmft at ff_hot | xmbt at ss_cold |
+|---|---|---|---|---|---|
+| 1 | 1 um by 0.5 um | 12 um by 2 um | 16 um by 16 um | -37 | 125 |
+| 2 | 0.5 um by 0.25 um | 12 um by 2 um | 16 um by 16 um | 12 | 45 |
+| 3 | 0.5 um by 0.25 um | 8 um by 2 um | 32 um by 8 um | 3 | 119 |
+| 4 | 0.3 um by 0.25 um | 8 um by 2 um | 32 um by 8 um | 26 | 79 |
+| 5 | 0.2 um by 0.25 um | 10 um by 2 um | 32 um by 8 um | 49 | 47 |
+| 6 | 0.15 um by 0.25 um | 10 um by 2 um | 32 um by 8 um | 46 | 33 |
+
+No size clears both ends, and a follower as narrow as attempt 5 adds a large Vgs mismatch to tailshunt at ss_cold, where saturation_spread judges the margin. The design keeps attempt 3's follower with attempt 5's twins, which holds xmbt clear at the slow corners and leaves xmft at 13.8 mV (fast) and 24.2 mV (slow) at ff_hot. A fix needs a follower whose level shift does not carry two thresholds, for example a PMOS shunt that feeds tail from VDD against a fixed sink.
+
+## Still short at ff, 85 C
+
+xmlnd, the diode of the LEG replica line, is 32.3 mV (fast) and -12.8 mV (slow) above vdss at ff_hot. Its sinks on tail must stay below the core tail's density, so the diode cannot simply run denser; a level-shifted diode is needed. Devices in other blocks fail at ff_hot for the same reason (weak-inversion diodes and the devices that sit at their Vgs). Their margins in the same run are listed in the following table, in mV above vdss.
+
+| Device | Block | ff_hot fast | ff_hot slow |
+|---|---|---|---|
+| xtail.xmprc | VBP reference cascode | 30.1 | -25.4 |
+| xtail.xmref | IREF diode | 24.6 | 24.6 |
+| xtail.xmfd | VBF diode | 63.3 | 14.8 |
+| xcore.xbfm | booster fold mirror diode | 30.0 | -16.7 |
+| xcore.xbsn1, xcore.xbsp1 | booster fold sinks | 43.1 | 3.0 |
+| xcore.xbsn2, xcore.xbsp2 | booster fold sinks | 54.1 | 18.6 |
+| xcmfb.xmrk | CMFB replica | 81.8 | 45.2 |
+
+The core names are those of the schematic, because the extracted core numbers its devices.
