@@ -24,14 +24,15 @@ xcln   OUTN  VSS   cap_cmim  w=25.82u  l=25.82u
 
 * reset gates
 * PMOS-led, because at 1.08 V the NMOS half barely conducts near 0.6 V.
-* Sized at ss, -20 C, where the source edge at the start of reset kicks the
-* summing nodes by 30 mV, which must fall under 0.05 mV within the 100 ns.
-xmrpn  SUMP  RST   VICM  VSS  sg13_lv_nmos  w=4u   l=0.13u  ng=1
-xmrpp  SUMP  RSTB  VICM  VDD  sg13_lv_pmos  w=16u  l=0.25u  ng=4
-xmrnn  SUMN  RST   VICM  VSS  sg13_lv_nmos  w=4u   l=0.13u  ng=1
-xmrnp  SUMN  RSTB  VICM  VDD  sg13_lv_pmos  w=16u  l=0.25u  ng=4
-xmron  OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=2
-xmrop  OUTP  RSTB  OUTN  VDD  sg13_lv_pmos  w=16u  l=0.13u  ng=4
+* Sized at ss, -20 C, where a clipping overload leaves 0.87 V across the
+* outputs and 85 mV across the summing nodes, which must fall under 0.05 mV
+* within the 100 ns reset.
+xmrpn  SUMP  RST   VICM  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=2
+xmrpp  SUMP  RSTB  VICM  VDD  sg13_lv_pmos  w=32u  l=0.25u  ng=8
+xmrnn  SUMN  RST   VICM  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=2
+xmrnp  SUMN  RSTB  VICM  VDD  sg13_lv_pmos  w=32u  l=0.25u  ng=8
+xmron  OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=32u  l=0.13u  ng=8
+xmrop  OUTP  RSTB  OUTN  VDD  sg13_lv_pmos  w=64u  l=0.13u  ng=16
 
 * wire loads
 xcw1   SUMP  VSS  cparasitic  c=10f

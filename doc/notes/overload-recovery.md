@@ -24,4 +24,6 @@ At ff_cold in slow mode the error comes from the booster on the OUTP side. The o
 
 ## Fix
 
-No fix is part of this change. At ss_cold the bias lines of section 12.3, which shed a kick within 25 ns, would leave the residue of the reset, which needs stronger reset switches in the stage or a longer reset after an overload. At ff_cold the slow-mode booster must recover within the reset, for example by keeping its output off the rail during an overload. The row stands in signoff/pending with the figures above until its run meets 0.1 % at every corner in both modes.
+The reset gates of the stage were doubled on the summing nodes (32 um by 0.25 um PMOS, 8 um by 0.13 um NMOS) and quadrupled on the output short (64 um by 0.13 um PMOS, 32 um by 0.13 um NMOS), so that an overload's residue falls under 0.05 mV within the 100 ns reset at ss_cold. The gates are part of the application circuit, and their added capacitance on the summing nodes counts in the feedback factor. With them `signoff sim signoff/pemcas.toml settle --corner ss_cold --samples 0 --at fast=1 -j 1` and the same at ss_cold and ff_cold with fast=0, at commit ec25764 with the new gates, give 0.0008 % at ss_cold fast and 0.004 % at ss_cold slow, while fast settling at ss_cold is 24.0 ns and the closed gain 1.9979.
+
+At ff_cold in slow mode the error stays at 3.7 %, because it comes from the booster and not from the reset. A fix needs the booster output held off the rail during an overload, which changes the drawn core, and is not part of this change. The row stands in signoff/pending with that figure.
