@@ -57,7 +57,8 @@ end
 op
 let input_cm_error_mv = ((v(pinp) + v(pinn))/2 - v(vicm)) * 1e3
 let offset_mv = (v(outp) - v(outn)) * 1e3
-print input_cm_error_mv offset_mv
+let mode_share = v(mode) / v(vdda)
+print input_cm_error_mv offset_mv mode_share
 show n : vsat vds vdss ids > devices.txt
 ac dec 10 1 1e3
 let gain = (v(outp) - v(outn)) / (v(pinp) - v(pinn))

@@ -2,7 +2,7 @@
 * pemcas_tail.sp  Tail mirror with fast and slow legs on MODE
 * =============================================================================
 
-.subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VICM VCP VBP ICM VBB VBF
+.subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VICM VCP VBP ICM VBB VBF ICMF
 
 * -----------------------------------------------------------------------------
 * Reference and mode control
@@ -92,16 +92,27 @@ xmskc   vbpx  VICM  nsk   VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
 xmsk    nsk   IREF  VSS   VSS  sg13_lv_nmos  w=3.3u   l=1u    ng=1
 
 * -----------------------------------------------------------------------------
-* ICM, tail reference of the common-mode amplifier
+* ICM and ICMF, tail references of the common-mode amplifier
 * -----------------------------------------------------------------------------
 
-* 1/20 of the tail, turned round into 1.1 uA fast and 0.3 uA slow, which
-* the CMFB amplifier balances its tail reference against
+* ICM feeds the CMFB's slow set in both modes and ICMF its fast set in fast
+* mode only, each 1/10 of a 1/20 tail copy, 0.3 and 0.8 uA. Each output
+* finger is 3 % wide, because the CMFB's half tails stand 3 to 1 against its
+* replicas where the ratio that balances the loads is 37 to 12.
 xmcs    ncs   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
-xmcf    ncs   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
 xmcc    ncd   VICM  ncs   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
 xmcm1   ncd   ncd   VDD   VDD  sg13_lv_pmos  w=110u   l=2u    ng=10
-xmcm2   ICM   ncd   VDD   VDD  sg13_lv_pmos  w=11u    l=2u    ng=1
+xmcm2   ICM   ncd   VDD   VDD  sg13_lv_pmos  w=11.3u  l=2u    ng=1
+
+xmcf    ncf   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
+xmccf   ncg   VICM  ncf   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
+xmcm1f  ncg   ncg   VDD   VDD  sg13_lv_pmos  w=110u   l=2u    ng=10
+xmcm2f  ICMF  ncg   VDD   VDD  sg13_lv_pmos  w=11.3u  l=2u    ng=1
+
+* wire loads of the fast path
+xcw40   ICMF  VSS  cparasitic  c=5f
+xcw41   ncf   VSS  cparasitic  c=2f
+xcw42   ncg   VSS  cparasitic  c=2f
 
 * -----------------------------------------------------------------------------
 * VBB and VBF, booster tails and fold sinks
