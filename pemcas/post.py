@@ -66,6 +66,7 @@ EXCUSED = {
 # Devices that are off by design in slow mode only, where ICMF carries no
 # current and the CMFB's fast set rests with its tail bias at VSS
 EXCUSED_SLOW = {
+    "xtail.xmcm1f": "diode of the ICMF mirror, without current in slow mode",
     "xcmfb.xmrnf": "diode of the fast set's reference mirror, without current in slow mode",
     "xcmfb.xmrkf": "sink of the fast set's reference, holds ICMF near VSS in slow mode",
 }

@@ -190,14 +190,17 @@ def test_margin_refuses_a_missing_excused_device(tmp_path, cases, monkeypatch):
 FAST_SET_FINGERS = """X7 ICMF rnf VSS VSS sg13_lv_nmos w=1u l=4u pre_layout=0
 X8 rnf rnf VSS VSS sg13_lv_nmos w=2.5u l=4u pre_layout=0
 """
+FAST_MIRROR_DIODE = "xmcm1f  ncg  ncg  VDD  VDD  sg13_lv_pmos  w=110u  l=2u  ng=10\n"
 
 
 def slow_run(folder, cases):
     """An extracted CMFB whose fast-set reference rests without current, as in slow mode."""
     text = (cases / "run_cells.spice").read_text()
     text = text.replace(".ends pemcas_cmfb", FAST_SET_FINGERS + ".ends pemcas_cmfb")
+    text = text.replace(".ends pemcas_tail", FAST_MIRROR_DIODE + ".ends pemcas_tail")
     (folder / post.RUN_CELLS).write_text(text)
-    values = {**RUN_SHOW, "xcmfb.x7": (-0.090, 0.001, 0.091), "xcmfb.x8": (-0.020, 0.080, 0.100)}
+    values = {**RUN_SHOW, "xcmfb.x7": (-0.090, 0.001, 0.091), "xcmfb.x8": (-0.020, 0.080, 0.100),
+              "xtail.xmcm1f": (0.027, 0.120, 0.093)}
     write_run_show(folder / "devices.txt", values)
     return folder / "devices.txt"
 
