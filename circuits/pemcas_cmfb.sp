@@ -42,13 +42,21 @@ xcrs    ICM    VSS   cap_cmim  w=22.35u l=22.35u
 * Tail reference, fast set
 * -----------------------------------------------------------------------------
 
-* Without ICMF the loop settles with VBCMF at VSS, which turns the fast set off.
+* Without ICMF the loop settles with VBCMF near VSS, which leaves the fast
+* set idle.
 xmrrf   rpf    VOCM  crf   VSS  sg13_lv_nmos  w=20.3u  l=0.5u  ng=14
 xmrtf   crf    VBCMF VSS   VSS  sg13_lv_nmos  w=72u    l=2u    ng=24
 xmrpf   rpf    rpf   VDD   VDD  sg13_lv_pmos  w=32u    l=4u    ng=4
 xmrqf   rnf    rpf   VDD   VDD  sg13_lv_pmos  w=8u     l=4u    ng=1
 xmrnf   rnf    rnf   VSS   VSS  sg13_lv_nmos  w=2.5u   l=4u    ng=1
 xmrkf   ICMF   rnf   VSS   VSS  sg13_lv_nmos  w=1u     l=4u    ng=1
+
+* bleed
+* About 3 % of the slow reference flows into ICMF in both modes, so that in
+* slow mode the fast set idles near 30 nA a half tail. Left without current,
+* its nodes rest on leakage, and the swing sweep does not converge at ss,
+* -20 C.
+xmrbf   ICMF   rps   VDD   VDD  sg13_lv_pmos  w=0.3u   l=20u   ng=1
 
 * follower
 xmrff   VDD    ICMF  VBCMF VSS  sg13_lv_nmos  w=4u     l=1u    ng=1

@@ -63,12 +63,11 @@ EXCUSED = {
     "xbias.xmstart": "start-up device, off once the core runs",
 }
 
-# Devices that are off by design in slow mode only, where ICMF carries no
-# current and the CMFB's fast set rests with its tail bias at VSS
+# Devices that idle by design in slow mode only, where ICMF carries no
+# current and the CMFB's fast set runs on its bleed alone
 EXCUSED_SLOW = {
     "xtail.xmcm1f": "diode of the ICMF mirror, without current in slow mode",
-    "xcmfb.xmrnf": "diode of the fast set's reference mirror, without current in slow mode",
-    "xcmfb.xmrkf": "sink of the fast set's reference, holds ICMF near VSS in slow mode",
+    "xcmfb.xmrnf": "diode of the fast set's reference mirror, on the bleed's trickle in slow mode",
 }
 SLOW_MODE_BELOW = 0.5
 

@@ -194,12 +194,12 @@ FAST_MIRROR_DIODE = "xmcm1f  ncg  ncg  VDD  VDD  sg13_lv_pmos  w=110u  l=2u  ng=
 
 
 def slow_run(folder, cases):
-    """An extracted CMFB whose fast-set reference rests without current, as in slow mode."""
+    """An extracted CMFB whose fast-set reference idles, as in slow mode."""
     text = (cases / "run_cells.spice").read_text()
     text = text.replace(".ends pemcas_cmfb", FAST_SET_FINGERS + ".ends pemcas_cmfb")
     text = text.replace(".ends pemcas_tail", FAST_MIRROR_DIODE + ".ends pemcas_tail")
     (folder / post.RUN_CELLS).write_text(text)
-    values = {**RUN_SHOW, "xcmfb.x7": (-0.090, 0.001, 0.091), "xcmfb.x8": (-0.020, 0.080, 0.100),
+    values = {**RUN_SHOW, "xcmfb.x7": (0.150, 0.250, 0.100), "xcmfb.x8": (-0.090, 0.010, 0.100),
               "xtail.xmcm1f": (0.027, 0.120, 0.093)}
     write_run_show(folder / "devices.txt", values)
     return folder / "devices.txt"
@@ -218,7 +218,7 @@ def test_fast_mode_counts_the_fast_set_reference(tmp_path, cases, monkeypatch):
     monkeypatch.setattr(post, "EXCUSED", {})
     margin = post.margin_of_run(path, "n.xota.", slow=False)
     assert margin.vsat == pytest.approx(-0.090)
-    assert margin.device == "n.xota.xcmfb.x7.nsg13_lv_nmos"
+    assert margin.device == "n.xota.xcmfb.x8.nsg13_lv_nmos"
 
 
 def test_slow_mode_refuses_a_run_without_the_fast_set_reference(tmp_path, cases, monkeypatch):
