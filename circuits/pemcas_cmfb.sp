@@ -35,8 +35,11 @@ xrrs2   rs1    rs2   VSS   rppd  w=1u  l=60u  b=0
 xrrs3   rs2    rs3   VSS   rppd  w=1u  l=60u  b=0
 xrrs4   rs3    VSS   VSS   rppd  w=1u  l=60u  b=0
 
-* 0.75 pF on ICM, the one high-impedance node of the loop
-xcrs    ICM    VSS   cap_cmim  w=22.35u l=22.35u
+* 0.23 pF on ICM, the one high-impedance node of the loop
+* The slow set's tails load VBCM with a quarter of the gate area that the
+* fast set puts on VBCMF, so the follower's pole sits higher and a quarter
+* of the fast loop's capacitance keeps the same ratio to it.
+xcrs    ICM    VSS   cap_cmim  w=12.5u  l=12.5u
 
 * -----------------------------------------------------------------------------
 * Tail reference, fast set
@@ -52,11 +55,11 @@ xmrnf   rnf    rnf   VSS   VSS  sg13_lv_nmos  w=2.5u   l=4u    ng=1
 xmrkf   ICMF   rnf   VSS   VSS  sg13_lv_nmos  w=1u     l=4u    ng=1
 
 * bleed
-* About 3 % of the slow reference flows into ICMF in both modes, so that in
-* slow mode the fast set idles near 30 nA a half tail. Left without current,
-* its nodes rest on leakage, and the swing sweep does not converge at ss,
-* -20 C.
-xmrbf   ICMF   rps   VDD   VDD  sg13_lv_pmos  w=0.3u   l=20u   ng=1
+* About 5 % of the slow reference flows into ICMF in both modes, so that in
+* slow mode the fast set idles near 0.1 uA a half tail. Left without
+* current, its nodes rest on leakage, and the swing sweep does not converge
+* at ss, -20 C.
+xmrbf   ICMF   rps   VDD   VDD  sg13_lv_pmos  w=1u     l=40u   ng=1
 
 * follower
 xmrff   VDD    ICMF  VBCMF VSS  sg13_lv_nmos  w=4u     l=1u    ng=1
@@ -65,13 +68,13 @@ xrrf2   rf1    rf2   VSS   rppd  w=1u  l=60u  b=0
 xrrf3   rf2    rf3   VSS   rppd  w=1u  l=60u  b=0
 xrrf4   rf3    VSS   VSS   rppd  w=1u  l=60u  b=0
 
-* 3 pF on ICMF for a 1 MHz crossover
-* Four 22.35 um squares hold the area of one 44.7 um square, because the
-* kit's Magic generator draws at most 30 um a side.
-xcrf1   ICMF   VSS   cap_cmim  w=22.35u l=22.35u
-xcrf2   ICMF   VSS   cap_cmim  w=22.35u l=22.35u
-xcrf3   ICMF   VSS   cap_cmim  w=22.35u l=22.35u
-xcrf4   ICMF   VSS   cap_cmim  w=22.35u l=22.35u
+* 2.8 pF on ICMF for a 1 MHz crossover
+* Four 21.5 um squares, because the kit's Magic generator draws at most
+* 30 um a side.
+xcrf1   ICMF   VSS   cap_cmim  w=21.5u  l=21.5u
+xcrf2   ICMF   VSS   cap_cmim  w=21.5u  l=21.5u
+xcrf3   ICMF   VSS   cap_cmim  w=21.5u  l=21.5u
+xcrf4   ICMF   VSS   cap_cmim  w=21.5u  l=21.5u
 
 * -----------------------------------------------------------------------------
 * Difference pairs, slow set

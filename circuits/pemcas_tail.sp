@@ -96,14 +96,14 @@ xmsk    nsk   IREF  VSS   VSS  sg13_lv_nmos  w=3.3u   l=1u    ng=1
 * -----------------------------------------------------------------------------
 
 * ICM feeds the CMFB's slow set in both modes and ICMF its fast set in fast
-* mode only, each 1/10 of a 1/20 tail copy, 0.3 and 0.8 uA. Each output
-* finger is 2 % wide, because the CMFB's half tails stand 3 to 1 against its
-* replicas, and its bleed adds to both sets, where the ratio that balances
-* the loads is 37 to 12.
+* mode only, each 1/10 of a 1/20 tail copy, 0.3 and 0.8 uA. The output
+* fingers are trimmed, because the CMFB's half tails stand 3 to 1 against
+* its replicas where the ratio that balances the loads is 37 to 12, and its
+* bleed adds to both sets.
 xmcs    ncs   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
 xmcc    ncd   VICM  ncs   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
 xmcm1   ncd   ncd   VDD   VDD  sg13_lv_pmos  w=110u   l=2u    ng=10
-xmcm2   ICM   ncd   VDD   VDD  sg13_lv_pmos  w=11.2u  l=2u    ng=1
+xmcm2   ICM   ncd   VDD   VDD  sg13_lv_pmos  w=11u    l=2u    ng=1
 
 xmcf    ncf   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
 xmccf   ncg   VICM  ncf   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
