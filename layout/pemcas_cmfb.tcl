@@ -129,6 +129,16 @@ set ports  {VDD VSS OUTP OUTN VOCM ICM ICMF VCMFB}
 set track_order {VSS VDD sa1 sa2 fa1 fa2 crs crf nout VCMFB rps rpf rns rnf
                  ICM ICMF VBCM VBCMF sb2 sb1 fb2 fb1}
 
+# gate tracks of a row, from the bottom
+# VOCM runs between OUTP and OUTN, so that both outputs couple alike to it
+# and not to each other.
+set gate_order {OUTP VOCM OUTN VBCM VBCMF ICM ICMF rns rnf rps rpf VSS VCMFB nout}
+
+proc gate_rank {first second} {
+    global gate_order
+    return [expr {[lsearch -exact $gate_order $first] - [lsearch -exact $gate_order $second]}]
+}
+
 # -----------------------------------------------------------------------------
 # Spacings in um, pad area in um2
 # -----------------------------------------------------------------------------
@@ -326,7 +336,7 @@ foreach row $rows {
     foreach key $keys {
         if {$key ne "-"} {lappend gates [lindex $device($key) 2]}
     }
-    set gates [lsort -unique $gates]
+    set gates [lsort -unique -command gate_rank $gates]
     set base [expr {$y2 + 0.15 + $row_gap + $gate_width / 2.0}]
     set gatey [dict create]
     set i 0
