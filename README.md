@@ -17,7 +17,7 @@ The top level pemcas contains four blocks, each one SPICE subcircuit in its own 
  |  pemcas_tail   |--------------------------->|        pemcas_core        |
  |  IREF mirror,  |  VBP (fixed load part) --->|  PMOS loads   <-----------+--- VCMFB ---+
  |  fast and slow |  VBB, VBF (boosters) ----->|  PMOS cascodes <- VCP     |             |
- |  legs on MODE  |  ICM ----------------+     |  NMOS cascodes <- boosters|             |
+ |  legs on MODE  |  ICM, ICMF ----------+     |  NMOS cascodes <- boosters|             |
  +----------------+  LEG --+             |     |  boosters hold the input  |             |
                            |             |     |  drains at VDN            |             |
                   +--------v---------+   |     |  NMOS input pair          |-OUTP, OUTN--+
@@ -25,8 +25,8 @@ The top level pemcas contains four blocks, each one SPICE subcircuit in its own 
                   |  self-biased     |   |           | INP, INN                          |
                   |  margin levels,  |   |     +-----+-------------------------+         |
                   |  VDN, VCP, VICM, |   +---->|        pemcas_cmfb            |<--------+
-                  |  VOCM, start-up  |-VOCM--->|  NMOS pairs against VOCM,     |
-                  +---------+--------+         |  replica tail reference       |
+                  |  VOCM, start-up  |-VOCM--->|  slow and fast doublet pairs  |
+                  +---------+--------+         |  against VOCM, replica refs   |
                             +--> VDN, VCP,     +-------------------------------+
                                  VICM (pin)
 ```
@@ -88,7 +88,7 @@ The plot shows the differential output of the gain-of-two stage for the first st
 
 The core and the CMFB amplifier are drawn by one Magic script each, layout/pemcas_core.tcl and layout/pemcas_cmfb.tcl, which place the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim generators from a table of rows and wire them with Metal2 stubs, Metal3 tracks and Metal4 trunks. `make layout` builds both into build/gds and adds the EXTBlock layer that Magic leaves off the rppd (layout/add_extblock.py). Every port is labelled on metal in the top cell. The drawn blocks have no wire-load capacitors, and signoff/pemcas.toml simulates both from their layouts with capacitance-only extraction, while pemcas_tail and pemcas_bias stay schematic with their wire loads.
 
-In the core the main stack is one column, centred, with a booster column on each side. The input pair is twenty 3.5 um fingers in one palindromic row with dummies on TAIL at both ends, the loads xmlf and xmlc are interdigitated about one centroid, and each pair of cascodes is drawn as two crossed rows, because the two devices share no node. In the CMFB amplifier the pair tails and the replica tail share one array of finger pairs about one centroid, the difference pairs are interdigitated in the order xma1, xmb1, xmb2, xma2, xma2, xmb2, xmb1, xma1 with a dummy at each end, and the two PMOS diodes are interleaved. The design notes on the core layout and on the CMFB layout list what failed or changed on the way.
+In the core the main stack is one column, centred, with a booster column on each side. The input pair is twenty 3.5 um fingers in one palindromic row with dummies on TAIL at both ends, the loads xmlf and xmlc are interdigitated about one centroid, and each pair of cascodes is drawn as two crossed rows, because the two devices share no node. In the CMFB amplifier each set's half tails and replica tail share one point-symmetric array of finger pairs with an even number of rows, each doublet row interleaves the two sides' wide devices about the narrow ones and ends on the two sides' half tails, one dummy on each, and the two PMOS diodes are interleaved. The pair rows are too narrow for tracks over their fingers, so they take their sources and drains down to Metal3 tracks in a channel below the row. The design notes on the core layout and on the CMFB layout list what failed or changed on the way.
 
 Each drawn block is judged alone by a configuration of kind analog. The results of `signoff run signoff/pemcas_core.toml -j 2` and `signoff run signoff/pemcas_cmfb.toml -j 2` at commit 3ab53cd are given in the following table. The current rows come from the blocks' own short benches (benches/core.sp and benches/cmfb.sp) on the extracted layouts at tt, ss_hot and ff_cold.
 
@@ -107,7 +107,7 @@ The planted fault core_wrong_drain is a patch to the core's script that straps o
 
 ![Layout of pemcas_cmfb](doc/pemcas_cmfb_layout.png)
 
-The pictures come from `make plot`, which runs layout/plot_layout.py on the built GDS with wells, implants and labels hidden. In the core the input and cascode rows are at the bottom of the centre column and the PMOS rows above them, with a booster column on each side. In the CMFB amplifier the tail array under the MIM units is at the bottom, the difference pairs and the replica's NMOS rows above it and the PMOS rows at the top, with the rppd column on the right.
+The pictures come from `make plot`, which runs layout/plot_layout.py on the built GDS with wells, implants and labels hidden. In the core the input and cascode rows are at the bottom of the centre column and the PMOS rows above them, with a booster column on each side. In the CMFB amplifier the slow and the fast tail arrays under the MIM units are at the bottom, the doublet rows, the replica pairs and the reference loops' NMOS rows above them and the PMOS rows at the top, with the two rppd chains on the right.
 
 ## 4 Use
 

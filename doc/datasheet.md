@@ -19,7 +19,7 @@ The top level pemcas contains four blocks, each one SPICE subcircuit in its own 
  |  pemcas_tail   |--------------------------->|        pemcas_core        |
  |  IREF mirror,  |  VBP (fixed load part) --->|  PMOS loads   <-----------+--- VCMFB ---+
  |  fast and slow |  VBB, VBF (boosters) ----->|  PMOS cascodes <- VCP     |             |
- |  legs on MODE  |  ICM ----------------+     |  NMOS cascodes <- boosters|             |
+ |  legs on MODE  |  ICM, ICMF ----------+     |  NMOS cascodes <- boosters|             |
  +----------------+  LEG --+             |     |  boosters hold the input  |             |
                            |             |     |  drains at VDN            |             |
                   +--------v---------+   |     |  NMOS input pair          |-OUTP, OUTN--+
@@ -27,8 +27,8 @@ The top level pemcas contains four blocks, each one SPICE subcircuit in its own 
                   |  self-biased     |   |           | INP, INN                          |
                   |  margin levels,  |   |     +-----+-------------------------+         |
                   |  VDN, VCP, VICM, |   +---->|        pemcas_cmfb            |<--------+
-                  |  VOCM, start-up  |-VOCM--->|  NMOS pairs against VOCM,     |
-                  +---------+--------+         |  replica tail reference       |
+                  |  VOCM, start-up  |-VOCM--->|  slow and fast doublet pairs  |
+                  +---------+--------+         |  against VOCM, replica refs   |
                             +--> VDN, VCP,     +-------------------------------+
                                  VICM (pin)
 ```
