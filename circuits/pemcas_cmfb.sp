@@ -36,9 +36,9 @@ xrrs3   rs2    rs3   VSS   rppd  w=1u  l=60u  b=0
 xrrs4   rs3    VSS   VSS   rppd  w=1u  l=60u  b=0
 
 * 0.23 pF on ICM, the one high-impedance node of the loop
-* The slow set's tails load VBCM with a quarter of the gate area that the
-* fast set puts on VBCMF, so the follower's pole sits higher and a quarter
-* of the fast loop's capacitance keeps the same ratio to it.
+* The slow set's tails put a quarter of the fast set's gate area on VBCM,
+* which moves the follower's pole up about four times, so this loop takes
+* a far smaller capacitor than the fast one.
 xcrs    ICM    VSS   cap_cmim  w=12.5u  l=12.5u
 
 * -----------------------------------------------------------------------------

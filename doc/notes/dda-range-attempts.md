@@ -2,7 +2,7 @@
 
 ## Failure
 
-The CMFB difference pairs are plain pairs of 9 um over 0.5 um, in moderate inversion in fast mode (gm/Id near 25 at ss, -20 C) and in weak inversion in slow mode (gm/Id near 33). Pemcas architecture budgets 15 mV of output common-mode shift at ±0.15 V a side under the 3-sigma mismatch demand (section 4, Headroom budget). On the schematics the 40 samples of output_swing_mismatch at ss_cold miss that budget by a factor of 3 in fast mode and 5 in slow mode, and three samples in each mode miss the 0.6 Vpp swing, so the row itself reads 0.925 against 0.95 on the schematic, while the extracted release run held 40 of 40.
+The CMFB difference pairs of the first release were plain pairs of 9 um over 0.5 um, in moderate inversion in fast mode (gm/Id near 25 at ss, -20 C) and in weak inversion in slow mode (gm/Id near 33). Pemcas architecture budgets 15 mV of output common-mode shift at ±0.15 V a side under the 3-sigma mismatch demand (section 4, Headroom budget). On the schematics the 40 samples of output_swing_mismatch at ss_cold miss that budget by a factor of 3 in fast mode and 5 in slow mode, and three samples in each mode miss the 0.6 Vpp swing, so the row itself reads 0.925 against 0.95 on the schematic, while the extracted release run held 40 of 40.
 
 The figures of the present CMFB, which every attempt below is compared with, are given in the following table. They come from `signoff sim signoff/pemcas.toml swing --corner ss_cold --schematic -j 3`, which runs the row's 40 samples in both modes, at commit 120fcc3. The attempts change only the CMFB amplifier, and each sample keeps its draws in the rest of the OTA, as its input offset shows to 1 uV. The shift is cm_shift_swing_mv of each sample, and the centre is the output common mode at vod = 0.
 
@@ -84,6 +84,44 @@ With reltol 1e-5 in the sweep, 8 of the 10 runs complete, and with them the mean
 
 The attempt failed. One resistor cannot serve both modes, whose tail currents differ by 3.6. In fast mode the 16.7 uA tail drops 0.24 V across the resistor at full steering, so the pair is linear well past ±0.15 V but keeps only 23 % of its CM transconductance at balance. In slow mode the 4.7 uA tail drops only 67 mV, and the shift stays near that of attempt 2. The headroom that the design review finds in row R5 returns in fast mode: each half tail follows its own gate, so at the lowest output it sits at 0.112 V, 15 mV above vdss, before a centre error of up to 49 mV lowers it further.
 
+## Attempt 4: two pair sets scaled with MODE by width
+
+The CMFB got a slow and a fast set of 10:1 doublets (Pemcas architecture, section 12.2). The tail block hands over two currents instead of one: ICM, 0.3 uA from the IREF fingers in both modes, and ICMF, 0.8 uA from the NGF fingers in fast mode only. Each set has its own reference loop as before (replica pair device on VOCM, replica tail, the PMOS and NMOS turn-round at a tenth, follower and rppd chain), so the slow set carries the same current in both modes and the fast set adds 8/3 of it in fast mode. Both sets run at the density of attempt 2 in fast mode (about 0.39 uA per um of pair width at balance), with fingers of 0.55 um (slow) and 1.45 um (fast), so the pairs keep one linear range in both modes. The VCMFB diode stays whole. Each half tail stands at 3 to 1 against its replica where 37 to 12 balances the loads, and ICM and ICMF are trimmed by the width of their output fingers in the tail block.
+
+### Idle fast set at ss, -20 C
+
+In slow mode the fast reference loop first rested at zero current. Its nodes (ICMF, the fast half tails, the replica's nodes) were then held by leakage alone, and at ss_cold every slow run of the swing bench failed: the operating points converged, but the sweep at reltol 1e-6 stopped with "timestep too small" at its sixth point (`signoff sim signoff/pemcas.toml swing --corner ss_cold --schematic --samples 10 -j 2` on commit aa582a5). tt and ss_hot converged. A clamp of ICMF to VSS in the tail block did not help, because the half tails and the replica still floated. The fix is a bleed: a PMOS of 1 by 40 um on the slow loop's diode feeds ICMF in both modes, so that in slow mode the fast set idles at a few percent of its current, and the trims of ICM and ICMF take it into account. The gain bench excuses two devices in slow mode only (pemcas/post.py, EXCUSED_SLOW), the ICMF mirror's diode, which carries no current then, and the fast reference's NMOS diode, which carries only the bleed's trickle.
+
+### Figures
+
+On the schematics at commit 5a81027 (with an earlier bleed of 0.3 by 20 um), `signoff sim signoff/pemcas.toml swing --corner ss_cold --schematic --samples 10 -j 2` gave the following shift over the samples that ran. One sample per mode gave no value, at the first points of the sweep as in attempts 1 and 3.
+
+| Figure | Slow mode, 9 samples | Fast mode, 9 samples |
+|---|---|---|
+| shift at nominal | 2.27 mV | 2.95 mV |
+| shift, mean | 4.50 mV | 4.59 mV |
+| shift, sigma | 2.11 mV | 1.52 mV |
+| shift, worst | 9.03 mV | 7.07 mV |
+| shift, mean + 3 sigma | 10.84 mV | 9.14 mV |
+
+With the core and the CMFB extracted and the tail and bias blocks schematic, `signoff sim signoff/pemcas.toml swing --corner ss_cold -j 2` at commit c7a9b8e gave the following figures over the 40 samples of each mode, every run with a value.
+
+| Figure | Slow mode | Fast mode |
+|---|---|---|
+| shift at nominal | 2.32 mV | 2.97 mV |
+| shift, mean | 6.12 mV | 4.30 mV |
+| shift, sigma | 2.59 mV | 1.07 mV |
+| shift, worst | 15.07 mV | 6.78 mV |
+| shift, mean + 3 sigma | 13.89 mV | 7.51 mV |
+| samples reaching 0.6 Vpp | 40 of 40 | 40 of 40 |
+| least swing | 0.733 Vpp | 0.749 Vpp |
+
+The row cm_shift (mean + 3 sigma of swing.cm_shift_swing_mv, 40 samples at ss_cold, both modes, at most 15 mV) is met in both modes. At the same commit the loop bench, `signoff sim signoff/pemcas.toml loop --samples 0 -j 2`, gives cm_pm_deg of at least 73.9 degrees over the five corners (ff_hot, slow), 74.6 and 81.0 degrees at ff_cold and 80.2 and 86.3 degrees at ss_hot (slow, fast), with the CM loop gain at low frequency between 12.4 and 14.1 dB where the plain pairs gave 22 dB. The loop bench measures no second pole. Taken as a two-pole loop, 73.9 degrees puts fc/fp near tan(16.1 degrees), 0.29, against the limit of 0.85. `signoff sim signoff/pemcas.toml settle --corner ss_hot --samples 0 -j 2` settles in 29.7 ns fast and 70.2 ns slow, against 29.1 and 69.3 ns before.
+
 ## Result
 
-No attempt meets the 15 mV budget at 3 sigma in both modes, so no widened CMFB is kept, and pemcas_cmfb stays as drawn. The best is attempt 2, the 10:1 doublet, with a mean + 3 sigma of 31.4 mV in slow mode and 9.3 mV in fast mode (worst 27.8 and 8.6 mV) at ss_cold, against 79.8 and 45.1 mV for the present pairs. Every widened pair also cured the three samples per mode in which the present pairs miss 0.6 Vpp on the schematic, though attempt 1 lost another. The slow-mode budget needs either less static demand or more CM transconductance at balance, which with k fixed means more CMFB tail current. With the tail current and k kept, the integral of the transconductance sets how far the shift and the centre error can be traded.
+Attempt 4 is kept. The pairs scaled with MODE by width meet the 15 mV budget at mean + 3 sigma in both modes, extracted, with 13.9 mV in slow mode and 7.5 mV in fast mode, and every sample reaches 0.6 Vpp. The widening costs CM loop gain at low frequency (about 13 dB against 22 dB). The static output-CM error grows with it: startup_state, the error at the end of the supply-ramp run in fast mode, reads 8.9 mV at ff_cold and 6.3 mV at ss_hot against 10 mV, where the plain pairs gave 2.9 mV at worst (`signoff sim signoff/pemcas.toml startup --samples 0 -j 2` at commit c7a9b8e, 0.3 to 8.9 mV over the five corners). With the CM loop gain about 9 dB lower, a demand that gave 2.9 mV with the plain pairs gives about 8 mV, so the row's margin now rests on the static demand of the references outside the CMFB. Attempts 1 to 3 above record why the doublet alone failed in slow mode: with the tail current and k kept, a flatter pair widens the centre error by the same ratio, and the slow mode's weaker inversion narrowed the range further, which scaling by width removes.
+
+## Result of attempts 1 to 3
+
+None of attempts 1 to 3 met the 15 mV budget at 3 sigma in both modes, so none was kept, and pemcas_cmfb stayed as drawn until attempt 4. The best is attempt 2, the 10:1 doublet, with a mean + 3 sigma of 31.4 mV in slow mode and 9.3 mV in fast mode (worst 27.8 and 8.6 mV) at ss_cold, against 79.8 and 45.1 mV for the present pairs. Every widened pair also cured the three samples per mode in which the present pairs miss 0.6 Vpp on the schematic, though attempt 1 lost another. The slow-mode budget needs either less static demand or more CM transconductance at balance, which with k fixed means more CMFB tail current. With the tail current and k kept, the integral of the transconductance sets how far the shift and the centre error can be traded.
