@@ -17,8 +17,8 @@
 * own Vds, which moves with VOCM - Vgs over the corners. A tenth of its
 * current is turned round against ICM, and xmrfs follows the difference
 * onto VBCM, so the replica carries ten times ICM.
-* the pairs' 0.55 um fingers at their density at balance
-xmrrs   rps    VOCM  crs   VSS  sg13_lv_nmos  w=7.7u   l=0.5u  ng=14
+* the pairs' 1.1 um fingers at their density at balance
+xmrrs   rps    VOCM  crs   VSS  sg13_lv_nmos  w=15.4u  l=1u    ng=14
 * four finger pairs of the tail array, against twelve in the pair tails
 xmrts   crs    VBCM  VSS   VSS  sg13_lv_nmos  w=24u    l=2u    ng=8
 xmrps   rps    rps   VDD   VDD  sg13_lv_pmos  w=32u    l=4u    ng=4
@@ -94,16 +94,19 @@ xmtb1s  sb1    VBCM  VSS   VSS  sg13_lv_nmos  w=18u    l=2u    ng=6
 xmtb2s  sb2    VBCM  VSS   VSS  sg13_lv_nmos  w=18u    l=2u    ng=6
 
 * OUTP against VOCM
-xma1ws  nout   OUTP  sa1   VSS  sg13_lv_nmos  w=5.5u   l=0.5u  ng=10
-xma2ns  VCMFB  VOCM  sa1   VSS  sg13_lv_nmos  w=0.55u  l=0.5u  ng=1
-xma1ns  nout   OUTP  sa2   VSS  sg13_lv_nmos  w=0.55u  l=0.5u  ng=1
-xma2ws  VCMFB  VOCM  sa2   VSS  sg13_lv_nmos  w=5.5u   l=0.5u  ng=10
+* The slow set runs alone in slow mode, so its fingers are 1.1 um over 1 um
+* rather than 0.55 over 0.5 at the same density, for half the offset that
+* the narrow devices would add to the output common mode.
+xma1ws  nout   OUTP  sa1   VSS  sg13_lv_nmos  w=11u    l=1u    ng=10
+xma2ns  VCMFB  VOCM  sa1   VSS  sg13_lv_nmos  w=1.1u   l=1u    ng=1
+xma1ns  nout   OUTP  sa2   VSS  sg13_lv_nmos  w=1.1u   l=1u    ng=1
+xma2ws  VCMFB  VOCM  sa2   VSS  sg13_lv_nmos  w=11u    l=1u    ng=10
 
 * OUTN against VOCM
-xmb1ws  nout   OUTN  sb1   VSS  sg13_lv_nmos  w=5.5u   l=0.5u  ng=10
-xmb2ns  VCMFB  VOCM  sb1   VSS  sg13_lv_nmos  w=0.55u  l=0.5u  ng=1
-xmb1ns  nout   OUTN  sb2   VSS  sg13_lv_nmos  w=0.55u  l=0.5u  ng=1
-xmb2ws  VCMFB  VOCM  sb2   VSS  sg13_lv_nmos  w=5.5u   l=0.5u  ng=10
+xmb1ws  nout   OUTN  sb1   VSS  sg13_lv_nmos  w=11u    l=1u    ng=10
+xmb2ns  VCMFB  VOCM  sb1   VSS  sg13_lv_nmos  w=1.1u   l=1u    ng=1
+xmb1ns  nout   OUTN  sb2   VSS  sg13_lv_nmos  w=1.1u   l=1u    ng=1
+xmb2ws  VCMFB  VOCM  sb2   VSS  sg13_lv_nmos  w=11u    l=1u    ng=10
 
 * -----------------------------------------------------------------------------
 * Difference pairs, fast set

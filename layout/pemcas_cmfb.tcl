@@ -8,7 +8,7 @@
 # finger width and length of each device family, in um
 array set finger {
     tail,w       3.0     tail,l       2.0
-    slow,w       0.55    slow,l       0.5
+    slow,w       1.1     slow,l       1.0
     fast,w       1.45    fast,l       0.5
     follower,w   4.0     follower,l   1.0
     rdiode,w     2.5     rdiode,l     4.0
