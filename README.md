@@ -78,7 +78,7 @@ The model bench fits the model from block runs at the corner, runs the gain-of-t
 
 Two planted circuit faults are run by the same sign-off. startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
-`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. At that commit the project's pending list held dda_range, the widening of the CMFB difference pairs that the design plan calls for. Within the specification's 0.6 Vpp the output common mode of the 40 mismatch samples at ss_cold moved by 40.1 mV in fast mode and 71.5 mV in slow mode at mean + 3 sigma, against the plan's budget of 15 mV (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 7` at commit 9fee39a, extracted). The CMFB now has a slow and a fast set of 10:1 doublets, scaled with MODE by width, and the row cm_shift holds that budget: 13.9 mV in slow mode and 7.5 mV in fast mode at mean + 3 sigma (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 2` at commit c7a9b8e, extracted). The redrawn block misses its own area row, 14,712 um2 against 9,000 um2, which stands in signoff/pending. The attempts are recorded in doc/notes/dda-range-attempts.md.
+`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. At that commit the project's pending list held dda_range, the widening of the CMFB difference pairs that the design plan calls for. Within the specification's 0.6 Vpp the output common mode of the 40 mismatch samples at ss_cold moved by 40.1 mV in fast mode and 71.5 mV in slow mode at mean + 3 sigma, against the plan's budget of 15 mV (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 7` at commit 9fee39a, extracted). The CMFB now has a slow and a fast set of 10:1 doublets, scaled with MODE by width, and the row cm_shift holds that budget: 13.9 mV in slow mode and 7.5 mV in fast mode at mean + 3 sigma (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 2` at commit c7a9b8e, extracted). With the slow pairs on larger fingers for mismatch_yield at ss_hot (commit 660ae77) the slow mode gives 14.5 mV over 39 samples, and one sample whose swing sweep does not converge stands in signoff/pending. The redrawn block misses its own area row, 14,870 um2 against 9,000 um2, which stands in signoff/pending. The attempts are recorded in doc/notes/dda-range-attempts.md.
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 

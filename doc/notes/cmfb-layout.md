@@ -11,17 +11,17 @@ The rows of the second redraw are listed in the following table, from the bottom
 | bottom, two rows | slow tail array of the four half tails xmta1s to xmtb2s and the replica tail xmrts, 3 um fingers |
 | above, four rows | fast tail array of xmta1f to xmtb2f and xmrtf, 3 um fingers |
 | over the tail arrays | the four MIM units on ICMF and the smaller unit on ICM beside them |
-| above the tails, channel rows | the slow and then the fast doublets, two rows each, a tap row between the sets and another above them, then the replica pairs xmrrs and xmrrf |
+| above the tails, channel rows | the slow doublets (1.1 by 1 um fingers) and then the fast ones (1.45 by 0.5 um), two rows each, a tap row between the sets and another above them, then the replica pairs xmrrs and xmrrf |
 | above, in rings | the followers xmrfs and xmrff, the diodes xmrns and xmrnf, the sinks xmrks and xmrkf (channel row) |
 | top, in NWell | xmrqs, xmrps, xmrpf and xmrqf in one row, the bleed xmrbf, then the diodes xmd and xmo |
 | right of the upper rows | the two rppd chains, each in its own ring |
 | left | twenty-five Metal4 trunks with the port labels |
 
-The drawing is 96.1 by 153.0 um, 14,712 um2, against the block's own area row of 9,000 um2 (section "Area over the block's row").
+The drawing is 96.1 by 154.7 um, 14,870 um2, against the block's own area row of 9,000 um2 (section "Area over the block's row").
 
 ## Rows too narrow for tracks
 
-The doublets hold the pairs' density at balance with fingers of 0.55 um (slow) and 1.45 um (fast), and each pair row carries two half tails, nout and VCMFB. Tracks over the fingers need about 0.5 um a track beyond 0.35 um, so five tracks need fingers of 2.35 um. The pair, replica-pair and sink rows are therefore drawn without guard ring and without the lower gate contacts (guard 0, botc 0). Their diffusion starts one gate end cap (0.18 um) above the cell's lower edge, and each source and drain strip runs down on Metal2 across the others' tracks to its own Metal3 track in a channel below the row, at a pitch of 0.6 um. Leaving out the lower contacts gave pSD errors only with the generator's ring, which these rows do not have.
+The doublets hold the pairs' density at balance with fingers of 1.1 by 1 um (slow) and 1.45 by 0.5 um (fast), and each pair row carries two half tails, nout and VCMFB. Tracks over the fingers need about 0.5 um a track beyond 0.35 um, so five tracks need fingers of 2.35 um. The pair, replica-pair and sink rows are therefore drawn without guard ring and without the lower gate contacts (guard 0, botc 0). Their diffusion starts one gate end cap (0.18 um) above the cell's lower edge, and each source and drain strip runs down on Metal2 across the others' tracks to its own Metal3 track in a channel below the row, at a pitch of 0.6 um. Leaving out the lower contacts gave pSD errors only with the generator's ring, which these rows do not have.
 
 ## Substrate ties between the channel rows
 
@@ -31,17 +31,17 @@ Without rings, the pair rows stood more than 20 um from a substrate tie at their
 
 Each pair row holds the wide devices of both sides interleaved as b a a b b a a b b a on either side of the two narrow devices, which share the drain strip at the row's centre. Its ends are the two sides' half tails, so the dummy at the left end lies on the OUTN half tail and the one at the right end on the OUTP half tail. The tail arrays are point-symmetric with the OUTP and OUTN half tails swapped in the mirrored half, so the replica tails meet the middle exactly, and both arrays have an even number of rows, over which the track order (VSS, the OUTP half tails, the replica tail, the OUTN half tails) turns round. The gate tracks of the pair rows run in the order OUTP, VOCM, OUTN, so that VOCM lies between the outputs.
 
-The paired-net capacitance of the extracted block, from `signoff extract signoff/pemcas_cmfb.toml pemcas_cmfb` and `python3 -m pemcas.net_pairs pemcas_cmfb build/extracted/pemcas_cmfb.spice` at commit c7a9b8e, is given in the following table, in fF.
+The paired-net capacitance of the extracted block, from `signoff extract signoff/pemcas_cmfb.toml pemcas_cmfb` and `python3 -m pemcas.net_pairs pemcas_cmfb build/extracted/pemcas_cmfb.spice` at commit 660ae77, is given in the following table, in fF.
 
 | Nets | Total | To VSS | Between |
 |---|---|---|---|
-| sa1, sb1 | 41.0, 38.2 | 11.7, 9.4 | 0.36 |
-| sa2, sb2 | 45.6, 46.7 | 4.4, 5.2 | 5.6 |
-| fa1, fb1 | 82.4, 84.2 | 24.6, 24.3 | 4.7 |
-| fa2, fb2 | 86.5, 93.2 | 8.8, 8.8 | 1.4 |
-| OUTP, OUTN | 37.4, 38.9 | 6.9, 9.0 | 7.4 |
+| sa1, sb1 | 43.6, 40.2 | 12.3, 10.2 | 0.40 |
+| sa2, sb2 | 48.1, 50.2 | 4.9, 5.5 | 7.2 |
+| fa1, fb1 | 82.6, 84.5 | 24.6, 24.3 | 4.7 |
+| fa2, fb2 | 86.8, 93.4 | 8.8, 8.8 | 1.4 |
+| OUTP, OUTN | 42.4, 44.3 | 9.5, 11.8 | 7.3 |
 
-The first drawing's pair tails differed by 24 % to VSS and coupled by 10.7 fF. The half tails now couple by 0.4 to 5.6 fF and their totals agree within 7.5 %. The slow set's sa1 and sb1 still differ by 2.3 fF to VSS, because the channel of their pair row lies under the edge of the MIM's bottom plate. OUTP and OUTN coupled by 20.5 fF with 48.1 and 37.9 fF in total while their gate tracks ran in alphabetical order, with OUTP in the middle.
+The first drawing's pair tails differed by 24 % to VSS and coupled by 10.7 fF. The half tails now couple by 0.4 to 7.2 fF and their totals agree within 8.5 %. The slow set's sa1 and sb1 still differ by 2.1 fF (21 %) to VSS, because the channel of their pair row lies under the edge of the MIM's bottom plate. OUTP and OUTN coupled by 20.5 fF with 48.1 and 37.9 fF in total while their gate tracks ran in alphabetical order, with OUTP in the middle (commit c547b9d).
 
 ## MIM units and the two chains
 
@@ -49,7 +49,7 @@ The fast loop keeps four units, now 21.5 um squares (2.8 pF), over the left of t
 
 ## Area over the block's row
 
-The second redraw measures 14,712 um2 against the block's own row of 9,000 um2. Twenty-five trunks take 26 um of the width, and the four pair rows, two replica rows and two tap rows add about 50 um of height over the first drawing's single pair row. The row is not eased. It stands in signoff/pending with this figure until a denser floorplan (rows side by side with trunks on both sides) is drawn.
+The second redraw measures 14,870 um2 (`signoff run signoff/pemcas_cmfb.toml -j 2` at commit 660ae77, which otherwise passes DRC, LVS and the current row with 58.3 to 61.1 uA) against the block's own row of 9,000 um2. Twenty-five trunks take 26 um of the width, and the four pair rows, two replica rows and two tap rows add about 50 um of height over the first drawing's single pair row. The row is not eased. It stands in signoff/pending with this figure until a denser floorplan (rows side by side with trunks on both sides) is drawn.
 
 ## First drawing
 

@@ -86,7 +86,7 @@ The attempt failed. One resistor cannot serve both modes, whose tail currents di
 
 ## Attempt 4: two pair sets scaled with MODE by width
 
-The CMFB got a slow and a fast set of 10:1 doublets (Pemcas architecture, section 12.2). The tail block hands over two currents instead of one: ICM, 0.3 uA from the IREF fingers in both modes, and ICMF, 0.8 uA from the NGF fingers in fast mode only. Each set has its own reference loop as before (replica pair device on VOCM, replica tail, the PMOS and NMOS turn-round at a tenth, follower and rppd chain), so the slow set carries the same current in both modes and the fast set adds 8/3 of it in fast mode. Both sets run at the density of attempt 2 in fast mode (about 0.39 uA per um of pair width at balance), with fingers of 0.55 um (slow) and 1.45 um (fast), so the pairs keep one linear range in both modes. The VCMFB diode stays whole. Each half tail stands at 3 to 1 against its replica where 37 to 12 balances the loads, and ICM and ICMF are trimmed by the width of their output fingers in the tail block.
+The CMFB got a slow and a fast set of 10:1 doublets (Pemcas architecture, section 12.2). The tail block hands over two currents instead of one: ICM, 0.3 uA from the IREF fingers in both modes, and ICMF, 0.8 uA from the NGF fingers in fast mode only. Each set has its own reference loop as before (replica pair device on VOCM, replica tail, the PMOS and NMOS turn-round at a tenth, follower and rppd chain), so the slow set carries the same current in both modes and the fast set adds 8/3 of it in fast mode. Both sets run at the density of attempt 2 in fast mode (about 0.39 uA per um of pair width at balance), with fingers of 0.55 um (slow, later 1.1 by 1 um, see below) and 1.45 um (fast), so the pairs keep one linear range in both modes. The VCMFB diode stays whole. Each half tail stands at 3 to 1 against its replica where 37 to 12 balances the loads, and ICM and ICMF are trimmed by the width of their output fingers in the tail block.
 
 ### Idle fast set at ss, -20 C
 
@@ -118,9 +118,15 @@ With the core and the CMFB extracted and the tail and bias blocks schematic, `si
 
 The row cm_shift (mean + 3 sigma of swing.cm_shift_swing_mv, 40 samples at ss_cold, both modes, at most 15 mV) is met in both modes. At the same commit the loop bench, `signoff sim signoff/pemcas.toml loop --samples 0 -j 2`, gives cm_pm_deg of at least 73.9 degrees over the five corners (ff_hot, slow), 74.6 and 81.0 degrees at ff_cold and 80.2 and 86.3 degrees at ss_hot (slow, fast), with the CM loop gain at low frequency between 12.4 and 14.1 dB where the plain pairs gave 22 dB. The loop bench measures no second pole. Taken as a two-pole loop, 73.9 degrees puts fc/fp near tan(16.1 degrees), 0.29, against the limit of 0.85. `signoff sim signoff/pemcas.toml settle --corner ss_hot --samples 0 -j 2` settles in 29.7 ns fast and 70.2 ns slow, against 29.1 and 69.3 ns before.
 
+### Offset of the slow set at ss, 85 C
+
+With the slow set on 0.55 by 0.5 um fingers, `signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot -j 2` at commit c7a9b8e (core and CMFB extracted) gave mismatch_yield of 1 and 1 at ss_cold but 0.925 (37 of 40) in slow mode and 0.975 in fast mode at ss_hot, against 0.95. Every failing sample has the PMOS cascode on an output (gate VCP) at 35 to 45 mV above vdss, so the output common mode sits high there. In slow mode the slow set runs alone, and its narrow single-finger devices of 0.275 um2 give each doublet several mV of offset, which moves the output common mode one for one, while the plain pairs of 4.5 um2 fingers gave about half as much. The slow set's fingers became 1.1 by 1 um at the same W/L and density, with the replica pair alike. At commit 660ae77 the same bench at ss_hot gives 0.95 (38 of 40, samples 27 and 32 at 37.6 and 37.3 mV) in slow mode and 1 in fast mode, so the row is met at its limit in slow mode.
+
+`signoff sim signoff/pemcas.toml swing --corner ss_cold --at fast=0 -j 2` at commit 660ae77 gives 14.46 mV at mean + 3 sigma over 39 samples in slow mode (6.12 mean, 2.78 sigma, 14.29 worst, least swing 0.729 Vpp). Sample 5 gives no value: its operating points converge, but the sweep stops at its first point at reltol 1e-6 with "timestep too small, trouble with node iref", as in attempts 1 and 3, so cm_shift and output_swing_mismatch read not measured at that commit and stand in signoff/pending. Fast mode was not rerun at 660ae77.
+
 ## Result
 
-Attempt 4 is kept. The pairs scaled with MODE by width meet the 15 mV budget at mean + 3 sigma in both modes, extracted, with 13.9 mV in slow mode and 7.5 mV in fast mode, and every sample reaches 0.6 Vpp. The widening costs CM loop gain at low frequency (about 13 dB against 22 dB). The static output-CM error grows with it: startup_state, the error at the end of the supply-ramp run in fast mode, reads 8.9 mV at ff_cold and 6.3 mV at ss_hot against 10 mV, where the plain pairs gave 2.9 mV at worst (`signoff sim signoff/pemcas.toml startup --samples 0 -j 2` at commit c7a9b8e, 0.3 to 8.9 mV over the five corners). With the CM loop gain about 9 dB lower, a demand that gave 2.9 mV with the plain pairs gives about 8 mV, so the row's margin now rests on the static demand of the references outside the CMFB. Attempts 1 to 3 above record why the doublet alone failed in slow mode: with the tail current and k kept, a flatter pair widens the centre error by the same ratio, and the slow mode's weaker inversion narrowed the range further, which scaling by width removes.
+Attempt 4 is kept. The pairs scaled with MODE by width meet the 15 mV budget at mean + 3 sigma in both modes, extracted, with 13.9 mV in slow mode and 7.5 mV in fast mode on the 0.55 um slow fingers (commit c7a9b8e), and 14.5 mV in slow mode over 39 of 40 samples on the 1.1 by 1 um slow fingers (commit 660ae77), which keep mismatch_yield at 0.95. One slow sample of the latter does not converge at the swing sweep's first point, which is open. The widening costs CM loop gain at low frequency (about 13 dB against 22 dB). The static output-CM error grows with it: startup_state, the error at the end of the supply-ramp run in fast mode, reads 8.9 mV at ff_cold and 6.3 mV at ss_hot against 10 mV, where the plain pairs gave 2.9 mV at worst (`signoff sim signoff/pemcas.toml startup --samples 0 -j 2` at commit c7a9b8e, 0.3 to 8.9 mV over the five corners). With the CM loop gain about 9 dB lower, a demand that gave 2.9 mV with the plain pairs gives about 8 mV, so the row's margin now rests on the static demand of the references outside the CMFB. Attempts 1 to 3 above record why the doublet alone failed in slow mode: with the tail current and k kept, a flatter pair widens the centre error by the same ratio, and the slow mode's weaker inversion narrowed the range further, which scaling by width removes.
 
 ## Result of attempts 1 to 3
 
