@@ -35,9 +35,9 @@ vshn   nfbn  sump 0
 * and at the two cascode gates, which the top level joins inside.
 xcore  vdda 0 sump sumn otap otan tail vdn vcp vcmfb_gate vbp vbb vbf
 +      boostp boostn cascp cascn                               pemcas_core
-xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf      pemcas_tail
+xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf icmf pemcas_tail
 xbias  vdda 0 leg vdn vcp vicm vocm                            pemcas_bias
-xcmfb  vdda 0 otap otan vocm icm vcmfb                         pemcas_cmfb
+xcmfb  vdda 0 otap otan vocm icm icmf vcmfb                    pemcas_cmfb
 
 * =============================================================================
 * Stage network
@@ -55,12 +55,12 @@ xcfn   sumn  outp  cap_cmim  w=18.26u  l=18.26u
 xclp   outp  0     cap_cmim  w=25.82u  l=25.82u
 xcln   outn  0     cap_cmim  w=25.82u  l=25.82u
 
-xmrpn  sump  rst   vicm  0     sg13_lv_nmos  w=4u   l=0.13u  ng=1
-xmrpp  sump  rstb  vicm  vdda  sg13_lv_pmos  w=16u  l=0.25u  ng=4
-xmrnn  sumn  rst   vicm  0     sg13_lv_nmos  w=4u   l=0.13u  ng=1
-xmrnp  sumn  rstb  vicm  vdda  sg13_lv_pmos  w=16u  l=0.25u  ng=4
-xmron  outp  rst   outn  0     sg13_lv_nmos  w=8u   l=0.13u  ng=2
-xmrop  outp  rstb  outn  vdda  sg13_lv_pmos  w=16u  l=0.13u  ng=4
+xmrpn  sump  rst   vicm  0     sg13_lv_nmos  w=8u   l=0.13u  ng=2
+xmrpp  sump  rstb  vicm  vdda  sg13_lv_pmos  w=32u  l=0.25u  ng=8
+xmrnn  sumn  rst   vicm  0     sg13_lv_nmos  w=8u   l=0.13u  ng=2
+xmrnp  sumn  rstb  vicm  vdda  sg13_lv_pmos  w=32u  l=0.25u  ng=8
+xmron  outp  rst   outn  0     sg13_lv_nmos  w=32u  l=0.13u  ng=8
+xmrop  outp  rstb  outn  vdda  sg13_lv_pmos  w=64u  l=0.13u  ng=16
 
 xcw1   sump  0  cparasitic  c=10f
 xcw2   sumn  0  cparasitic  c=10f
