@@ -148,11 +148,10 @@ xmccf   ncg   VICM  ncf   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
 xmcm1f  ncg   ncg   VDD   VDD  sg13_lv_pmos  w=110u   l=2u    ng=10
 xmcm2f  ICMF  ncg   VDD   VDD  sg13_lv_pmos  w=11.2u  l=2u    ng=1
 
-
 * wire loads of the fast path
-xcw40   ICMF  VSS  cparasitic  c=5f
-xcw41   ncf   VSS  cparasitic  c=2f
-xcw42   ncg   VSS  cparasitic  c=2f
+xcw50   ICMF  VSS  cparasitic  c=5f
+xcw51   ncf   VSS  cparasitic  c=2f
+xcw52   ncg   VSS  cparasitic  c=2f
 
 * -----------------------------------------------------------------------------
 * VBB and VBF, booster tails and fold sinks
