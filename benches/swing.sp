@@ -60,7 +60,10 @@ let input_cm_error_mv = ((v(sump) + v(sumn))/2 - v(vicm)) * 1e3
 print input_cm_error_mv
 
 * each half of the range from the operating point outwards
-option reltol=1e-6 vntol=1e-9
+* The first point of each sweep starts from an operating point solved at the
+* configuration's coarser reltol, and some mismatch samples need more than
+* the default 50 iterations to tighten it, so itl2 is raised.
+option reltol=1e-6 vntol=1e-9 itl2=500
 dc vctlh 0 0.8 0.0025
 wrdata swing_high.txt v(outp) v(outn) v(sump) v(sumn)
 dc vctll 0 0.8 0.0025
