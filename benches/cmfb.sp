@@ -20,7 +20,7 @@ cir    vdda  iref 0.5p
 emode  nmode 0  vdda 0 {fast}
 rmode  nmode mode 1k
 
-xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf icmf  pemcas_tail
+xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf  pemcas_tail
 xbias  vdda 0 leg vdn vcp vicm vocm                        pemcas_bias
 
 * Both outputs are tied to VOCM through 1 kohm, which holds the DDA at balance.
@@ -28,7 +28,7 @@ xbias  vdda 0 leg vdn vcp vicm vocm                        pemcas_bias
 * left unloaded in this DC bench.
 routp  vocm  outp  1k
 routn  vocm  outn  1k
-xcmfb  vddc 0 outp outn vocm icm icmf vcmfb                pemcas_cmfb
+xcmfb  vddc 0 outp outn vocm icm vcmfb                     pemcas_cmfb
 
 .tran 5n {tstop} 0 50n uic
 

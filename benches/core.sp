@@ -24,9 +24,9 @@ rmode  nmode mode 1k
 * blocks wired as in pemcas.sp, each booster output on its cascode gate
 xcore  vddc 0 inp inn outp outn tail vdn vcp vcmfb vbp vbb vbf
 +      boostp boostn boostp boostn                             pemcas_core
-xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf icmf pemcas_tail
+xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf      pemcas_tail
 xbias  vdda 0 leg vdn vcp vicm vocm                            pemcas_bias
-xcmfb  vdda 0 outp outn vocm icm icmf vcmfb                    pemcas_cmfb
+xcmfb  vdda 0 outp outn vocm icm vcmfb                         pemcas_cmfb
 
 * reset state of the stage: summing nodes on VICM, outputs shorted, 1 pF loads
 rinp   inp   vicm  1k

@@ -57,8 +57,7 @@ end
 op
 let input_cm_error_mv = ((v(pinp) + v(pinn))/2 - v(vicm)) * 1e3
 let offset_mv = (v(outp) - v(outn)) * 1e3
-let mode_share = v(mode) / v(vdda)
-print input_cm_error_mv offset_mv mode_share
+print input_cm_error_mv offset_mv
 show n : vsat vds vdss ids > devices.txt
 ac dec 10 1 1e3
 let gain = (v(outp) - v(outn)) / (v(pinp) - v(pinn))

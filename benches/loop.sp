@@ -35,9 +35,9 @@ vshn   nfbn  sump 0
 * and at the two cascode gates, which the top level joins inside.
 xcore  vdda 0 sump sumn otap otan tail vdn vcp vcmfb_gate vbp vbb vbf
 +      boostp boostn cascp cascn                               pemcas_core
-xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf icmf pemcas_tail
+xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf      pemcas_tail
 xbias  vdda 0 leg vdn vcp vicm vocm                            pemcas_bias
-xcmfb  vdda 0 otap otan vocm icm icmf vcmfb                    pemcas_cmfb
+xcmfb  vdda 0 otap otan vocm icm vcmfb                         pemcas_cmfb
 
 * =============================================================================
 * Stage network

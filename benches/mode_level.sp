@@ -42,7 +42,7 @@ vmode  nmode 0  pwl(0 {level0*vdd}
 + {tlevels} {level8*vdd} {tlevels+tramp} {vdd} {tlevels+2*tramp} 0)
 rmode  nmode mode 1k
 
-xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf icmf  pemcas_tail
+xtail  vdda 0 iref mode tail leg vicm vcp vbp icm vbb vbf  pemcas_tail
 xbias  vdda 0 leg vdn vcp vicm vocm                        pemcas_bias
 
 * input pair of the core on TAIL, gates at VICM, current read in vpair
@@ -50,9 +50,8 @@ vpair  vdda  npair 0
 xmin1  npair vicm  tail  0  sg13_lv_nmos  w=70u  l=0.5u  ng=20
 xmin2  npair vicm  tail  0  sg13_lv_nmos  w=70u  l=0.5u  ng=20
 
-* CMFB tail references on ICM and ICMF, the sinks that the CMFB loops balance
+* CMFB tail reference on ICM, the sink that the CMFB loop balances
 xmicm  icm   icm   0     0  sg13_lv_nmos  w=1u   l=4u    ng=1
-xmicmf icmf  icmf  0     0  sg13_lv_nmos  w=1u   l=4u    ng=1
 
 * The 2 ns step limit lets ngspice follow the trigger's snap on the ramps,
 * which stopped with a timestep too small at 20 ns.

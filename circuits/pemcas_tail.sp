@@ -2,7 +2,7 @@
 * pemcas_tail.sp  Tail mirror with fast and slow legs on MODE
 * =============================================================================
 
-.subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VICM VCP VBP ICM VBB VBF ICMF
+.subckt pemcas_tail VDD VSS IREF MODE TAIL LEG VICM VCP VBP ICM VBB VBF
 
 * -----------------------------------------------------------------------------
 * Reference and mode control
@@ -130,28 +130,16 @@ xmskc   vbpx  VICM  nsk   VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
 xmsk    nsk   IREF  VSS   VSS  sg13_lv_nmos  w=3.3u   l=1u    ng=1
 
 * -----------------------------------------------------------------------------
-* ICM and ICMF, tail references of the common-mode amplifier
+* ICM, tail reference of the common-mode amplifier
 * -----------------------------------------------------------------------------
 
-* ICM feeds the CMFB's slow set in both modes and ICMF its fast set in fast
-* mode only, each 1/10 of a 1/20 tail copy, 0.3 and 0.8 uA. The output
-* fingers are trimmed, because the CMFB's half tails stand 3 to 1 against
-* its replicas where the ratio that balances the loads is 37 to 12, and its
-* bleed adds to both sets.
+* 1/20 of the tail, turned round into 1.1 uA fast and 0.3 uA slow, which
+* the CMFB amplifier balances its tail reference against
 xmcs    ncs   IREF  VSS   VSS  sg13_lv_nmos  w=9.9u   l=1u    ng=3
+xmcf    ncs   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
 xmcc    ncd   VICM  ncs   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
 xmcm1   ncd   ncd   VDD   VDD  sg13_lv_pmos  w=110u   l=2u    ng=10
 xmcm2   ICM   ncd   VDD   VDD  sg13_lv_pmos  w=11u    l=2u    ng=1
-
-xmcf    ncf   NGF   VSS   VSS  sg13_lv_nmos  w=26.4u  l=1u    ng=8
-xmccf   ncg   VICM  ncf   VSS  sg13_lv_nmos  w=7u     l=0.5u  ng=2
-xmcm1f  ncg   ncg   VDD   VDD  sg13_lv_pmos  w=110u   l=2u    ng=10
-xmcm2f  ICMF  ncg   VDD   VDD  sg13_lv_pmos  w=11.2u  l=2u    ng=1
-
-* wire loads of the fast path
-xcw50   ICMF  VSS  cparasitic  c=5f
-xcw51   ncf   VSS  cparasitic  c=2f
-xcw52   ncg   VSS  cparasitic  c=2f
 
 * -----------------------------------------------------------------------------
 * VBB and VBF, booster tails and fold sinks

@@ -7,137 +7,80 @@
 # -----------------------------------------------------------------------------
 # finger width and length of each device family, in um
 array set finger {
-    tail,w       3.0     tail,l       2.0
-    slow,w       1.1     slow,l       1.0
-    fast,w       1.45    fast,l       0.5
-    follower,w   4.0     follower,l   1.0
-    rdiode,w     2.5     rdiode,l     4.0
-    rsink,w      1.0     rsink,l      4.0
-    rload,w      8.0     rload,l      4.0
-    bleed,w      1.0     bleed,l      40.0
-    tap,w        1.0     tap,l        1.0
-    load,w       10.0    load,l       1.0
+    tail,w      2.0     tail,l      2.0
+    pair,w      4.5     pair,l      0.5
+    replica,w   3.75    replica,l   0.5
+    follower,w  4.0     follower,l  1.0
+    rdiode,w    2.5     rdiode,l    4.0
+    rsink,w     1.0     rsink,l     4.0
+    rload,w     8.0     rload,l     4.0
+    load,w      10.0    load,l      1.0
 }
 
-# rppd chains and MIM units
+# rppd chain and MIM units
 set resistor_w     1.0
 set resistor_l     60.0
 set resistor_count 4
-set cap_side       21.5
+set cap_side       22.35
 set cap_columns    2
 set cap_rows       2
-set small_side     12.5
 
 # schematic device of each key: instance, drain, gate, source
 array set device {
-    a   {xmta1s  sa1    VBCM   VSS}
-    b   {xmta2s  sa2    VBCM   VSS}
-    c   {xmtb1s  sb1    VBCM   VSS}
-    d   {xmtb2s  sb2    VBCM   VSS}
-    S   {xmrts   crs    VBCM   VSS}
-    e   {xmta1f  fa1    VBCMF  VSS}
-    f   {xmta2f  fa2    VBCMF  VSS}
-    g   {xmtb1f  fb1    VBCMF  VSS}
-    h   {xmtb2f  fb2    VBCMF  VSS}
-    T   {xmrtf   crf    VBCMF  VSS}
-    V   {dummy   VSS    VSS    VSS}
-    p1  {xma1ws  nout   OUTP   sa1}
-    q1  {xmb1ws  nout   OUTN   sb1}
-    pn  {xma2ns  VCMFB  VOCM   sa1}
-    qn  {xmb2ns  VCMFB  VOCM   sb1}
-    p2  {xma2ws  VCMFB  VOCM   sa2}
-    q2  {xmb2ws  VCMFB  VOCM   sb2}
-    pm  {xma1ns  nout   OUTP   sa2}
-    qm  {xmb1ns  nout   OUTN   sb2}
-    P1  {xma1wf  nout   OUTP   fa1}
-    Q1  {xmb1wf  nout   OUTN   fb1}
-    PN  {xma2nf  VCMFB  VOCM   fa1}
-    QN  {xmb2nf  VCMFB  VOCM   fb1}
-    P2  {xma2wf  VCMFB  VOCM   fa2}
-    Q2  {xmb2wf  VCMFB  VOCM   fb2}
-    PM  {xma1nf  nout   OUTP   fa2}
-    QM  {xmb1nf  nout   OUTN   fb2}
-    RS  {xmrrs   rps    VOCM   crs}
-    RF  {xmrrf   rpf    VOCM   crf}
-    FS  {xmrfs   VDD    ICM    VBCM}
-    FF  {xmrff   VDD    ICMF   VBCMF}
-    NS  {xmrns   rns    rns    VSS}
-    NF  {xmrnf   rnf    rnf    VSS}
-    KS  {xmrks   ICM    rns    VSS}
-    KF  {xmrkf   ICMF   rnf    VSS}
-    PS  {xmrps   rps    rps    VDD}
-    PF  {xmrpf   rpf    rpf    VDD}
-    QS  {xmrqs   rns    rps    VDD}
-    QF  {xmrqf   rnf    rpf    VDD}
-    BF  {xmrbf   ICMF   rps    VDD}
-    D   {xmd     VCMFB  VCMFB  VDD}
-    O   {xmo     nout   nout   VDD}
+    A  {xmta   sa     VBCM   VSS}
+    B  {xmtb   sb     VBCM   VSS}
+    C  {xmrt   cr     VBCM   VSS}
+    V  {dummy  VSS    VSS    VSS}
+    1  {xma1   nout   OUTP   sa}
+    2  {xma2   VCMFB  VOCM   sa}
+    3  {xmb1   nout   OUTN   sb}
+    4  {xmb2   VCMFB  VOCM   sb}
+    R  {xmrr   rp     VOCM   cr}
+    F  {xmrf   VDD    ICM    VBCM}
+    N  {xmrn   rn     rn     VSS}
+    K  {xmrk   ICM    rn     VSS}
+    P  {xmrp   rp     rp     VDD}
+    Q  {xmrq   rn     rp     VDD}
+    D  {xmd    VCMFB  VCMFB  VDD}
+    O  {xmo    nout   nout   VDD}
 }
 
-# tail arrays from the bottom, one key a pair of fingers about its drain
-# Each array is point-symmetric, with the OUTP and OUTN half tails swapped
-# in the mirrored half, so the replica meets the middle exactly and each
-# half tail of one side mirrors that of the other. Both arrays have an even
-# number of rows, over which the track order turns round.
+# tail array from the bottom, one key a pair of fingers about its drain
+# The units of each tail sum to the middle unit, which is a dummy, so the
+# three tails share one centroid in x and y. Three units of xmta about the
+# middle are mirrored by three of xmtb, because 37 is odd.
 set tail_units {
-    {b S c d S a b c}
-    {a d c S b a S d}
-    {e h g T f g h e f h T f}
-    {f e T g e f g h T T e T}
-    {T g T T f e h g e T g h}
-    {h T f h g f e h T e f g}
+    {A B C A B C A B C A B}
+    {B A B C A B C A B C A}
+    {A B C A B A B C A B C}
+    {B A B C A A B A B C A}
+    {B C A B B V A B A C B}
+    {A C B A A B A C B A B}
+    {C B A C B A B A C B A}
+    {A C B A C B A C B A B}
+    {B A C B A C B A C B A}
 }
-set tail_family {tail tail tail tail tail tail}
 
 # further rows above the tails, one key a finger, - a dummy at a row end
-# The slow and fast pairs, the replica pairs and the sinks have fingers too
-# narrow for tracks over them, so they leave out the guard ring and the
-# lower gate contacts and take their sources and drains down on Metal2 to
-# tracks in a channel below the row. Rows of shorted devices in their rings
-# between them tie the substrate there (LU.b). Each pair row ends on the
-# two sides' half tails, one dummy on each.
-set wide {q1 p1 p1 q1 q1 p1 p1 q1 q1 p1}
-set upper_rows [list \
-    [list nmos slow     [concat - $wide pn qn $wide -]           channel] \
-    [list nmos slow     [concat - [string map {q1 q2 p1 p2} $wide] pm qm \
-                             [string map {q1 q2 p1 p2} $wide] -]          channel] \
-    [list nmos tap      [lrepeat 16 V]                                      ring] \
-    [list nmos fast     [concat - [string map {q1 Q1 p1 P1} $wide] PN QN \
-                             [string map {q1 Q1 p1 P1} $wide] -]          channel] \
-    [list nmos fast     [concat - [string map {q1 Q2 p1 P2} $wide] PM QM \
-                             [string map {q1 Q2 p1 P2} $wide] -]          channel] \
-    [list nmos tap      [lrepeat 16 V]                                      ring] \
-    [list nmos slow     [lrepeat 14 RS]                                     channel] \
-    [list nmos fast     [lrepeat 14 RF]                                     channel] \
-    [list nmos follower {FS FF}                                             ring] \
-    [list nmos rdiode   {NS NF}                                             ring] \
-    [list nmos rsink    {KS KF}                                             channel] \
-    [list pmos rload    {- QS PS PS PS PS PF PF PF PF QF -}                 ring] \
-    [list pmos bleed    {BF}                                                ring] \
-    [list pmos load     {- D D O O O O D D D D O O O O D D -}               ring] \
-]
+set upper_rows {
+    {nmos  pair      {- 1 3 4 2 2 4 3 1 -}}
+    {nmos  replica   {R R R}}
+    {nmos  follower  {F}}
+    {nmos  rdiode    {N}}
+    {nmos  rsink     {K}}
+    {pmos  rload     {- Q P P P P -}}
+    {pmos  load      {- D D O O O O D D D D O O O O D D -}}
+}
 
 # Metal4 trunks left of the rows, from the left
-set trunks {VSS VDD VBCM VBCMF ICM ICMF VOCM OUTP OUTN VCMFB nout
-            sa1 sa2 sb1 sb2 fa1 fa2 fb1 fb2 crs crf rps rpf rns rnf}
-set ports  {VDD VSS OUTP OUTN VOCM ICM ICMF VCMFB}
+set trunks {VSS VDD VBCM ICM VOCM OUTP OUTN VCMFB nout sa sb cr rp rn}
+set ports  {VDD VSS OUTP OUTN VOCM ICM VCMFB}
 
 # source and drain tracks of a row, from the bottom, the supply first
-# Each replica tail runs between its set's OUTP and OUTN half tails, which
-# then couple alike to it. Every other row turns the order round above the
-# supply, so that both sides' half tails lie as often beside it.
-set track_order {VSS VDD sa1 sa2 fa1 fa2 crs crf nout VCMFB rps rpf rns rnf
-                 ICM ICMF VBCM VBCMF sb2 sb1 fb2 fb1}
-
-# gate tracks of a row, from the bottom
-# VOCM runs between OUTP and OUTN, so that both outputs couple alike to it
-# and not to each other.
-set gate_order {OUTP VOCM OUTN VBCM VBCMF ICM ICMF rns rnf rps rpf VSS VCMFB nout}
-
-proc gate_rank {first second} {
-    global gate_order
-    return [expr {[lsearch -exact $gate_order $first] - [lsearch -exact $gate_order $second]}]
-}
+# The replica's tail cr runs between the two pair tails, which then couple
+# alike to it and not to each other. Every other row turns the order round
+# above the supply, so that both pair tails lie as often beside it.
+set track_order {VSS VDD sa cr sb nout VCMFB rp rn ICM VBCM}
 
 # -----------------------------------------------------------------------------
 # Spacings in um, pad area in um2
@@ -154,9 +97,6 @@ set metal3_space   0.21
 set resistor_gap   1.5
 set strap_width    2.0
 set plate_space    1.65
-set channel_gap    0.45
-set channel_pitch  0.6
-set channel_width  0.3
 
 # generator geometry: the selection box beyond a ring's centre line, the
 # rppd bodies' spacing, head pad centre beyond the body and pad height, and
@@ -169,7 +109,6 @@ set cap_gap        1.8
 set tab_width      1.64
 set top_inset      1.1
 set bottom_inset   0.3
-set end_cap        0.18
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -200,7 +139,7 @@ foreach units $tail_units {
     set keys {-}
     foreach key $units {lappend keys $key $key}
     lappend keys -
-    lappend rows [list nmos tail $keys ring]
+    lappend rows [list nmos tail $keys]
 }
 set rows [concat $rows $upper_rows]
 
@@ -209,55 +148,29 @@ set rows [concat $rows $upper_rows]
 # -----------------------------------------------------------------------------
 set number 0
 foreach row $rows {
-    lassign $row kind family keys style
+    lassign $row kind family keys
     set w $finger($family,w)
     set l $finger($family,l)
     set count [llength $keys]
     set nets [strip_nets $keys 0 {1 3}]
     set supply [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+
+    # device, placed by the lower left corner of its ring
     set name row$number
+    box [snap $left]um [snap $bottom]um [snap $left]um [snap $bottom]um
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $count \
+        guard 1 viagl 100 viagr 100 doports 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
 
-    # nets of the strips, in the track order
-    set sd {}
-    foreach net $track_order {
-        if {($style eq "ring" && $net eq $supply) || $net in $nets} {lappend sd $net}
-    }
-    foreach net $nets {
-        if {$net ne "" && $net ni $sd} {error "$net has no place in the track order"}
-    }
-    if {$number % 2} {set sd [concat [lindex $sd 0] [lreverse [lrange $sd 1 end]]]}
-    set n [llength $sd]
-
-    if {$style eq "ring"} {
-        # device, placed by the lower left corner of its ring
-        box [snap $left]um [snap $bottom]um [snap $left]um [snap $bottom]um
-        magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $count \
-            guard 1 viagl 100 viagr 100 doports 0
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        select clear
-        set xc [expr {($x1 + $x2) / 2.0}]
-        set yc [expr {($y1 + $y2) / 2.0}]
-
-        # centre lines of the guard ring, which the selection box overreaches
-        set x1 $left
-        set y1 $bottom
-        set x2 [expr {2.0 * $xc - $left}]
-        set y2 [expr {2.0 * $yc - $bottom}]
-    } else {
-        # device above its channel, its diffusion one gate end cap above the
-        # cell's lower edge
-        set y1 $bottom
-        set device_bottom [expr {$bottom + $channel_gap + $n * $channel_pitch}]
-        box [snap $left]um [snap $device_bottom]um [snap $left]um [snap $device_bottom]um
-        magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $count \
-            guard 0 botc 0 topc 1 doports 0
-        select cell $name
-        lassign [box values] x1 cell_y1 x2 y2
-        select clear
-        set xc [expr {($x1 + $x2) / 2.0}]
-        set yc [expr {$device_bottom + $end_cap + $w / 2.0}]
-    }
+    # centre lines of the guard ring, which the selection box overreaches
+    set x1 $left
+    set y1 $bottom
+    set x2 [expr {2.0 * $xc - $left}]
+    set y2 [expr {2.0 * $yc - $bottom}]
     set ring($number) [list $family $x1 $y1 $x2 $y2]
 
     # fingers and strips, at the generator's pitch of L plus two gate to
@@ -272,71 +185,58 @@ foreach row $rows {
         lappend stripx [expr {$xc + ($k - $count / 2.0) * $pitch}]
     }
 
-    if {$style eq "ring"} {
-        # source and drain tracks over the fingers
-        # Via2 centres stay 0.175 um inside the strip ends, so that the
-        # strip's Metal2 caps each via by 0.05 um.
-        set band [expr {$w / 2.0 - 0.175}]
-        if {$n > 1} {
-            set step [expr {2.0 * $band / ($n - 1)}]
-        } else {
-            set step [expr {2.0 * $band}]
-        }
-        set width [expr {min($step - 0.3, 0.6)}]
-        if {$width < 0.2} {error "$name has no room for $n tracks"}
-        set i 0
-        foreach net $sd {
-            set y [expr {$n > 1 ? $yc - $band + $i * $step : $yc}]
-            set xs {}
-            foreach x $stripx strip $nets {
-                if {$strip eq $net} {
-                    via via2 $x $y
-                    lappend xs $x
-                }
-            }
-            if {$net eq $supply} {
-                via via2 $x1 $y
-                via via2 $x2 $y
-                lappend xs $x1 $x2
-            }
-            lappend track [list $net $y $width $xs]
-            incr i
-        }
+    # source and drain tracks over the fingers
+    # Via2 centres stay 0.175 um inside the strip ends, so that the strip's
+    # Metal2 caps each via by 0.05 um.
+    set sd {}
+    foreach net $track_order {
+        if {$net eq $supply || $net in $nets} {lappend sd $net}
+    }
+    foreach net $nets {
+        if {$net ne "" && $net ni $sd} {error "$net has no place in the track order"}
+    }
+    if {$number % 2} {set sd [concat [lindex $sd 0] [lreverse [lrange $sd 1 end]]]}
+    set band [expr {$w / 2.0 - 0.175}]
+    set n [llength $sd]
+    if {$n > 1} {
+        set step [expr {2.0 * $band / ($n - 1)}]
     } else {
-        # source and drain tracks in the channel, the first nearest the row,
-        # each strip's Metal2 run down across the others to its own
-        set strip_low [expr {$yc - $w / 2.0 + 0.1}]
-        set i 0
-        foreach net $sd {
-            set y [expr {$device_bottom - $channel_gap - ($i + 0.5) * $channel_pitch}]
-            set xs {}
-            foreach x $stripx strip $nets {
-                if {$strip eq $net} {
-                    rect m2 [expr {$x - 0.14}] [expr {$y - 0.145}] [expr {$x + 0.14}] $strip_low
-                    via via2 $x $y
-                    lappend xs $x
-                }
+        set step [expr {2.0 * $band}]
+    }
+    set width [expr {min($step - 0.3, 0.6)}]
+    if {$width < 0.2} {error "$name has no room for $n tracks"}
+    set i 0
+    foreach net $sd {
+        set y [expr {$n > 1 ? $yc - $band + $i * $step : $yc}]
+        set xs {}
+        foreach x $stripx strip $nets {
+            if {$strip eq $net} {
+                via via2 $x $y
+                lappend xs $x
             }
-            lappend track [list $net $y $channel_width $xs]
-            incr i
         }
+        if {$net eq $supply} {
+            via via2 $x1 $y
+            via via2 $x2 $y
+            lappend xs $x1 $x2
+        }
+        lappend track [list $net $y $width $xs]
+        incr i
     }
 
     # gate pads: stubs up to the gate tracks, area patches on the others
     set pady [expr {$w / 2.0 + 0.22}]
     set padw [expr {$l - 0.22}]
     set grow [expr {max(0.0, $pad_area / $padw - 0.29)}]
-    if {$style eq "ring"} {
-        foreach x $fingerx {
-            rect m2 [expr {$x - $padw / 2}] [expr {$yc - $pady - 0.145 - $grow}] \
-                    [expr {$x + $padw / 2}] [expr {$yc - $pady + 0.145}]
-        }
+    foreach x $fingerx {
+        rect m2 [expr {$x - $padw / 2}] [expr {$yc - $pady - 0.145 - $grow}] \
+                [expr {$x + $padw / 2}] [expr {$yc - $pady + 0.145}]
     }
     set gates {}
     foreach key $keys {
         if {$key ne "-"} {lappend gates [lindex $device($key) 2]}
     }
-    set gates [lsort -unique -command gate_rank $gates]
+    set gates [lsort -unique $gates]
     set base [expr {$y2 + 0.15 + $row_gap + $gate_width / 2.0}]
     set gatey [dict create]
     set i 0
@@ -398,31 +298,24 @@ foreach net $trunks {
     set x [expr {$x + $trunk_pitch}]
 }
 
-# extent of the tail arrays, between the centre lines of their outer rings
+# extent of the tail array, between the centre lines of its outer rings
 set tails {}
 foreach index [lsort -integer [array names ring]] {
     if {[lindex $ring($index) 0] eq "tail"} {lappend tails $index}
 }
-lassign [lrange $ring([lindex $tails 0]) 1 end] tail_x1 tail_y1
-set tail_x2 $tail_x1
-foreach index $tails {
-    set tail_x2 [expr {max($tail_x2, [lindex $ring($index) 3])}]
-}
+lassign [lrange $ring([lindex $tails 0]) 1 end] tail_x1 tail_y1 tail_x2
 set tail_y2 [lindex $ring([lindex $tails end]) 4]
 
 # -----------------------------------------------------------------------------
-# MIM capacitors over the tail arrays
+# MIM capacitor over the tail array
 # -----------------------------------------------------------------------------
-# The units sit on Metal5 and TopMetal1, above the tails' Metal3 tracks:
-# four for ICMF at the left and one for ICM beside them. Each generated
-# column joins its own units only, so a Metal5 strap along the bottom joins
-# the bottom plates and runs to the VSS trunk, and a TopMetal1 strap above
-# the top tabs joins the ICMF plates and runs to its trunk. The ICM unit's
-# tab rises past that strap to a second strap above it. Each TopMetal1
-# strap keeps 1.64 um from the plates, which are one net with it through
-# the tabs.
-set width [expr {$cap_columns * $cap_side + ($cap_columns - 1) * $cap_gap}]
-set xc [expr {$tail_x1 + $width / 2.0 + 0.3}]
+# The units sit on Metal5 and TopMetal1, above the tails' Metal3 tracks.
+# Each generated column joins its own units only, so a Metal5 strap along
+# the bottom joins the bottom plates and runs to the VSS trunk, and a
+# TopMetal1 strap above the top tabs joins the top plates and runs to the
+# ICM trunk. The TopMetal1 strap keeps 1.64 um from the plates, which are
+# one net with it through the tabs.
+set xc [expr {($tail_x1 + $tail_x2) / 2.0}]
 set yc [expr {($tail_y1 + $tail_y2) / 2.0}]
 box [snap $xc]um [snap $yc]um [snap $xc]um [snap $yc]um
 magic::gencell sg13g2::cap_cmim capacitor w $cap_side l $cap_side \
@@ -432,23 +325,15 @@ lassign [box values] x1 y1 x2 y2
 select clear
 set xc [expr {($x1 + $x2) / 2.0}]
 
-# ICM unit, its cell's lower left corner at the box
-box [snap [expr {$x2 + $cap_gap}]]um [snap $y1]um [snap [expr {$x2 + $cap_gap}]]um [snap $y1]um
-magic::gencell sg13g2::cap_cmim small w $small_side l $small_side nx 1 ny 1 doports 0
-select cell small
-lassign [box values] sx1 sy1 sx2 sy2
-select clear
-set sxc [expr {($sx1 + $sx2) / 2.0}]
-
 # bottom plates, the strap overlapping them as far as they reach past the tabs
 set vss_x [dict get $trunkx VSS]
 set y [expr {$y1 + 2.0 * $bottom_inset - $strap_width / 2.0}]
-rect m5 [expr {$vss_x - 0.3}] [expr {$y - $strap_width / 2.0}] $sx2 [expr {$y + $strap_width / 2.0}]
+rect m5 [expr {$vss_x - 0.3}] [expr {$y - $strap_width / 2.0}] $x2 [expr {$y + $strap_width / 2.0}]
 via via4 $vss_x $y
 dict lappend reach VSS $y
 
-# ICMF plates, through tabs of the generator's width
-set icmf_x [dict get $trunkx ICMF]
+# top plates, through tabs of the generator's width
+set icm_x [dict get $trunkx ICM]
 set y [expr {$y2 + $plate_space - $top_inset + $strap_width / 2.0}]
 set pitch [expr {$cap_side + $cap_gap}]
 set tab [expr {$tab_width / 2.0}]
@@ -456,31 +341,20 @@ for {set k 0} {$k < $cap_columns} {incr k} {
     set x [expr {$xc + ($k - ($cap_columns - 1) / 2.0) * $pitch}]
     rect m6 [expr {$x - $tab}] [expr {$y2 - $top_inset}] [expr {$x + $tab}] $y
 }
-rect m6 [expr {$icmf_x - 0.7}] [expr {$y - $strap_width / 2.0}] \
-        [expr {$x + $tab}] [expr {$y + $strap_width / 2.0}]
-topvia $icmf_x $y
-via via4 $icmf_x $y
-dict lappend reach ICMF $y
-
-# ICM plate
-set icm_x [dict get $trunkx ICM]
-set y [expr {$y + $strap_width + $plate_space}]
-rect m6 [expr {$sxc - $tab}] [expr {$sy2 - $top_inset}] [expr {$sxc + $tab}] $y
 rect m6 [expr {$icm_x - 0.7}] [expr {$y - $strap_width / 2.0}] \
-        [expr {$sxc + $tab}] [expr {$y + $strap_width / 2.0}]
+        [expr {$x + $tab}] [expr {$y + $strap_width / 2.0}]
 topvia $icm_x $y
 via via4 $icm_x $y
 dict lappend reach ICM $y
 set strap_top [expr {$y + $strap_width / 2.0}]
 
 # -----------------------------------------------------------------------------
-# Resistor columns
+# Resistor column
 # -----------------------------------------------------------------------------
-# Each follower's rppd chain stands in its own ring right of the rows above
-# the tails, clear of the TopMetal1 straps, its ends joined in turn at the
-# top and at the bottom. Its two free ends reach the follower's trunk and
-# VSS on Metal5, which passes over the rows. The first chain ends at the
-# bottom and the second at the top, so that their Metal5 runs stay apart.
+# The rppd chain stands in its own ring right of the rows above the tails,
+# clear of the TopMetal1 strap, its ends joined in turn at the top and at
+# the bottom. Its two free ends reach the VBCM and VSS trunks on Metal5,
+# which passes over the rows.
 set upper_x2 $tail_x1
 foreach index [array names ring] {
     if {$index in $tails} continue
@@ -489,56 +363,49 @@ foreach index [array names ring] {
 set upper_y1 [lindex $ring([expr {[lindex $tails end] + 1}]) 2]
 set x [expr {$upper_x2 + $resistor_gap}]
 set y [expr {max($upper_y1, $strap_top + $resistor_gap)}]
+box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+magic::gencell sg13g2::rppd chain w $resistor_w l $resistor_l nx $resistor_count \
+    bar 0 guard 1 viagl 100 viagr 100 doports 0
+select cell chain
+lassign [box values] x1 y1 x2 y2
+select clear
+set xc [expr {($x1 + $x2) / 2.0}]
+set yc [expr {($y1 + $y2) / 2.0}]
+
+# terminal pads, from the left, and the centre lines of the ring's sides
 set resistor_pitch [expr {$resistor_w + $resistor_space}]
+set padx {}
+for {set k 0} {$k < $resistor_count} {incr k} {
+    lappend padx [expr {$xc + ($k - ($resistor_count - 1) / 2.0) * $resistor_pitch}]
+}
+set top_pad [expr {$yc + $resistor_l / 2.0 + $head_centre}]
+set low_pad [expr {$yc - $resistor_l / 2.0 - $head_centre}]
+set ring_left  [expr {$x1 + $overreach}]
+set ring_right [expr {$x2 - $overreach}]
 set half [expr {$resistor_w / 2.0 - 0.07}]
 
-foreach {chain net end} {chain VBCM low chainf VBCMF top} {
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    magic::gencell sg13g2::rppd $chain w $resistor_w l $resistor_l nx $resistor_count \
-        bar 0 guard 1 viagl 100 viagr 100 doports 0
-    select cell $chain
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-
-    # terminal pads, from the left, and the centre lines of the ring's sides
-    set padx {}
-    for {set k 0} {$k < $resistor_count} {incr k} {
-        lappend padx [expr {$xc + ($k - ($resistor_count - 1) / 2.0) * $resistor_pitch}]
-    }
-    set top_pad [expr {$yc + $resistor_l / 2.0 + $head_centre}]
-    set low_pad [expr {$yc - $resistor_l / 2.0 - $head_centre}]
-    set ring_left  [expr {$x1 + $overreach}]
-    set ring_right [expr {$x2 - $overreach}]
-    set free [expr {$end eq "low" ? $low_pad : $top_pad}]
-    set other [expr {$end eq "low" ? $top_pad : $low_pad}]
-
-    # series joints, alternating between the ends, from the far one
-    for {set k 0} {$k < $resistor_count - 1} {incr k} {
-        set yj [expr {$k % 2 == 0 ? $other : $free}]
-        rect m2 [expr {[lindex $padx $k] - $half}] [expr {$yj - $pad_height / 2.0}] \
-                [expr {[lindex $padx [expr {$k + 1}]] + $half}] [expr {$yj + $pad_height / 2.0}]
-    }
-
-    # follower end
-    set xp [lindex $padx 0]
-    set net_x [dict get $trunkx $net]
-    stack $xp $free
-    rect m5 [expr {$net_x - 0.3}] [expr {$free - 0.3}] [expr {$xp + 0.3}] [expr {$free + 0.3}]
-    via via4 $net_x $free
-    dict lappend reach $net $free
-
-    # VSS end tied to the ring on Metal1, the ring's left side to the VSS trunk
-    set xp [lindex $padx end]
-    rect m1 [expr {$xp + $half}] [expr {$free - 0.145}] [expr {$ring_right + 0.08}] [expr {$free + 0.145}]
-    stack $ring_left $yc
-    rect m5 [expr {$vss_x - 0.3}] [expr {$yc - 0.3}] [expr {$ring_left + 0.3}] [expr {$yc + 0.3}]
-    via via4 $vss_x $yc
-    dict lappend reach VSS $yc
-
-    set x [expr {$x2 + $resistor_gap}]
+# series joints, alternating between the top and bottom ends
+for {set k 0} {$k < $resistor_count - 1} {incr k} {
+    set y [expr {$k % 2 == 0 ? $top_pad : $low_pad}]
+    rect m2 [expr {[lindex $padx $k] - $half}] [expr {$y - $pad_height / 2.0}] \
+            [expr {[lindex $padx [expr {$k + 1}]] + $half}] [expr {$y + $pad_height / 2.0}]
 }
+
+# VBCM end
+set x [lindex $padx 0]
+set vbcm_x [dict get $trunkx VBCM]
+stack $x $low_pad
+rect m5 [expr {$vbcm_x - 0.3}] [expr {$low_pad - 0.3}] [expr {$x + 0.3}] [expr {$low_pad + 0.3}]
+via via4 $vbcm_x $low_pad
+dict lappend reach VBCM $low_pad
+
+# VSS end tied to the ring on Metal1, the ring's left side to the VSS trunk
+set x [lindex $padx end]
+rect m1 [expr {$x + $half}] [expr {$low_pad - 0.145}] [expr {$ring_right + 0.08}] [expr {$low_pad + 0.145}]
+stack $ring_left $yc
+rect m5 [expr {$vss_x - 0.3}] [expr {$yc - 0.3}] [expr {$ring_left + 0.3}] [expr {$yc + 0.3}]
+via via4 $vss_x $yc
+dict lappend reach VSS $yc
 
 # -----------------------------------------------------------------------------
 # Tracks and trunks

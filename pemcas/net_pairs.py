@@ -12,13 +12,11 @@ from pemcas.waveform import MeasurementError
 MATCHED = {
     "pemcas_core": [("OUTP", "OUTN"), ("INP", "INN"), ("dinp", "dinn"),
                     ("BOOSTP", "BOOSTN"), ("CASCP", "CASCN")],
-    "pemcas_cmfb": [("sa1", "sb1"), ("sa2", "sb2"), ("fa1", "fb1"), ("fa2", "fb2"),
-                    ("OUTP", "OUTN")],
+    "pemcas_cmfb": [("sa", "sb"), ("OUTP", "OUTN")],
 }
 CROSSED = {
     "pemcas_core": [(("OUTN", "INP"), ("OUTP", "INN"))],
-    "pemcas_cmfb": [(("OUTP", "sa1"), ("OUTN", "sb1")), (("OUTP", "sa2"), ("OUTN", "sb2")),
-                    (("OUTP", "fa1"), ("OUTN", "fb1")), (("OUTP", "fa2"), ("OUTN", "fb2"))],
+    "pemcas_cmfb": [(("OUTP", "sa"), ("OUTN", "sb"))],
 }
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}

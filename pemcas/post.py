@@ -66,14 +66,6 @@ EXCUSED = {
     "xbias.xmstart": "start-up device, off once the core runs",
 }
 
-# Devices that idle by design in slow mode only, where ICMF carries no
-# current and the CMFB's fast set runs on its bleed alone
-EXCUSED_SLOW = {
-    "xtail.xmcm1f": "diode of the ICMF mirror, without current in slow mode",
-    "xcmfb.xmrnf": "diode of the fast set's reference mirror, on the bleed's trickle in slow mode",
-}
-SLOW_MODE_BELOW = 0.5
-
 
 # -----------------------------------------------------------------------------
 # Run folder and log
@@ -181,19 +173,11 @@ def read_devices(path):
     return read_show(path, skip=RESISTOR)
 
 
-def margin_of_run(devices_path, prefix, slow=False):
-    """Least saturation margin of a run, whose cells lie beside its show listing.
-
-    In slow mode the devices of EXCUSED_SLOW are passed over too, each as the
-    fingers that stand for it in the run.
-    """
+def margin_of_run(devices_path, prefix):
+    """Least saturation margin of a run, whose cells lie beside its show listing."""
     devices = read_devices(devices_path)
-    folder = Path(devices_path).parent
-    listed, dummies = run_devices(folder)
+    listed, dummies = run_devices(Path(devices_path).parent)
     reasons = {**EXCUSED, **{name: SHORTED_DUMMY for name in dummies}}
-    if slow:
-        for key, reason in EXCUSED_SLOW.items():
-            reasons.update({name: reason for name in run_names(folder, [key])})
     excused = {}
     for key, reason in reasons.items():
         names = [name for name in devices if name.startswith(f"{prefix}{key}.")]
@@ -201,14 +185,6 @@ def margin_of_run(devices_path, prefix, slow=False):
             raise MeasurementError(f"{devices_path}: excused device {key} is listed {len(names)} times, not once")
         excused[names[0]] = reason
     return saturation_margin(devices, prefix, excused, len(listed) - len(excused))
-
-
-def slow_mode(folder):
-    """True when the run's MODE pin, printed as a share of VDD, reads low."""
-    share = finite_number(logged_value(folder, "mode_share"), "mode_share")
-    if not 0.0 <= share <= 1.1:
-        raise MeasurementError(f"mode_share {share:g} is no share of VDD")
-    return share < SLOW_MODE_BELOW
 
 
 def level_figures(devices_path, prefix, cells_folder=None):
@@ -306,7 +282,7 @@ def gain_bench(folder):
     input_cm_error(folder)
     data = read_table(folder / "gain.txt", ["gain"])
     gain_db = 20 * math.log10(abs(data["gain"][0]))
-    margin = margin_of_run(folder / "devices.txt", "n.xstage.xota.", slow_mode(folder))
+    margin = margin_of_run(folder / "devices.txt", "n.xstage.xota.")
     levels = level_figures(folder / "devices.txt", "n.xstage.xota.")
     show("gain_db", gain_db)
     show("sat_margin_mv", margin.vsat * 1e3)

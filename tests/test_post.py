@@ -87,7 +87,7 @@ def test_run_devices_counts_each_block_as_the_schematics_list_it(tmp_path):
     text = schematic_cells(tmp_path)
     devices, dummies = post.run_devices(tmp_path)
     assert len(devices) == len(re.findall(r"(?im)^x\S+\s.*\bsg13_lv_[np]mos\b", text))
-    assert "xcmfb.xmta1s" in devices and "xcore.xmin1" in devices
+    assert "xcmfb.xmta" in devices and "xcore.xmin1" in devices
     assert dummies == []
 
 
@@ -185,61 +185,6 @@ def test_margin_refuses_a_missing_excused_device(tmp_path, cases, monkeypatch):
     monkeypatch.setattr(post, "EXCUSED", {"xm9": "not in the run"})
     with pytest.raises(MeasurementError, match="excused device xm9"):
         post.margin_of_run(path, "n.xdut.")
-
-
-FAST_SET_FINGERS = """X7 ICMF rnf VSS VSS sg13_lv_nmos w=1u l=4u pre_layout=0
-X8 rnf rnf VSS VSS sg13_lv_nmos w=2.5u l=4u pre_layout=0
-"""
-FAST_MIRROR_DIODE = "xmcm1f  ncg  ncg  VDD  VDD  sg13_lv_pmos  w=110u  l=2u  ng=10\n"
-
-
-def slow_run(folder, cases):
-    """An extracted CMFB whose fast-set reference idles, as in slow mode."""
-    text = (cases / "run_cells.spice").read_text()
-    text = text.replace(".ends pemcas_cmfb", FAST_SET_FINGERS + ".ends pemcas_cmfb")
-    text = text.replace(".ends pemcas_tail", FAST_MIRROR_DIODE + ".ends pemcas_tail")
-    (folder / post.RUN_CELLS).write_text(text)
-    values = {**RUN_SHOW, "xcmfb.x7": (0.150, 0.250, 0.100), "xcmfb.x8": (-0.090, 0.010, 0.100),
-              "xtail.xmcm1f": (0.027, 0.120, 0.093)}
-    write_run_show(folder / "devices.txt", values)
-    return folder / "devices.txt"
-
-
-def test_slow_mode_passes_over_the_fast_set_reference(tmp_path, cases, monkeypatch):
-    path = slow_run(tmp_path, cases)
-    monkeypatch.setattr(post, "EXCUSED", {})
-    margin = post.margin_of_run(path, "n.xota.", slow=True)
-    assert margin.vsat == pytest.approx(0.065)
-    assert margin.device == "n.xota.xtail.xmts.nsg13_lv_nmos"
-
-
-def test_fast_mode_counts_the_fast_set_reference(tmp_path, cases, monkeypatch):
-    path = slow_run(tmp_path, cases)
-    monkeypatch.setattr(post, "EXCUSED", {})
-    margin = post.margin_of_run(path, "n.xota.", slow=False)
-    assert margin.vsat == pytest.approx(-0.090)
-    assert margin.device == "n.xota.xcmfb.x8.nsg13_lv_nmos"
-
-
-def test_slow_mode_refuses_a_run_without_the_fast_set_reference(tmp_path, cases, monkeypatch):
-    run_cells(tmp_path, cases)
-    write_run_show(tmp_path / "devices.txt", RUN_SHOW)
-    monkeypatch.setattr(post, "EXCUSED", {})
-    with pytest.raises(MeasurementError, match="listed 0 times"):
-        post.margin_of_run(tmp_path / "devices.txt", "n.xota.", slow=True)
-
-
-@pytest.mark.parametrize("share, slow", [(0.0012, True), (0.9991, False), (0.49, True), (0.51, False)])
-def test_slow_mode_reads_the_mode_pin(tmp_path, share, slow):
-    (tmp_path / "run.log").write_text(f"mode_share = {share}\n")
-    assert post.slow_mode(tmp_path) is slow
-
-
-@pytest.mark.parametrize("text", ["", "mode_share = nan\n", "mode_share = 1.2e3\n", "mode_share = -0.4\n"])
-def test_slow_mode_refuses_a_missing_or_garbled_level(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    with pytest.raises(MeasurementError):
-        post.slow_mode(tmp_path)
 
 
 # -----------------------------------------------------------------------------

@@ -17,7 +17,7 @@ The top level pemcas contains four blocks, each one SPICE subcircuit in its own 
  |  pemcas_tail   |--------------------------->|        pemcas_core        |
  |  IREF mirror,  |  VBP (fixed load part) --->|  PMOS loads   <-----------+--- VCMFB ---+
  |  fast and slow |  VBB, VBF (boosters) ----->|  PMOS cascodes <- VCP     |             |
- |  legs on MODE  |  ICM, ICMF ----------+     |  NMOS cascodes <- boosters|             |
+ |  legs on MODE  |  ICM ----------------+     |  NMOS cascodes <- boosters|             |
  +----------------+  LEG --+             |     |  boosters hold the input  |             |
                            |             |     |  drains at VDN            |             |
                   +--------v---------+   |     |  NMOS input pair          |-OUTP, OUTN--+
@@ -25,8 +25,8 @@ The top level pemcas contains four blocks, each one SPICE subcircuit in its own 
                   |  self-biased     |   |           | INP, INN                          |
                   |  margin levels,  |   |     +-----+-------------------------+         |
                   |  VDN, VCP, VICM, |   +---->|        pemcas_cmfb            |<--------+
-                  |  VOCM, start-up  |-VOCM--->|  slow and fast doublet pairs  |
-                  +---------+--------+         |  against VOCM, replica refs   |
+                  |  VOCM, start-up  |-VOCM--->|  NMOS pairs against VOCM,     |
+                  +---------+--------+         |  replica tail reference       |
                             +--> VDN, VCP,     +-------------------------------+
                                  VICM (pin)
 ```
@@ -78,7 +78,7 @@ The model bench fits the model from block runs at the corner, runs the gain-of-t
 
 Two planted circuit faults are run by the same sign-off. startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
-`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. At that commit the project's pending list held dda_range, the widening of the CMFB difference pairs that the design plan calls for. Within the specification's 0.6 Vpp the output common mode of the 40 mismatch samples at ss_cold moved by 40.1 mV in fast mode and 71.5 mV in slow mode at mean + 3 sigma, against the plan's budget of 15 mV (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 7` at commit 9fee39a, extracted). The CMFB now has a slow and a fast set of 10:1 doublets, scaled with MODE by width, and the row cm_shift holds that budget: 13.9 mV in slow mode and 7.5 mV in fast mode at mean + 3 sigma (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 2` at commit c7a9b8e, extracted). With the slow pairs on larger fingers for mismatch_yield at ss_hot (commit 660ae77) the slow mode gives 14.5 mV over 39 samples, and one sample whose swing sweep does not converge stands in signoff/pending. The redrawn block misses its own area row, 14,870 um2 against 9,000 um2, which stands in signoff/pending. The attempts are recorded in doc/notes/dda-range-attempts.md.
+`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. The project's pending list still holds dda_range, the widening of the CMFB difference pairs that the design plan calls for, which signoff does not judge. Within the specification's 0.6 Vpp the output common mode of the 40 mismatch samples at ss_cold moves by 40.1 mV in fast mode and 71.5 mV in slow mode at mean + 3 sigma, against the plan's budget of 15 mV (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 7` at commit 9fee39a, extracted), although every sample meets the swing row. Three attempts at widening the pairs on the schematics, recorded in doc/notes/dda-range-attempts.md, reach 9.3 mV in fast mode but 31.4 mV at best in slow mode.
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 
@@ -88,7 +88,7 @@ The plot shows the differential output of the gain-of-two stage for the first st
 
 The core and the CMFB amplifier are drawn by one Magic script each, layout/pemcas_core.tcl and layout/pemcas_cmfb.tcl, which place the kit's sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim generators from a table of rows and wire them with Metal2 stubs, Metal3 tracks and Metal4 trunks. `make layout` builds both into build/gds and adds the EXTBlock layer that Magic leaves off the rppd (layout/add_extblock.py). Every port is labelled on metal in the top cell. The drawn blocks have no wire-load capacitors, and signoff/pemcas.toml simulates both from their layouts with capacitance-only extraction, while pemcas_tail and pemcas_bias stay schematic with their wire loads.
 
-In the core the main stack is one column, centred, with a booster column on each side. The input pair is twenty 3.5 um fingers in one palindromic row with dummies on TAIL at both ends, the loads xmlf and xmlc are interdigitated about one centroid, and each pair of cascodes is drawn as two crossed rows, because the two devices share no node. In the CMFB amplifier each set's half tails and replica tail share one point-symmetric array of finger pairs with an even number of rows, each doublet row interleaves the two sides' wide devices about the narrow ones and ends on the two sides' half tails, one dummy on each, and the two PMOS diodes are interleaved. The pair rows are too narrow for tracks over their fingers, so they take their sources and drains down to Metal3 tracks in a channel below the row. The design notes on the core layout and on the CMFB layout list what failed or changed on the way.
+In the core the main stack is one column, centred, with a booster column on each side. The input pair is twenty 3.5 um fingers in one palindromic row with dummies on TAIL at both ends, the loads xmlf and xmlc are interdigitated about one centroid, and each pair of cascodes is drawn as two crossed rows, because the two devices share no node. In the CMFB amplifier the pair tails and the replica tail share one array of finger pairs about one centroid, the difference pairs are interdigitated in the order xma1, xmb1, xmb2, xma2, xma2, xmb2, xmb1, xma1 with a dummy at each end, and the two PMOS diodes are interleaved. The design notes on the core layout and on the CMFB layout list what failed or changed on the way.
 
 Each drawn block is judged alone by a configuration of kind analog. The results of `signoff run signoff/pemcas_core.toml -j 2` and `signoff run signoff/pemcas_cmfb.toml -j 2` at commit 3ab53cd are given in the following table. The current rows come from the blocks' own short benches (benches/core.sp and benches/cmfb.sp) on the extracted layouts at tt, ss_hot and ff_cold.
 
@@ -107,7 +107,7 @@ The planted fault core_wrong_drain is a patch to the core's script that straps o
 
 ![Layout of pemcas_cmfb](doc/pemcas_cmfb_layout.png)
 
-The pictures come from `make plot`, which runs layout/plot_layout.py on the built GDS with wells, implants and labels hidden. In the core the input and cascode rows are at the bottom of the centre column and the PMOS rows above them, with a booster column on each side. In the CMFB amplifier the slow and the fast tail arrays under the MIM units are at the bottom, the doublet rows, the replica pairs and the reference loops' NMOS rows above them and the PMOS rows at the top, with the two rppd chains on the right.
+The pictures come from `make plot`, which runs layout/plot_layout.py on the built GDS with wells, implants and labels hidden. In the core the input and cascode rows are at the bottom of the centre column and the PMOS rows above them, with a booster column on each side. In the CMFB amplifier the tail array under the MIM units is at the bottom, the difference pairs and the replica's NMOS rows above it and the PMOS rows at the top, with the rppd column on the right.
 
 ## 4 Use
 

@@ -19,7 +19,7 @@ The top level pemcas contains four blocks, each one SPICE subcircuit in its own 
  |  pemcas_tail   |--------------------------->|        pemcas_core        |
  |  IREF mirror,  |  VBP (fixed load part) --->|  PMOS loads   <-----------+--- VCMFB ---+
  |  fast and slow |  VBB, VBF (boosters) ----->|  PMOS cascodes <- VCP     |             |
- |  legs on MODE  |  ICM, ICMF ----------+     |  NMOS cascodes <- boosters|             |
+ |  legs on MODE  |  ICM ----------------+     |  NMOS cascodes <- boosters|             |
  +----------------+  LEG --+             |     |  boosters hold the input  |             |
                            |             |     |  drains at VDN            |             |
                   +--------v---------+   |     |  NMOS input pair          |-OUTP, OUTN--+
@@ -27,8 +27,8 @@ The top level pemcas contains four blocks, each one SPICE subcircuit in its own 
                   |  self-biased     |   |           | INP, INN                          |
                   |  margin levels,  |   |     +-----+-------------------------+         |
                   |  VDN, VCP, VICM, |   +---->|        pemcas_cmfb            |<--------+
-                  |  VOCM, start-up  |-VOCM--->|  slow and fast doublet pairs  |
-                  +---------+--------+         |  against VOCM, replica refs   |
+                  |  VOCM, start-up  |-VOCM--->|  NMOS pairs against VOCM,     |
+                  +---------+--------+         |  replica tail reference       |
                             +--> VDN, VCP,     +-------------------------------+
                                  VICM (pin)
 ```
@@ -271,6 +271,6 @@ The noise figures are estimates from .noise at the operating point of the amplif
 
 The offset is untrimmed, since the OTA has no trim, and is given as the sigma of 40 mismatch samples at tt in fast mode.
 
-The CMFB difference pairs are 10:1 doublets in two sets, a slow set that runs in both modes and a fast set that the tail block feeds in fast mode only, so the pairs keep one current density and one linear range in both modes. The static demand of the CMFB under mismatch still moves the output common mode towards the swing ends. At ss_cold the largest shift within the specification's 0.6 Vpp is 2.3 mV in slow mode and 3.0 mV in fast mode at nominal, and over 40 mismatch samples it is 13.9 mV in slow mode and 7.5 mV in fast mode at mean + 3 sigma (15.1 and 6.8 mV at worst), against the row cm_shift of 15 mV (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 2` at commit c7a9b8e, extracted). With the slow set's fingers enlarged at commit 660ae77 the slow mode gives 14.5 mV over 39 of the 40 samples, and one sample gives no value. Every sample reaches 0.6 Vpp, the least at 0.733 Vpp. The widening lowers the CM loop gain at low frequency from about 22 dB to about 13 dB.
+The CMFB difference pairs are plain pairs in moderate inversion and were not widened into the ratioed multi-tanh pairs that the design plan calls for. They lose transconductance towards the swing ends, so the static demand of the CMFB under mismatch moves the output common mode there. At ss_cold the largest shift within the specification's 0.6 Vpp is 9.3 mV in fast mode and 3.9 mV in slow mode at nominal, and over the 40 mismatch samples of output_swing_mismatch it is 13.8 mV on average, 38.5 mV at worst and 40.1 mV at mean + 3 sigma in fast mode, and 21.7, 61.6 and 71.5 mV in slow mode, against the plan's budget of 15 mV at 3 sigma (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 7` at commit 9fee39a, extracted). Every extracted sample still reaches 0.6 Vpp, but on the schematics, whose mismatch draws differ, three samples in each mode miss it, so the margin of the swing under mismatch is small. Three attempts at widening the pairs, in doc/notes/dda-range-attempts.md, reached the budget in fast mode only.
 
 The model carries no noise, offset or mismatch, no supply rejection, and neither the start-up of the bias nor the transient after a change of MODE, in which it moves to the other parameter set at once. Its swing limits are symmetric about vocm, which gives the differential gain curve of the transistors but not a common-mode excursion near a rail. It was compared with the transistors in fast mode at every corner (section 9) and in slow mode at tt and ss_hot, where it settled in 58.5 and 71.9 ns against 54.7 and 69.3 ns, 6.9 and 3.7 % (`signoff sim signoff/pemcas.toml model --corner tt,ss_hot --at fast=0 --samples 0 -j 2` at commit 038f7b7).

@@ -1,101 +1,60 @@
 # CMFB layout from the kit's device generators
 
-The CMFB amplifier is drawn by layout/pemcas_cmfb.tcl from the Magic generators sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Each transistor row is one generated device with its guard ring, and Metal3 tracks over the fingers carry every source and drain to Metal4 trunks left of the rows. The first drawing was made for the CMFB with a VBCM input, and the block was redrawn when the replica tail reference, its four rppd and its 3 pF capacitor came in. It was redrawn a second time when the CMFB was split into a slow and a fast set of 10:1 doublets, each with its own reference loop (doc/notes/dda-range-attempts.md, attempt 4). The sections below give what failed or had to change on the way to a clean DRC, an LVS match and the project's own layout rules, the second redraw first.
+The CMFB amplifier is drawn by layout/pemcas_cmfb.tcl from the Magic generators sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim. Each transistor row is one generated device with its guard ring, and Metal3 tracks over the fingers carry every source and drain to Metal4 trunks left of the rows. The first drawing was made for the CMFB with a VBCM input, and the block was redrawn when the replica tail reference, its four rppd and its 3 pF capacitor came in. The sections below give what failed or had to change on the way to a clean DRC, an LVS match and the project's own layout rules.
 
 ## Floorplan
 
-The rows of the second redraw are listed in the following table, from the bottom.
-
 | Place | Devices |
 |---|---|
-| bottom, two rows | slow tail array of the four half tails xmta1s to xmtb2s and the replica tail xmrts, 3 um fingers |
-| above, four rows | fast tail array of xmta1f to xmtb2f and xmrtf, 3 um fingers |
-| over the tail arrays | the four MIM units on ICMF and the smaller unit on ICM beside them |
-| above the tails, channel rows | the slow doublets (1.1 by 1 um fingers) and then the fast ones (1.45 by 0.5 um), two rows each, a tap row between the sets and another above them, then the replica pairs xmrrs and xmrrf |
-| above, in rings | the followers xmrfs and xmrff, the diodes xmrns and xmrnf, the sinks xmrks and xmrkf (channel row) |
-| top, in NWell | xmrqs, xmrps, xmrpf and xmrqf in one row, the bleed xmrbf, then the diodes xmd and xmo |
-| right of the upper rows | the two rppd chains, each in its own ring |
-| left | twenty-five Metal4 trunks with the port labels |
+| bottom, nine rows | tail array of xmta, xmtb and xmrt, with the MIM units on Metal5 and TopMetal1 above it |
+| above the tails | difference pairs, then xmrr, xmrf, xmrn and xmrk one row each |
+| top, in NWell | xmrq with xmrp, then the diodes xmd and xmo |
+| right of the upper rows | the rppd chain in its own ring |
+| left | fourteen Metal4 trunks with the port labels |
 
-The drawing is 96.1 by 154.7 um, 14,870 um2, against the block's own area row of 9,000 um2 (section "Area over the block's row").
+The drawing is 73.1 by 115.9 um, 8,475 um2.
 
-## Rows too narrow for tracks
-
-The doublets hold the pairs' density at balance with fingers of 1.1 by 1 um (slow) and 1.45 by 0.5 um (fast), and each pair row carries two half tails, nout and VCMFB. Tracks over the fingers need about 0.5 um a track beyond 0.35 um, so five tracks need fingers of 2.35 um. The pair, replica-pair and sink rows are therefore drawn without guard ring and without the lower gate contacts (guard 0, botc 0). Their diffusion starts one gate end cap (0.18 um) above the cell's lower edge, and each source and drain strip runs down on Metal2 across the others' tracks to its own Metal3 track in a channel below the row, at a pitch of 0.6 um. Leaving out the lower contacts gave pSD errors only with the generator's ring, which these rows do not have.
-
-## Substrate ties between the channel rows
-
-Without rings, the pair rows stood more than 20 um from a substrate tie at their right-hand ends, at (21.4, 63.9) and (16.0 to 21.4, 71.3 to 72.8) um (`$PYTHON_EXE pemcas/layout_rules.py build/gds/pemcas_cmfb.gds pemcas_cmfb`, LU.b), while the kit's deck found one such point at (10.71, 58.735) um with a single-finger tie. Two rows of sixteen shorted devices in their rings, one between the slow and the fast pairs and one above the fast pairs, tie the substrate there, and both checks report no violation. LVS drops the shorted devices.
-
-## Half tails and their dummies
-
-Each pair row holds the wide devices of both sides interleaved as b a a b b a a b b a on either side of the two narrow devices, which share the drain strip at the row's centre. Its ends are the two sides' half tails, so the dummy at the left end lies on the OUTN half tail and the one at the right end on the OUTP half tail. The tail arrays are point-symmetric with the OUTP and OUTN half tails swapped in the mirrored half, so the replica tails meet the middle exactly, and both arrays have an even number of rows, over which the track order (VSS, the OUTP half tails, the replica tail, the OUTN half tails) turns round. The gate tracks of the pair rows run in the order OUTP, VOCM, OUTN, so that VOCM lies between the outputs.
-
-The paired-net capacitance of the extracted block, from `signoff extract signoff/pemcas_cmfb.toml pemcas_cmfb` and `python3 -m pemcas.net_pairs pemcas_cmfb build/extracted/pemcas_cmfb.spice` at commit 660ae77, is given in the following table, in fF.
-
-| Nets | Total | To VSS | Between |
-|---|---|---|---|
-| sa1, sb1 | 43.6, 40.2 | 12.3, 10.2 | 0.40 |
-| sa2, sb2 | 48.1, 50.2 | 4.9, 5.5 | 7.2 |
-| fa1, fb1 | 82.6, 84.5 | 24.6, 24.3 | 4.7 |
-| fa2, fb2 | 86.8, 93.4 | 8.8, 8.8 | 1.4 |
-| OUTP, OUTN | 42.4, 44.3 | 9.5, 11.8 | 7.3 |
-
-The first drawing's pair tails differed by 24 % to VSS and coupled by 10.7 fF. The half tails now couple by 0.4 to 7.2 fF and their totals agree within 8.5 %. The slow set's sa1 and sb1 still differ by 2.1 fF (21 %) to VSS, because the channel of their pair row lies under the edge of the MIM's bottom plate. OUTP and OUTN coupled by 20.5 fF with 48.1 and 37.9 fF in total while their gate tracks ran in alphabetical order, with OUTP in the middle (commit c547b9d).
-
-## MIM units and the two chains
-
-The fast loop keeps four units, now 21.5 um squares (2.8 pF), over the left of the tail arrays, and the slow loop has one 12.5 um square (0.23 pF) beside them, because its follower drives a quarter of the tail gate area. The Metal5 strap along the bottom joins all five bottom plates to VSS. The ICMF strap runs above the four units, and the ICM unit's tab rises past it to a second TopMetal1 strap 1.65 um higher. Each follower has its own chain of four 60 um rppd. The first chain ends at its lower pads and the second at its upper pads, so that their Metal5 runs to the VBCM and VBCMF trunks lie at different heights, and both rings reach the VSS trunk on Metal5 at the chains' centre line.
-
-## Area over the block's row
-
-The second redraw measures 14,870 um2 (`signoff run signoff/pemcas_cmfb.toml -j 2` at commit 660ae77, which otherwise passes DRC, LVS and the current row with 58.3 to 61.1 uA) against the block's own row of 9,000 um2. Twenty-five trunks take 26 um of the width, and the four pair rows, two replica rows and two tap rows add about 50 um of height over the first drawing's single pair row. The row is not eased. It stands in signoff/pending with this figure until a denser floorplan (rows side by side with trunks on both sides) is drawn.
-
-## First drawing
-
-The sections below record the first two drawings, with the single pair row and the tail array of 2 um fingers.
-
-### Guard ring too close to the gates
+## Guard ring too close to the gates
 
 With the bottom gate contacts left out (botc 0), the kit's deck found pSD.i and pSD.j errors, a pSD edge less than 0.30 um from a gate, on both device types. The generator places its guard ring as close as the missing contact row allows, which is too close for IHP's implant rules. Every row therefore keeps both gate contact rows, and the source and drain strips reach their nets through Via2 onto Metal3 tracks laid over the fingers, since the bottom gate pads leave no room for strips to leave the diffusion on Metal2.
 
-### Metal2 pads below the minimum area
+## Metal2 pads below the minimum area
 
 The generator puts Via1 and a Metal2 pad on every gate contact. On 0.5 um fingers a pad is 0.28 by 0.29 um, 0.081 um2 against 0.144 um2 (M2.d). The script grows every pad that carries no stub to 0.15 um2, outward from the device.
 
-### Rings left untied
+## Rings left untied
 
 The first extraction had all NMOS bodies on an untied substrate and the PMOS bodies on a floating well. The script had taken the guard ring's centre line from the selection box of the generated cell, which reaches 0.46 um beyond it, so the Via2 meant for the ring's Metal2 landed beside it. The ring is now found from the placement corner, which is the ring's lower left centre line, and the cell's centre. The rppd ring follows the same rule.
 
-### Old layouts coming back
+## Old layouts coming back
 
 A `load` of a cell whose .mag is still in the folder reads the old drawing, and new devices were placed on top of it. Magic also ends with exit status 0 after a Tcl error, and a broken script once left the previous GDS in place, which then passed LVS. The script now starts in an emptied build/mag/pemcas_cmfb, and `make layout` removes the GDS before Magic runs and fails when none is written.
 
-### Odd finger counts in the tail array
+## Odd finger counts in the tail array
 
 Every row is one shared diffusion, so two neighbouring fingers of different devices must share a source strip, and each device's fingers come in pairs about a drain. The schematic gave each pair tail 37 fingers of 4 um, and an odd count leaves one drain at a row end. The tails are therefore drawn as 74 fingers of 2 um and the replica tail xmrt as 48, with width and length unchanged, so that all three share one finger width and the 37 to 24 ratio holds without a narrow-width error between them. The 98 finger pairs stand in a 9 by 11 array whose middle unit is a dummy. Three units of xmta round the middle are mirrored by three of xmtb, and every other unit is mirrored by one of its own device, so all three tails meet the middle exactly in x and y.
 
-### Dummies on a signal net
+## Dummies on a signal net
 
 A dummy finger at each row end shares its strip with the last active finger and takes that strip's net on its drain, gate and source, which LVS drops. The tail, diode and mirror rows end on their supply. The pair row, in the order xma1, xmb1, xmb2, xma2, xma2, xmb2, xmb1, xma1, ends on sa, the tail of the OUTP pair, and the mirror row ends on rn beside xmrq. Magic gives such a dummy nearly the whole net's junction area (as near 28 pm2 and ps near 0.21 mm on sa), so the extracted netlist carries some tens of fF more on sa and rn than the drawing has. The gain bench's post counts the devices in the cells that the run simulated and passes over these shorted dummies.
 
-### Coupling between the pair tails
+## Coupling between the pair tails
 
 The first extraction of the redrawn block put 75 fF between sa and sb, whose tracks lay side by side in every tail row, and 63 fF from the replica tail cr to sa against 8 fF to sb. The tracks of a row now run in the order of a fixed list with cr between sa and sb, and every other row turns the order round above the supply. The couplings from cr to sa and sb became 64 and 69 fF, sa and sb no longer couple, and their totals to other nets are 152 and 145 fF.
 
-### MIM units and their straps
+## MIM units and their straps
 
 The kit's Magic generator draws a cap_cmim of at most 30 um a side, so the 44.7 um square of the schematic became four 22.35 um squares of the same area, and the schematic lists the four units. Their longer edge adds 7 fF. The generator joins the units of each column but not the columns, whose Metal5 plates stay 0.6 um apart and whose TopMetal1 plates stay 2.2 um apart. A Metal5 strap along the bottom overlaps both bottom plates and runs to the VSS trunk, since a separate strap beside 23 um wide plates would need 0.6 um of space (M5.f). A TopMetal1 strap above the top tabs joins the top plates and runs to the ICM trunk through TopVia1 and Via4. It keeps 1.65 um from the plates, because through the tabs it is one net with them and a narrower gap is a notch under TM1.b.
 
-### rppd without EXTBlock
+## rppd without EXTBlock
 
 Magic writes its rppd cell without EXTBlock (111/0), and Magic's own GDS reader only recognises an rppd body where PolyRes, EXTBlock, SalBlock and pSD overlap. The resistors would read back as plain poly. `make layout` therefore runs layout/add_extblock.py after Magic, which draws EXTBlock 0.18 um round each body and its contact heads (Rppd.d) and closes the gaps between neighbouring bodies (EXTB.b).
 
-### Area alone is no row
+## Area alone is no row
 
 A configuration of kind analog with only the area row stopped with "no binding row is measured by a bench". The block configuration therefore also runs benches/cmfb.sp, the CMFB at balance under the tail and bias blocks, and holds its supply current to the power budget.
 
-### Extracted against schematic
+## Extracted against schematic
 
 The benches gain, settle, loop and startup ran at tt with `signoff sim signoff/pemcas.toml gain settle loop startup --corner tt --samples 0 -j 2`, once with the CMFB extracted and once with `--schematic`. The schematic has no wire loads. The figures are given below, where slow is fast=0 and the start-up rows are the 1 us ramp.
 
