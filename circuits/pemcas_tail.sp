@@ -117,15 +117,16 @@ xmpr    npr   VBP   VDD   VDD  sg13_lv_pmos  w=48u    l=1u    ng=5
 xmprc   vbpx  VCP   npr   VDD  sg13_lv_pmos  w=24u    l=0.5u  ng=2
 
 * level shift
-* The cascode's drain sits 80 mV under VBP, because in slow mode the load's
-* Vsg falls by 70 mV and a plain diode connection would leave the cascode
-* in triode at ss, 85 C. 1 uA from IREF in both modes flows through xrss
-* and leaves again by xmsk, so the reference current is not changed.
+* The cascode's drain sits 160 mV under VBP, because the load's Vsg is
+* smallest in slow mode at ff, 85 C, and a plain diode connection would
+* leave the cascode in triode there and at ss, 85 C. 1 uA from IREF in both
+* modes flows through xrss and leaves again by xmsk, so the reference
+* current is not changed. More drop would take xmskc's margin at ss, 85 C.
 xmsnc   nss   VICM  nsn   VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
 xmsn    nsn   IREF  VSS   VSS  sg13_lv_nmos  w=3.3u   l=1u    ng=1
 xmsdp   nss   nss   VDD   VDD  sg13_lv_pmos  w=4u     l=2u    ng=1
 xmsp    VBP   nss   VDD   VDD  sg13_lv_pmos  w=4u     l=2u    ng=1
-xrss    VBP   vbpx  VSS   rppd  w=1u  l=308u  b=0
+xrss    VBP   vbpx  VSS   rppd  w=1u  l=616u  b=0
 xmskc   vbpx  VICM  nsk   VSS  sg13_lv_nmos  w=3u     l=0.5u  ng=1
 xmsk    nsk   IREF  VSS   VSS  sg13_lv_nmos  w=3.3u   l=1u    ng=1
 
