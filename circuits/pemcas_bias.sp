@@ -109,25 +109,29 @@ xmxq     mixp       mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=
 xmst     tailgate   mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
 * 1.2 uA a square holds the diode's Vgs above its vdss + 60 mV at ff, 85 C
 xmrt     tailgate   tailgate   tailref    VSS  sg13_lv_nmos  w=10u   l=2u    ng=2
-xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=113.6u  b=0
-xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=113.6u  b=0
+* A third of the flat current lands on the string alone. Its fall with
+* temperature lifts the level at -20 C against 85 C, which the twins no
+* longer do now that xmft works at a fixed Vds.
+xmtc     tailref    flatp      VDD        VDD  sg13_lv_pmos  w=5u    l=16u   ng=1
+xrtail1  tailref    tailtap    VSS  rppd  w=1u  l=110.7u  b=0
+xrtail2  tailtap    VSS        VSS  rppd  w=1u  l=110.7u  b=0
 
 * follower
 * The VICM replica current lands on tail, not on the string. xmft copies
-* tailref at the reference current, and xmki and xmht absorb the rest.
+* tailref at the reference current, the sinks on legn take more than the
+* replica and xmft together, and the PMOS shunt xmpt feeds the rest from
+* VDD. No NMOS threshold sits between tail and tailshunt, so xmft keeps
+* its margin at ff, 85 C and xmbt keeps its own at ss, -20 C.
 xmbt     tailshunt  mixp       VDD        VDD  sg13_lv_pmos  w=32u   l=8u    ng=2
 * twin of xmrt
-xmft     tailshunt  tailgate   tail       VSS  sg13_lv_nmos  w=10u   l=2u    ng=2
-* The shunt's gate hangs one follower Vgs under tailshunt, which lifts
-* xmft clear of its vdss, so the shunt can run long and at low density.
-* Short L raises the follower's threshold through the halo implant, which
-* xmft needs at ff, 85 C.
-xmhf     VDD        tailshunt  shuntgate  VSS  sg13_lv_nmos  w=0.5u  l=0.25u ng=1
-* A sink device here would sit at the shunt's weak-inversion Vgs, under
-* its own vdss at ff, 85 C, so the follower works into 130 kohm instead.
-xrhs     shuntgate  VSS        VSS  rppd  w=1u  l=500u  b=0
-xmht     tail       shuntgate  VSS        VSS  sg13_lv_nmos  w=16u   l=1u    ng=2
-* 1.5 pF puts the follower crossover near 3 MHz with 50 degrees of margin
+xmft     tailcasc   tailgate   tail       VSS  sg13_lv_nmos  w=10u   l=2u    ng=2
+* twin of xmdr, which holds xmft's drain at the VDN string level in both
+* modes, so the shunt current that MODE scales does not move the level
+xmfc     tailshunt  vdnref     tailcasc   VSS  sg13_lv_nmos  w=4u    l=2u    ng=1
+* 44 um sets tailshunt between xmfc's margin at ss, 85 C, fast mode and
+* xmbt's at ff, 85 C, slow mode
+xmpt     tail       tailshunt  VDD        VDD  sg13_lv_pmos  w=44u   l=1u    ng=11
+* 1.5 pF makes tailshunt the dominant pole of the shunt loop
 xcft     tailshunt  VSS  cap_cmim  w=31.6u  l=31.6u
 
 * -----------------------------------------------------------------------------
@@ -200,8 +204,9 @@ xmlnd    legn       legn       VSS        VSS  sg13_lv_nmos  w=10u   l=1u    ng=
 xmsi     vicmint    LEG        VDD        VDD  sg13_lv_pmos  w=32u   l=3u    ng=8
 * at the input pair's density
 xmri     vicmint    vicmint    tail       VSS  sg13_lv_nmos  w=7u  l=0.5u  ng=2
-* takes most of the replica current, so xmht carries only the rest
-xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w=42u  l=1u    ng=21
+* The sink must exceed the replica and xmft together at ss, -20 C in slow
+* mode, where it runs 0.9 times the replica alone.
+xmki     tail       legn       VSS        VSS  sg13_lv_nmos  w=96u  l=1u    ng=48
 * 8 kohm isolates the 2 pF from the tail follower, which keeps it stable
 xrvicm   vicmint    VICM       VSS  rppd  w=1u  l=30.8u  b=0
 * 2 pF against the reset switches
@@ -289,7 +294,7 @@ xcw40    vcpint     VSS  cparasitic  c=3f
 xcw42    ocmtop     VSS  cparasitic  c=2f
 xcw43    ocmbottom  VSS  cparasitic  c=2f
 xcw44    legq       VSS  cparasitic  c=3f
-xcw45    shuntgate  VSS  cparasitic  c=2f
+xcw45    tailcasc   VSS  cparasitic  c=2f
 xcw46    loadsg     VSS  cparasitic  c=2f
 xcw47    vdnref     VSS  cparasitic  c=3f
 xcw48    vdnstring  VSS  cparasitic  c=2f
