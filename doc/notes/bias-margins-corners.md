@@ -50,8 +50,9 @@ The least saturation margin over 40 samples at the slow corners is given in the 
 | commit 7403add, core and CMFB extracted | 49.6 (50.3) | 58.3 (60.8) | 51.2 (53.1) | 58.6 (60.8) |
 | commit c377c8b, core and CMFB extracted | 52.9 (54.4) | 58.3 (60.8) | | |
 | commit c377c8b, every block schematic | | | 52.8 (53.9) | 58.3 (59.7) |
+| commit 6592f07, every block schematic | 54.7 (55.3) | 57.6 (58.0) | 52.4 (52.9) | 58.9 (59.7) |
 
-The runs are `signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot -j 2`, `signoff sim signoff/pemcas.toml gain --corner ss_cold -j 1` and `signoff sim signoff/pemcas.toml gain --corner ss_hot --schematic -j 1`. The change from 7403add to c377c8b touches only the load follower, whose devices keep more than 190 mV at ss_hot. At ss_cold in fast mode the least device is now the tail (18 samples) or a core device, and at ss_hot the tail.
+The runs are `signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot -j 2`, `signoff sim signoff/pemcas.toml gain --corner ss_cold -j 1` and `signoff sim signoff/pemcas.toml gain --corner ss_hot --schematic -j 1`. The change from 7403add to c377c8b touches only the load follower, whose devices keep more than 190 mV at ss_hot. At ss_cold in fast mode the least device is now the tail (18 samples) or a core device, and at ss_hot the tail. The run at commit 6592f07 is `signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot -j 2 --schematic`, and mismatch_yield stays 1 at all four points. In fast mode at ss_hot the least device is the tail (22 samples), xtail.xmskc (6 samples, with its larger drop on xrss) or a core device. xbias.xmft is the least device in at most 6 samples at any point.
 
 ## Attempts on xmft
 
@@ -68,18 +69,36 @@ The tail follower's drain node tailshunt sits at the follower's Vgs plus the shu
 
 No size clears both ends, and a follower as narrow as attempt 5 adds a large Vgs mismatch to tailshunt at ss_cold, where saturation_spread judges the margin. The design keeps attempt 3's follower with attempt 5's twins, which holds xmbt clear at the slow corners and leaves xmft at 13.8 mV (fast) and 24.2 mV (slow) at ff_hot. A fix needs a follower whose level shift does not carry two thresholds, for example a PMOS shunt that feeds tail from VDD against a fixed sink.
 
+Attempts 7 to 11 take that route. The NMOS shunt xmht and its follower are removed, the sinks on legn (xmki) grow from 21 to 48 fingers so that they take more than the replica and xmft together in slow mode at ss_cold, and a PMOS xmpt on tailshunt feeds the rest of the current into tail from VDD. Each is a scratch copy of commit c7163e2, simulated with `signoff sim signoff/pemcas.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1 --schematic`, except attempt 11, which is commit 6592f07 run the same way. The figures are given in the following table, in mV above vdss, with xmft's lower mode at ff_hot and the tail level in fast mode at the slow corners.
+
+| Attempt | Change | xmft at ff_hot | tail level, ss_cold fast | tail level, ss_hot fast | least other bias device |
+|---|---|---|---|---|---|
+| 7 | xmpt 8 um by 1 um, xmft's drain on tailshunt | 456 | 56.6 | 57.4 | none under 60 |
+| 8 | xmft cascoded by xmfc, a twin of xmdr on vdnref, xmpt 32 um | 82.4 | 51.7 | 54.2 | xmfc 67.6, ss_hot fast |
+| 9 | as 8, a third of the flat current on the string (xmtc), xrtail 110.2 um | 79.5 | 60.3 | 59.3 | xmfc 66.7, ss_hot fast |
+| 10 | as 9, xmpt 64 um | 80.8 | 60.3 | 59.4 | xmbt 50.5, ff_hot slow |
+| 11 | as 9, xmpt 44 um, xrtail 110.7 um | 79.2 | 60.9 | 60.1 | xmbt 67.6, ff_hot slow |
+
+In attempt 7 xmft works at 0.36 to 0.75 V of Vds against the 0.2 to 0.32 V of its twin xmrt, and the shunt current, which MODE scales, moves that Vds, so the tail level fell by 6.4 mV in fast mode at ss_cold and its two modes drifted 5.4 to 8.9 mV apart. The cascode of attempt 8 holds xmft's drain at the VDN string level in both modes, which brings the modes back to 2.7 to 4.7 mV apart, but the level then fell more at -20 C than at 85 C. The flat current of attempt 9 falls with temperature and restores the lift at -20 C. xmpt's width sets tailshunt between xmfc's margin in fast mode at ss_hot and xmbt's in slow mode at ff_hot, which attempt 11 balances. Its tail level lies at vdss + 60.9 and 63.6 mV at ss_cold and vdss + 60.1 and 64.8 mV at ss_hot (fast, slow). The shunt xmpt draws 12.8 uA at tt and 17.9 uA at ff_hot in fast mode, and 1.9 and 3.7 uA in slow mode, in place of the 1.6 uA and 1.0 uA of the old follower xmhf.
+
+## VBP reference cascode
+
+xtail.xmprc, the replica of the core's PMOS cascode under the VBP reference load, was -25.4 mV in slow mode at ff_hot. Its drain sits under VBP by the drop of an IREF copy on xrss, and its Vds is the reference load's Vsg plus that drop less the load's Vds, which is smallest at ff, 85 C in slow mode. xrss was doubled to 616 um at commit c7163e2, a drop near 170 mV at ff_hot. xmprc now keeps 59.5 mV there, and the cascode xmskc under the drop keeps 76.7 mV at ss_hot in fast mode, its narrowest point (`signoff sim signoff/pemcas.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1 --schematic` at commit 6592f07). A longer xrss would take more from xmskc, which is already the least device in 6 of 40 mismatch samples at ss_hot in fast mode.
+
 ## Still short at ff, 85 C
 
-xmlnd, the diode of the LEG replica line, is 32.3 mV (fast) and -12.8 mV (slow) above vdss at ff_hot. Its sinks on tail must stay below the core tail's density, so the diode cannot simply run denser; a level-shifted diode is needed. Devices in other blocks fail at ff_hot for the same reason (weak-inversion diodes and the devices that sit at their Vgs). Their margins in the same run are listed in the following table, in mV above vdss.
+The devices still under vdss + 50 mV at ff_hot are listed in the following table, in mV above vdss (`signoff sim signoff/pemcas.toml gain --corner ff_hot --samples 0 -j 1 --schematic` at commit 6592f07). Every other device of pemcas_tail and pemcas_bias keeps at least 58.2 mV at all five corners in both modes.
 
 | Device | Block | ff_hot fast | ff_hot slow |
 |---|---|---|---|
-| xtail.xmprc | VBP reference cascode | 30.1 | -25.4 |
+| xbias.xmlnd | LEG replica diode | 32.3 | -12.8 |
 | xtail.xmref | IREF diode | 24.6 | 24.6 |
-| xtail.xmfd | VBF diode | 63.3 | 14.8 |
-| xcore.xbfm | booster fold mirror diode | 30.0 | -16.7 |
-| xcore.xbsn1, xcore.xbsp1 | booster fold sinks | 43.1 | 3.0 |
-| xcore.xbsn2, xcore.xbsp2 | booster fold sinks | 54.1 | 18.6 |
-| xcmfb.xmrk | CMFB replica | 81.8 | 45.2 |
+| xtail.xmfd | VBF diode | 63.5 | 15.0 |
+| xcore.xbfm | booster fold mirror diode | 30.2 | -16.5 |
+| xcore.xbsn1, xcore.xbsp1 | booster fold sinks | 43.3 | 3.2 |
+| xcore.xbsn2, xcore.xbsp2 | booster fold sinks | 54.3 | 18.8 |
+| xcmfb.xmrk | CMFB replica | 81.9 | 45.5 |
+
+All of them are weak-inversion diodes at the density of the devices that they mirror, or devices that sit at such a diode's Vgs. A diode's density is fixed by its mirror, so the fix is a level shift between the diode's drain and its gate, and none was tried on these devices in this round. A level shift that carries no current of the mirror's own is a follower from the drain into a resistor that drives the gate line, and it puts a second pole into a loop whose first pole is the diode's drain. For xtail.xmref that loop drives the gates of the whole tail mirror (near 1,000 um2 of gate) from the IREF pin, whose bench capacitance is 0.5 pF, so a follower of a few uA would need a compensating capacitor of tens of pF on IREF (hand estimate, no run). A resistive divider from the drain to VSS steals current from the mirror input, 1 to 2 % for xmref with 2 Mohm and several percent for xmlnd in slow mode, where LEG carries about 1 uA. xbias.xmlnd could instead move, with every sink on legn, to a shorter L at the same density, where the halo implant raises the threshold, but the sinks' DIBL then moves the replica currents. The core and CMFB devices belong to the drawn blocks.
 
 The core names are those of the schematic, because the extracted core numbers its devices.
