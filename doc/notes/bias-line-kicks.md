@@ -32,3 +32,5 @@ VCP and VICM keep their isolation resistors, at 20 kohm (was 50 kohm) and 8 kohm
 ## Open
 
 VOCM still takes 90 to 126 ns. It is the tap of the rppd divider between the load level and a second input-drain string, and its resistance comes from the string node at the bottom (127 kohm) in parallel with the upper arm. The CMFB pairs couple into it through their VOCM-side gates, and the kicks from OUTP and OUTN cancel for a differential step, so only a change of the output common mode kicks it. Whether that kick moves a sample by 0.01 % is for the overload run of the settle bench to show. If it does, the bottom of the divider can take its level from a buffered string as VDN does, once the divider's current of about 2 uA is counted in the follower's density.
+
+No run of the VOCM kick was made with commit 6592f07, and VOCM keeps its 90 to 126 ns. That commit changes the tail follower, whose shunt is now a PMOS from VDD (design note 'Bias generator margins at the slow corners and at ff, 85 C'), and doubles the drop on xrss under VBP. The overload run of the settle bench then gives 0.870 % in fast mode and 0.727 % in slow mode at ss_cold, against 0.672 % and 0.702 % at commit 11c8fdf, and 0.054 % (slow) at ff_hot as before (`signoff sim signoff/pemcas.toml settle startup --corner ss_cold,ff_hot --samples 0 -j 2` at commit 6592f07, and `signoff sim signoff/pemcas.toml settle --corner ss_cold --samples 0 -j 2` on a copy of commit 11c8fdf, core and CMFB extracted). In fast mode at ss_cold each change alone gives 0.730 % (xrss) and 0.803 % (tail follower), on copies of commit 11c8fdf and of commit 6592f07 with the other change taken out. The VBP and tail follower time constants were not measured again. In the startup bench VDN now ends 12.9 mV above its design level at ff_hot (19.4 mV before), because the tail level there rose by 6 mV.
