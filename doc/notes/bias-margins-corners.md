@@ -81,6 +81,20 @@ Attempts 7 to 11 take that route. The NMOS shunt xmht and its follower are remov
 
 In attempt 7 xmft works at 0.36 to 0.75 V of Vds against the 0.2 to 0.32 V of its twin xmrt, and the shunt current, which MODE scales, moves that Vds, so the tail level fell by 6.4 mV in fast mode at ss_cold and its two modes drifted 5.4 to 8.9 mV apart. The cascode of attempt 8 holds xmft's drain at the VDN string level in both modes, which brings the modes back to 2.7 to 4.7 mV apart, but the level then fell more at -20 C than at 85 C. The flat current of attempt 9 falls with temperature and restores the lift at -20 C. xmpt's width sets tailshunt between xmfc's margin in fast mode at ss_hot and xmbt's in slow mode at ff_hot, which attempt 11 balances. Its tail level lies at vdss + 60.9 and 63.6 mV at ss_cold and vdss + 60.1 and 64.8 mV at ss_hot (fast, slow). The shunt xmpt draws 12.8 uA at tt and 17.9 uA at ff_hot in fast mode, and 1.9 and 3.7 uA in slow mode, in place of the 1.6 uA and 1.0 uA of the old follower xmhf.
 
+## Other rows after the change
+
+The settle and startup benches at ss_cold and ff_hot, and the bias_ramp bench at the same corners, were run at commit 6592f07 with the core and CMFB extracted (`signoff sim signoff/pemcas.toml settle startup --corner ss_cold,ff_hot --samples 0 -j 2` and `signoff sim signoff/pemcas.toml bias_ramp --corner ss_cold,ff_hot --samples 0 -j 2`). Their figures are given in the following table.
+
+| Figure | ss_cold slow | ss_cold fast | ff_hot slow | ff_hot fast |
+|---|---|---|---|---|
+| settling to 0.1 %, 0.25 V step | 56.3 ns | 23.4 ns | 50.7 ns | 21.8 ns |
+| settling to 0.1 %, 0.3 V step from reset | 56.9 ns | 23.7 ns | 50.9 ns | 21.9 ns |
+| overload recovery error | 0.727 % | 0.870 % | 0.054 % | 0.0002 % |
+| bias start-up, 1 us ramp | 8.15 us | | 3.41 us | |
+| bias core start on the 1 ms ramp | 0.735 V | | 0.545 V | |
+
+Every locked row of these benches that was met before is still met. The overload recovery error at ss_cold grew from 0.672 % (fast) and 0.702 % (slow), which the bias-line note traces to both changes.
+
 ## VBP reference cascode
 
 xtail.xmprc, the replica of the core's PMOS cascode under the VBP reference load, was -25.4 mV in slow mode at ff_hot. Its drain sits under VBP by the drop of an IREF copy on xrss, and its Vds is the reference load's Vsg plus that drop less the load's Vds, which is smallest at ff, 85 C in slow mode. xrss was doubled to 616 um at commit c7163e2, a drop near 170 mV at ff_hot. xmprc now keeps 59.5 mV there, and the cascode xmskc under the drop keeps 76.7 mV at ss_hot in fast mode, its narrowest point (`signoff sim signoff/pemcas.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1 --schematic` at commit 6592f07). A longer xrss would take more from xmskc, which is already the least device in 6 of 40 mismatch samples at ss_hot in fast mode.
