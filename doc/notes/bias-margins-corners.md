@@ -113,6 +113,18 @@ The devices still under vdss + 50 mV at ff_hot are listed in the following table
 | xcore.xbsn2, xcore.xbsp2 | booster fold sinks | 54.3 | 18.8 |
 | xcmfb.xmrk | CMFB replica | 81.9 | 45.5 |
 
-All of them are weak-inversion diodes at the density of the devices that they mirror, or devices that sit at such a diode's Vgs. A diode's density is fixed by its mirror, so the fix is a level shift between the diode's drain and its gate, and none was tried on these devices in this round. A level shift that carries no current of the mirror's own is a follower from the drain into a resistor that drives the gate line, and it puts a second pole into a loop whose first pole is the diode's drain. For xtail.xmref that loop drives the gates of the whole tail mirror (near 1,000 um2 of gate) from the IREF pin, whose bench capacitance is 0.5 pF, so a follower of a few uA would need a compensating capacitor of tens of pF on IREF (hand estimate, no run). A resistive divider from the drain to VSS steals current from the mirror input, 1 to 2 % for xmref with 2 Mohm and several percent for xmlnd in slow mode, where LEG carries about 1 uA. xbias.xmlnd could instead move, with every sink on legn, to a shorter L at the same density, where the halo implant raises the threshold, but the sinks' DIBL then moves the replica currents. The core and CMFB devices belong to the drawn blocks.
+All of them are weak-inversion diodes at the density of the devices that they mirror, or devices that sit at such a diode's Vgs. A diode's density is fixed by its mirror, so the fix is a level shift between the diode's drain and its gate, or a shorter L for the diode and all its sinks. No level shift was run on these devices, and the shorter L for xbias.xmlnd is recorded under its attempts below. A level shift that carries no current of the mirror's own is a follower from the drain into a resistor that drives the gate line, and it puts a second pole into a loop whose first pole is the diode's drain. For xtail.xmref that loop drives the gates of the whole tail mirror (near 1,000 um2 of gate) from the IREF pin, whose bench capacitance is 0.5 pF, so a follower of a few uA would need a compensating capacitor of tens of pF on IREF (hand estimate, no run). A resistive divider from the drain to VSS steals current from the mirror input, 1 to 2 % for xmref with 2 Mohm and several percent for xmlnd in slow mode, where LEG carries about 1 uA. xbias.xmlnd could instead move, with every sink on legn, to a shorter L at the same density, where the halo implant raises the threshold, but the sinks' DIBL then moves the replica currents. The core and CMFB devices belong to the drawn blocks.
 
 The core names are those of the schematic, because the extracted core numbers its devices.
+
+## Attempts on xmlnd
+
+Three attempts move xbias.xmlnd and every sink on legn (xmki, xmlqn, xmsp) to a shorter L at the same density, so that the halo implant raises their threshold. Each is a scratch copy of commit 978615b, simulated with `signoff sim signoff/pemcas.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --schematic`. The figures are given in the following table, in mV above vdss.
+
+| Attempt | Fingers on legn | xmlnu | xmlnd at ff_hot, slow and fast | least other device |
+|---|---|---|---|---|
+| 1 | 1 um by 0.5 um | 2 um by 1 um | 15.3, 61.2 | load level 62.5, ss_cold fast |
+| 2 | 0.5 um by 0.25 um | 2 um by 1 um | 64.2, 111.6 | xbias.xmln -61.5, ss_cold slow |
+| 3 | 0.5 um by 0.25 um | 16 um by 1 um, eight fingers | 64.2, 111.7 | xbias.xmbt -59.9, ss_cold slow; xbias.xmlnu -2.6, ff_hot slow |
+
+At 0.25 um the diode's Vgs at ss_cold rises by 0.11 V, which takes xmln, the LEG copy above the stacked diode, out of saturation. A wider stacked diode gives that back, but the short sinks then carry less than the diode at ss_cold, because the diode works at 0.40 V of Vds and xmki at 0.17 V. xmki's current falls under the replica's and xmft's together, so the tail shunt xmpt turns off and tailshunt rises to VDD. None of the three is kept, and xmlnd stays at -12.8 mV (slow) and 32.3 mV (fast) at ff_hot. Attempt 2's diode would serve with xmki widened to cover its lower current at ss_cold and xmln's drain lifted by a smaller Vgs, which was not run.
