@@ -73,3 +73,7 @@ The benches gain, settle, loop and startup ran at tt with `signoff sim signoff/p
 | ocm_error_mv | 1 us ramp | 2.6113 | 2.6113 |
 
 The DC figures agree to the last digit, because extraction adds capacitance only. The common-mode loop loses 3.3 degrees in slow mode and 2.1 degrees in fast mode to the extracted wiring and the dummies' junctions. The loop bench over its five corners, `signoff sim signoff/pemcas.toml loop --samples 0 -j 2`, finds the least cm_pm_deg at ff_cold in slow mode, 49.48 deg extracted against 52.86 deg on the schematic, where 45 deg is allowed.
+
+## Redraw for the two pair sets, taken out
+
+The CMFB of the fourth widening attempt (design note on widening the CMFB difference pairs) was drawn by a rewritten layout/pemcas_cmfb.tcl at commits c547b9d to 660ae77: doublet rows over Metal3 channels, a tail array of an even row count for each set with one dummy on each half tail, and two reference loops. It passed DRC and LVS and brought the coupling between the half tails from 10.7 fF to between 0.4 and 7.2 fF, but it took 14,870 um2 against the block's 9,000 um2 row. When the circuit was taken out the script went back to the release drawing, whose pair tails still differ by 24 % to VSS with both end dummies on sa (`make net-pairs`). Balancing the tails of the present drawing stands in signoff/pending.

@@ -124,9 +124,23 @@ With the slow set on 0.55 by 0.5 um fingers, `signoff sim signoff/pemcas.toml ga
 
 `signoff sim signoff/pemcas.toml swing --corner ss_cold --at fast=0 -j 2` at commit 660ae77 gives 14.46 mV at mean + 3 sigma over 39 samples in slow mode (6.12 mean, 2.78 sigma, 14.29 worst, least swing 0.729 Vpp). Sample 5 gives no value: its operating points converge, but the sweep stops at its first point at reltol 1e-6 with "timestep too small, trouble with node iref", as in attempts 1 and 3, so cm_shift and output_swing_mismatch read not measured at that commit and stand in signoff/pending. Fast mode was not rerun at 660ae77.
 
+## Attempt 4 with the other blocks of the step, taken out
+
+Attempt 4 was measured on its own branch, with the bias generator and the tail mirror of the release. Merged with the faster bias lines, the corner margins and the MODE input of the same step, the whole sign-off run (`signoff run signoff/pemcas.toml -j 6` at commit 4240527, core and CMFB extracted) gave the figures in the following table for the rows that the CMFB moves.
+
+| Row | Slow mode | Fast mode |
+|---|---|---|
+| cm_shift at ss_cold, mean + 3 sigma | 16.5 mV | 9.4 mV |
+| mismatch_yield at ss_hot | 0.9 | 0.95 |
+| saturation_spread at ss_hot, mean - 3 sigma | 33.7 mV | 47.1 mV |
+| cm_phase_margin, least over the corners | 71.3 deg (ff_cold) | 75.2 deg (ff_cold) |
+| startup_state, largest over the corners | 9.0 mV (ff_cold, fast mode only) | |
+
+The failing samples of mismatch_yield (16, 34, 11 and 5 in slow mode at ss_hot) have both NMOS cascodes 28 to 45 mV above vdss where the nominal run has 88.9 mV, so the output common mode of those samples sits up to 61 mV low. The spread comes from the CMFB, whose two doublet sets keep the linear range but give about a third of the release pairs' CM transconductance at balance (13 dB of CM loop gain against 22 dB), and whose narrow devices add their offset to the output common mode one for one. At ss, 85 C the output window is only about 54 mV wide beyond the margins (Pemcas architecture, section 4), so mismatch_yield, a binding row of the specification that the release met, was lost. Attempt 4 was therefore taken out again and the CMFB is the release's single set of plain pairs, drawn as in the release. cm_shift stands in signoff/pending.
+
 ## Result
 
-Attempt 4 is kept. The pairs scaled with MODE by width meet the 15 mV budget at mean + 3 sigma in both modes, extracted, with 13.9 mV in slow mode and 7.5 mV in fast mode on the 0.55 um slow fingers (commit c7a9b8e), and 14.5 mV in slow mode over 39 of 40 samples on the 1.1 by 1 um slow fingers (commit 660ae77), which keep mismatch_yield at 0.95. One slow sample of the latter does not converge at the swing sweep's first point, which is open. The widening costs CM loop gain at low frequency (about 13 dB against 22 dB). The static output-CM error grows with it: startup_state, the error at the end of the supply-ramp run in fast mode, reads 8.9 mV at ff_cold and 6.3 mV at ss_hot against 10 mV, where the plain pairs gave 2.9 mV at worst (`signoff sim signoff/pemcas.toml startup --samples 0 -j 2` at commit c7a9b8e, 0.3 to 8.9 mV over the five corners). With the CM loop gain about 9 dB lower, a demand that gave 2.9 mV with the plain pairs gives about 8 mV, so the row's margin now rests on the static demand of the references outside the CMFB. Attempts 1 to 3 above record why the doublet alone failed in slow mode: with the tail current and k kept, a flatter pair widens the centre error by the same ratio, and the slow mode's weaker inversion narrowed the range further, which scaling by width removes.
+No attempt so far meets cm_shift without costing a binding row. Attempt 4 shows that scaling the pairs with MODE by width holds the shift within 15 mV in both modes, and that the doublets must keep the release pairs' CM transconductance at balance, as the Pemcas architecture, section 12.2, asks, and must use devices large enough that their offset does not move the output common mode. Both mean more CMFB current, and a larger controlled share of the load to hold k, which the next attempt must budget (Pemcas architecture, section 12.10).
 
 ## Result of attempts 1 to 3
 
