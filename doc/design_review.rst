@@ -2,7 +2,7 @@
 Pemcas design review
 =====================
 
-The plan was reviewed against the specification before design work, and each finding was worked through a concrete case at the worst corner. The table below keeps the result, with the fix and the bench or run that covers it. Rows R1 to R11 come from the review of the plan, rows C1 and C2 from a second review of it, and rows R12 to R17 from the review of the boosted design that followed the first-cut measurements. Figures in the fix column come from ``signoff run signoff/pemcas.toml`` at commit bdefe28 on the schematic, unless a row names another run.
+The plan was reviewed against the specification before design work, and each finding was worked through a concrete case at the worst corner. The table below keeps the result, with the fix and the bench or run that covers it. Rows R1 to R11 come from the review of the plan, rows C1 and C2 from a second review of it, rows R12 to R17 from the review of the boosted design that followed the first-cut measurements, rows V1 to V8 from runs of the first release off its characterisation bench, and rows R19 to R21 from the review of the plan that answers them. Figures in the fix column come from ``signoff run signoff/pemcas.toml`` at commit bdefe28 on the schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +46,8 @@ The plan was reviewed against the specification before design work, and each fin
    * - R7
      - Margins of exactly 50 mV against 2 to 4 mV of mismatch pass one sample in sixteen.
      - serious
-     - Margins of 60 mV or more at both slow corners, and 66 mV on the input pair, whose node has 5.2 mV of sigma through the boosters (design note on the input pair margin). mismatch_yield is 1 at ss_cold and ss_hot in both modes.
-     - mismatch_yield, 40 fixed-seed samples at ss_cold and ss_hot
+     - Every margin level lies 60 to 65 mV above its device's vdss at both slow corners, the input pair's 67 to 69 mV in fast mode, because its node has 5.2 mV of sigma through the boosters (design notes on the input pair margin and on the bias margins). Over 40 samples the least margin at mean less 3 sigma is 54.8 mV (ss_cold) and 51.2 mV (ss_hot) in fast mode and 56.9 and 58.7 mV in slow mode, and mismatch_yield is 1 at both slow corners in both modes (``signoff run signoff/pemcas.toml -j 8`` at commit 63410dc, core and CMFB extracted).
+     - mismatch_yield and saturation_spread, 40 fixed-seed samples at ss_cold and ss_hot
    * - R8
      - At ss, -20 C and 1.08 V a reset gate passing 0.6 V conducts only in subthreshold.
      - minor
@@ -108,3 +108,58 @@ The plan was reviewed against the specification before design work, and each fin
      - minor
      - The input-drain level has its own string, sized separately from the tail's, and sits 65.9 to 66.9 mV above the input pair's vdss at both slow corners in fast mode.
      - gain bench margin levels at ss_cold and ss_hot
+   * - V1
+     - Within 0.6 Vpp the output common mode of 40 samples at ss_cold moves 40 mV (fast) and 72 mV (slow) at mean + 3 sigma against the 15 mV budget, and the CM loop gain in the stage is 22 dB.
+     - serious
+     - Not fixed. Two sets of 10:1 doublets scaled with MODE by width met the budget (13.9 and 7.5 mV) but lowered the CM transconductance at balance to a third and spread the output common mode of the samples by up to 61 mV, which cost mismatch_yield at ss_hot (0.9 in slow mode at commit 4240527), so they were taken out (design note on widening the CMFB difference pairs, attempts 1 to 4). output_swing_mismatch holds 40 of 40 in both modes.
+     - cm_shift, in signoff/pending; output_swing_mismatch
+   * - V2
+     - A 0.45 V step at the slow corners takes 300 ns with the output common mode drooping, and after a clipping overload the next sample at ss_cold is 0.57 % off after a 100 ns reset.
+     - serious
+     - VDN is driven by a replica follower, and VCP and VICM sit behind 20 and 8 kohm, so they shed a kick in 11 to 19 ns (design note on bias-line kicks). The stage's reset gates were resized for an overload's residue (design note on the sample after a clipping overload). The 0.3 V step settles in 32.9 ns fast and 72.9 ns slow at worst (ss_hot), and the sample after an overload is within 0.07 % at every point but ff_cold in slow mode, where the booster that the overload drives to the rail is still recovering (4.07 %). VOCM still takes 90 to 126 ns to shed a kick.
+     - settling_full_swing_fast and settling_full_swing_slow; overload_recovery, in signoff/pending at ff_cold slow; ``make settle-steps``
+   * - V3
+     - The tail sits 55.2 mV above vdss at ss_hot fast, 4.8 mV under its level, so a fresh set of 40 samples misses 38 about one time in twenty.
+     - serious
+     - The tail string was lengthened and the tail follower rebuilt, so the tail level is 60.1 mV above vdss at ss_hot and 60.9 mV at ss_cold in fast mode. The least margin over 40 samples at mean less 3 sigma is at least 51.2 mV at both slow corners in both modes.
+     - saturation_spread; mismatch_yield
+   * - V4
+     - xbias.xmhs sits 28 and 49 mV in triode at ff_hot, and no row looks there.
+     - serious
+     - xmhs is gone and the tail follower feeds tail through a PMOS shunt, and the VBP reference cascode keeps 160 mV under VBP. At ff_hot the IREF diode (24.6 mV in fast mode), the booster fold mirror diode of the core (-16.5 mV in slow mode) and other weak-inversion diodes still sit under vdss + 50 mV, with the attempts in the design note on the bias margins. The crossing table gives the least margin and its device.
+     - saturation_every_corner, in signoff/pending at ff_hot; ``make crossings``
+   * - V5
+     - MODE held near 0.5 VDD drains IREF through xmswn and xmoff, and at tt the stage needs 540 ns.
+     - serious
+     - MODE passes through a Schmitt trigger with 10.5 to 13.7 % of VDD of hysteresis and a break-before-make drive of the gate switch (design note on the MODE input). With MODE held at 0.4, 0.5 and 0.6 of VDD the tail stays within 0.008 % of one mode, and the stage at 0.5 VDD settles in 22.5 ns at tt.
+     - mode_level at tt, ss_cold and ff_hot; the planted fault mode_no_hysteresis
+   * - V6
+     - At ss, -20 C the bias comes up near 1.05 V of a slow supply ramp.
+     - serious
+     - The hold-off inverter trips lower and the start-up device is wider, so the core starts at 0.735 V of a 1 ms ramp at ss_cold and at 0.47 to 0.57 V elsewhere, and every one of 40 samples at ss_cold starts on the 100 us ramp (design note on the bias start-up when cold).
+     - startup_supply; startup_mismatch
+   * - V7
+     - The core couples OUTN into INP by 0.43 fF against 0.004 fF from OUTP into INN, and the CMFB pair tails differ by 24 % to VSS with both dummies on one tail.
+     - minor
+     - Every core row that carries both sides of the path has its supply track at both edges, which brings OUTN into INP to 0.083 fF (design note on the core layout). The CMFB drawing is the release's, since its redraw belonged to the doublet sets that were taken out.
+     - ``make net-pairs``; cmfb_tail_balance in signoff/pending
+   * - V8
+     - ``make stage``, the README's first command, fails on a fresh clone because it does not build the layouts.
+     - minor
+     - The target depends on the layouts and the model, and runs on a fresh clone.
+     - ``make stage`` on a fresh clone
+   * - R19
+     - Holding the CMFB transconductance fixed across MODE while the VCMFB diode follows the mode would leave about 27 degrees of CM phase margin.
+     - serious
+     - Not built, with the doublet sets. The release CMFB keeps MODE scaling by density and 45.6 degrees at ff_cold in slow mode, above the specification's 45 and short of the 55-degree design target.
+     - cm_phase_margin; cm_phase_margin_design in signoff/pending
+   * - R20
+     - The 0.8 mW target at every corner fails at ff_hot, where the release already draws 609 uA.
+     - serious
+     - The current budget with a tt and an ff_hot column is in the design note on the current budget. Fast-mode power is 0.659 mW at tt and 0.843 mW at ff_hot, the largest over the corners, which the datasheet states.
+     - power_fast at tt; the settle bench's power_mw at every corner
+   * - R21
+     - A step that changes a drawn block without redrawing it fails LVS.
+     - minor
+     - The core's track change and its layout landed together, and the CMFB's circuit and drawing were taken out together. DRC and LVS pass on both blocks.
+     - signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml

@@ -4,7 +4,7 @@ Pemcas is a fully differential telescopic cascode OTA on IHP SG13G2 sg13_lv devi
 
 Each NMOS cascode is regulated by a small folded-cascode booster that holds its source at the reference VDN, because the kit's NMOS devices reach gm/gds of only 15 to 35 where the stack lets them work. The PMOS side then sets the gain. Every bias margin follows the devices' saturation voltage plus 60 mV over temperature, and the output common mode is held at the centre of the output window.
 
-This release meets every row of the specification over the five corners, both modes and the fixed-seed mismatch run, with the core and the CMFB amplifier drawn in Magic and simulated from their extracted layouts, and the Verilog-A model fitted at each corner settles within 7.7 % of the transistors. The datasheet is doc/datasheet.md. What is still open stands in signoff/pending.
+This release meets every row of the specification over the five corners, both modes and the fixed-seed mismatch run, with the core and the CMFB amplifier drawn in Magic and simulated from their extracted layouts, and the Verilog-A model fitted at each corner settles within 8.0 % of the transistors. MODE passes through a Schmitt trigger, so that every static level gives one of the two modes, and the bias generator starts by 0.74 V of a slow supply ramp. The datasheet is doc/datasheet.md. What is still open stands in signoff/pending.
 
 ## 1 Block diagram
 
@@ -44,45 +44,54 @@ The top-level ports are listed in the following table.
 
 ## 2 Results
 
-Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 5` at commit 6709903, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. The model rows compare the Verilog-A model, fitted at each corner from block runs of the same netlists, with those transistors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. The results are summarised in the following table.
+Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 8` at commit 63410dc, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. The model rows compare the Verilog-A model, fitted at each corner from block runs of the same netlists, with those transistors. Typical is tt, 1.2 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff, 1.32 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), both modes. The results are summarised in the following table.
 
 | Row | Limit | tt fast | tt slow | Worst, where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, closed-loop gain | 1.98 to 2.01 V/V | 1.9973 | 1.9983 | | extracted | met |
-| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.9953 and 1.9984 | extracted | met |
-| saturation_tt | at least 50 mV | 59.9 | 61.1 | | extracted | met |
-| dc_gain | at least 60 dB | 72.9 | 80.2 | 68.1, ss_hot fast | extracted | met |
-| dm_phase_margin | at least 60 deg | 85.1 | 86.2 | 84.7, ff_cold fast | extracted | met |
-| cm_phase_margin | at least 45 deg | 63.7 | 51.7 | 48.8, ff_cold slow | extracted | met |
+| function_tt, closed-loop gain | 1.98 to 2.01 V/V | 1.998 | 1.999 | | extracted | met |
+| function, closed-loop gain | 1.98 to 2.01 V/V | | | 1.996, ss_hot fast | extracted | met |
+| saturation_tt | at least 50 mV | 65.3 | 68.5 | | extracted | met |
+| dc_gain | at least 60 dB | 72.9 | 80.1 | 68.1, ss_hot fast | extracted | met |
+| dm_phase_margin | at least 60 deg | 85.2 | 86.2 | 84.7, ff_cold fast | extracted | met |
+| cm_phase_margin | at least 45 deg | 65.9 | 50.0 | 45.6, ff_cold slow | extracted | met |
 | booster_phase_margin | at least 60 deg | 72.4 | 75.3 | 69.9, ff_cold fast | extracted | met |
-| settling_fast | at most 50 ns | 22.5 | | 29.1, ss_hot | extracted | met |
-| settling_slow | at most 200 ns | | 54.7 | 69.3, ss_hot | extracted | met |
-| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0.911, ss_cold fast | extracted | met |
-| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 0.975, ss_hot fast | extracted core and CMFB | met |
-| power_fast | at most 0.8 mW | 0.634 | | | extracted | met |
-| startup_time, 1 and 100 us ramps | at most 20 us | 6.3 | | 15.4, ss_cold 100 us ramp | extracted | met |
-| startup_state | at most 10 mV | 0.7 | | 2.9, ff_cold | extracted | met |
-| bias_startup (own row) | at most 20 us | 6.3 | | 15.4, ss_cold 100 us ramp | extracted | met |
+| settling_fast | at most 50 ns | 22.9 | | 29.7, ss_hot | extracted | met |
+| settling_slow | at most 200 ns | | 55.9 | 70.4, ss_hot | extracted | met |
+| output_swing (ss_cold only) | at least 0.6 Vpp | | | 0.894, ss_cold fast | extracted | met |
+| mismatch_yield (ss corners, 40 samples) | at least 0.95 | | | 1 at both corners, both modes | extracted core and CMFB | met |
+| power_fast | at most 0.8 mW | 0.659 | | | extracted | met |
+| startup_time, 1 and 100 us ramps | at most 20 us | 3.9 | | 8.1, ss_cold 1 us ramp | extracted | met |
+| startup_state | at most 10 mV | 1.7 | | 3.6, ff_cold | extracted | met |
+| model_settling, fast mode | at most 15 % | 7.0 | | 8.0, ff_hot | model against extracted | met |
+| bias_startup (own row) | at most 20 us | 3.9 | | 8.1, ss_cold 1 us ramp | extracted | met |
+| startup_supply (own row), bias core started on a 1 ms ramp | at most 0.95 V | 0.517 | | 0.735, ss_cold | schematic bias generator | met |
+| startup_mismatch (own row), 40 samples at ss_cold, 100 us ramp | at most 20 us | | | 0 in every sample | extracted | met |
 | output_swing_mismatch (own row, ss_cold, 40 samples) | at least 0.95 | | | 1, both modes | extracted | met |
-| model_settling, fast mode | at most 15 % | 6.8 | | 7.6, ff_hot | model against extracted | met |
-| model_fast_settling (own row) | at most 50 ns | 24.0 | | 29.6, ss_hot | model | met |
-| noise_fast (stretch, from .noise) | at most 12 nV/rtHz | 9.40 | | 11.16, ss_hot | extracted | met |
-| gain_typical (stretch) | at least 66 dB | 72.9 | 80.2 | | extracted | met |
-| offset_sigma (stretch, 40 samples) | none | 1.03 mV | | | extracted | measured |
+| saturation_every_corner (own row) | at least 50 mV | 65.3 | 68.5 | -16.5, ff_hot slow | extracted | pending |
+| saturation_spread (own row), mean less 3 sigma, 40 samples | at least 50 mV | | | 51.2, ss_hot fast | extracted | met |
+| cm_shift (own row), mean + 3 sigma, 40 samples at ss_cold | at most 15 mV | | | 72.3, slow; 43.0, fast | extracted | pending |
+| model_fast_settling (own row) | at most 50 ns | 24.5 | | 30.2, ss_hot | model | met |
+| settling_full_swing_fast (own row), 0.3 V step | at most 50 ns | 23.1 | | 32.9, ss_hot | extracted | met |
+| settling_full_swing_slow (own row), 0.3 V step | at most 200 ns | | 56.3 | 72.9, ss_hot | extracted | met |
+| overload_recovery (own row) | at most 0.1 % | 0.0001 | 0.001 | 4.07, ff_cold slow | extracted | pending |
+| mode_level (own row), MODE at 0.4, 0.5 and 0.6 VDD | at most 5 % | 0.0003 | | 0.008, ff_hot | schematic tail and bias | met |
+| noise_fast (stretch, from .noise) | at most 12 nV/rtHz | 9.39 | | 11.18, ss_hot | extracted | met |
+| gain_typical (stretch) | at least 66 dB | 72.9 | 80.1 | | extracted | met |
+| offset_sigma (stretch, 40 samples) | none | 1.04 mV | | | extracted | measured |
 
-The specification sets mismatch_yield on schematic transistors, while signoff draws the samples on the same netlists as every other row, with the core and the CMFB amplifier extracted. On the schematics alone, `signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot --schematic -j 7` at commit 120fcc3 gives 0.95 at ss_hot fast, 38 of 40 and so exactly at the limit, and 1 at the other three points. Its two failing samples hold the tail 49.99 and 49.0 mV above vdss with more than 67 dB of gain. The same schematics give 37 of 40 for the project's row output_swing_mismatch in both modes (doc/notes/dda-range-attempts.md), against 40 of 40 extracted, because the mismatch draws differ between the two netlists and the CMFB pairs leave little room at the swing ends. The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis. The booster loops cross at 30 and 82 MHz at tt, slow and fast, against 20 and 52 MHz for the differential loop.
+Three rows of the project's own stand in signoff/pending with their reasons. saturation_every_corner is met at four corners with at least 60.1 mV and missed at ff_hot, where weak-inversion diodes (the IREF diode, the LEG replica diode, the VBF diode and the core's booster fold mirror) and the fold sinks that sit at their Vgs fall under vdss + 50 mV. cm_shift is missed because the CMFB is still the release's single set of plain pairs, after the doublet sets of the fourth attempt cost mismatch_yield at ss_hot. overload_recovery is met at nine of ten points and missed at ff_cold in slow mode, where the booster that the overload drives to the rail has not recovered by the end of the 100 ns reset. The design target of 55 degrees of CM phase margin is not met either (45.6 degrees at ff_cold in slow mode), so its row is not written yet. Fast-mode power is largest at ff_hot, 0.843 mW, above the 0.8 mW design target that the specification sets only at tt. The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis.
 
 A change of MODE while the stage runs spoils the amplify phase that it cuts, by up to 12.9 % at ss_hot from slow to fast, and the first phase after the next reset is right to 0.1 % at tt, ss_cold and ss_hot in both directions (`make mode-change` at commit 746d6ca, extracted), so the recovery takes 0.707 us from the edge, longer than one reset phase, and the cut sample must be discarded. Section 8 of the datasheet gives the figures.
 
-The model bench fits the model from block runs at the corner, runs the gain-of-two stage on the model and on the transistors in fast mode, and prints both settling times. At tt the model settles in 24.0 ns against 22.5 ns, and at ss_hot in 29.6 ns against 29.1 ns. The fit, the model's equations and the cards for every corner are described in section 9 of the datasheet.
+The model bench fits the model from block runs at the corner, runs the gain-of-two stage on the model and on the transistors in fast mode, and prints both settling times. At tt the model settles in 24.5 ns against 22.9 ns, and at ss_hot in 30.2 ns against 29.7 ns. The fit, the model's equations and the cards for every corner are described in section 9 of the datasheet.
 
-Two planted circuit faults are run by the same sign-off. startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
+Three planted circuit faults are run by the same sign-off. mode_no_hysteresis puts the first release's plain MODE inverter and its direct drive of the gate switch back in place of the Schmitt trigger, so that MODE held near half the supply drains IREF, and fails mode_level (103 % at tt, design note on the MODE input). startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit, before the margin and MODE changes of this release, and were not run again. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
-`signoff run --release` was tried once on each configuration, on a clean clone of commit e5c9537 with 8 cores. signoff/pemcas.toml gave SIGNOFF PASS in 1187 s, with all 18 rows met, both circuit faults caught and the same figures as the table above, and signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml gave SIGNOFF PASS, with the layout fault core_wrong_drain caught. The project's pending list still holds dda_range, the widening of the CMFB difference pairs that the design plan calls for, which signoff does not judge. Within the specification's 0.6 Vpp the output common mode of the 40 mismatch samples at ss_cold moves by 40.1 mV in fast mode and 71.5 mV in slow mode at mean + 3 sigma, against the plan's budget of 15 mV (`signoff sim signoff/pemcas.toml swing --corner ss_cold -j 7` at commit 9fee39a, extracted), although every sample meets the swing row. Three attempts at widening the pairs on the schematics, recorded in doc/notes/dda-range-attempts.md, reach 9.3 mV in fast mode but 31.4 mV at best in slow mode.
+`signoff run --release` was tried once on each configuration of the previous release, on a clean clone of commit e5c9537 with 8 cores, and gave SIGNOFF PASS on all three. It was not run on this one, whose pending list holds three rows of the project's own and the parts named in section 2.
 
 ![Step response of the gain-of-two stage](doc/stage_tt.png)
 
-The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` at commit 08b996d, with the core and the CMFB amplifier extracted.
+The plot shows the differential output of the gain-of-two stage for the first step at tt, from `make stage` on a fresh clone of commit b3954e8, with the core and the CMFB amplifier extracted.
 
 ## 3 Layout
 
