@@ -65,33 +65,46 @@ The typical corner tt is the typical process at 1.2 V and 27 C. The four other c
 
 ## 5 Electrical characteristics
 
-The following table gives every row of the specification, of the locked limits and of the project's own sign-off configuration. Every figure comes from `signoff run signoff/pemcas.toml -j 5` at commit 6709903, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. The model rows compare the Verilog-A model, fitted at each corner from block runs of those netlists, with the same transistors (section 9). The worst case is taken over the five corners and both modes, and a row set at named corners is worst over those alone. Every row is met.
+The following table gives every row of the specification, of the locked limits and of the project's own sign-off configuration. Every figure comes from `signoff run signoff/pemcas.toml -j 8` at commit 63410dc, with pemcas_core and pemcas_cmfb simulated from their extracted layouts (capacitance only) and pemcas_tail and pemcas_bias from their schematics with the kit's wire-load capacitors. The model rows compare the Verilog-A model, fitted at each corner from block runs of those netlists, with the same transistors (section 9). The worst case is taken over the five corners and both modes, and a row set at named corners is worst over those alone. Every row of the specification is met. Three rows of the project's own are not, and stand in signoff/pending.
 
 | Row | Limit | Typical, fast | Typical, slow | Worst case | Source |
 |---|---|---|---|---|---|
-| function_tt, closed-loop gain at tt | 1.98 to 2.01 V/V | 1.9973 | 1.9983 | 1.9973, tt fast | extracted |
-| function, closed-loop gain | 1.98 to 2.01 V/V | 1.9973 | 1.9983 | 1.9953 to 1.9984 over the corners | extracted |
-| saturation_tt, least margin above vdss at tt | at least 50 mV | 59.9 mV | 61.1 mV | 59.9 mV, tt fast | extracted |
-| dc_gain, differential DC gain | at least 60 dB | 72.9 dB | 80.2 dB | 68.1 dB, ss_hot fast | extracted |
-| dm_phase_margin, differential loop | at least 60 deg | 85.1 deg | 86.2 deg | 84.7 deg, ff_cold fast | extracted |
-| cm_phase_margin, common-mode loop | at least 45 deg | 63.7 deg | 51.7 deg | 48.8 deg, ff_cold slow | extracted |
+| function_tt, closed-loop gain at tt | 1.98 to 2.01 V/V | 1.998 | 1.999 | 1.998, tt fast | extracted |
+| function, closed-loop gain | 1.98 to 2.01 V/V | 1.998 | 1.999 | 1.996, ss_hot fast | extracted |
+| saturation_tt, least margin above vdss at tt | at least 50 mV | 65.3 mV | 68.5 mV | 65.3 mV, tt fast | extracted |
+| dc_gain, differential DC gain | at least 60 dB | 72.9 dB | 80.1 dB | 68.1 dB, ss_hot fast | extracted |
+| dm_phase_margin, differential loop | at least 60 deg | 85.2 deg | 86.2 deg | 84.7 deg, ff_cold fast | extracted |
+| cm_phase_margin, common-mode loop | at least 45 deg | 65.9 deg | 50.0 deg | 45.6 deg, ff_cold slow | extracted |
 | booster_phase_margin, least of the two boosters | at least 60 deg | 72.4 deg | 75.3 deg | 69.9 deg, ff_cold fast | extracted |
-| settling_fast, to 0.1 % after a 0.25 V step | at most 50 ns | 22.5 ns | – | 29.1 ns, ss_hot | extracted |
-| settling_slow, to 0.1 % after a 0.25 V step | at most 200 ns | – | 54.7 ns | 69.3 ns, ss_hot | extracted |
-| output_swing, above 55 dB, at ss_cold | at least 0.6 Vpp | – | – | 0.911 Vpp, ss_cold fast | extracted |
-| mismatch_yield, 56 dB and 50 mV margin, 40 samples at ss_cold and ss_hot | at least 0.95 | – | – | 0.975, ss_hot fast | extracted core and CMFB |
-| power_fast, at tt | at most 0.8 mW | 0.634 mW | – | 0.634 mW, tt | extracted |
-| startup_time, 1 and 100 us supply ramps | at most 20 us | 6.3 us | – | 15.4 us, ss_cold 100 us ramp | extracted |
-| startup_state, output common-mode error | at most 10 mV | 0.7 mV | – | 2.9 mV, ff_cold | extracted |
-| bias_startup (own row), TAIL and VDN at their levels | at most 20 us | 6.3 us | – | 15.4 us, ss_cold 100 us ramp | extracted |
+| settling_fast, to 0.1 % after a 0.25 V step | at most 50 ns | 22.9 ns | – | 29.7 ns, ss_hot | extracted |
+| settling_slow, to 0.1 % after a 0.25 V step | at most 200 ns | – | 55.9 ns | 70.4 ns, ss_hot | extracted |
+| output_swing, above 55 dB, at ss_cold | at least 0.6 Vpp | – | – | 0.894 Vpp, ss_cold fast | extracted |
+| mismatch_yield, 56 dB and 50 mV margin, 40 samples at ss_cold and ss_hot | at least 0.95 | – | – | 1 at both corners in both modes | extracted core and CMFB |
+| power_fast, at tt | at most 0.8 mW | 0.659 mW | – | 0.659 mW, tt | extracted |
+| startup_time, 1 and 100 us supply ramps | at most 20 us | 3.9 us | – | 8.1 us, ss_cold 1 us ramp | extracted |
+| startup_state, output common-mode error | at most 10 mV | 1.7 mV | – | 3.6 mV, ff_cold | extracted |
+| model_settling, model against transistors, fast mode | at most 15 % | 7.0 % | – | 8.0 %, ff_hot | model against extracted |
+| bias_startup (own row), TAIL and VDN at their levels | at most 20 us | 3.9 us | – | 8.1 us, ss_cold 1 us ramp | extracted |
+| startup_supply (own row), supply at which the bias core has started, 1 ms ramp | at most 0.95 V | 0.517 V | – | 0.735 V, ss_cold | schematic |
+| startup_mismatch (own row), 40 samples at ss_cold, 100 us ramp | at most 20 us | – | – | 0 us in every sample | extracted |
 | output_swing_mismatch (own row), 40 samples at ss_cold | at least 0.95 | – | – | 1, both modes | extracted |
-| model_settling, model against transistors, fast mode | at most 15 % | 6.8 % | – | 7.6 %, ff_hot | model against extracted |
-| model_fast_settling (own row), settling of the model, fast mode | at most 50 ns | 24.0 ns | – | 29.6 ns, ss_hot | model |
-| noise_fast (stretch), at 1 MHz, estimated from .noise | at most 12 nV/rtHz | 9.40 nV/rtHz | – | 11.16 nV/rtHz, ss_hot | extracted |
-| gain_typical (stretch), at tt | at least 66 dB | 72.9 dB | 80.2 dB | 72.9 dB, tt fast | extracted |
-| offset_sigma (stretch), untrimmed, 40 samples at tt | none | 1.03 mV | – | 1.03 mV, tt fast | extracted |
+| saturation_every_corner (own row), nominal | at least 50 mV | 65.3 mV | 68.5 mV | -16.5 mV, ff_hot slow (not met) | extracted |
+| saturation_spread (own row), mean less 3 sigma of 40 samples | at least 50 mV | – | – | 51.2 mV, ss_hot fast | extracted |
+| cm_shift (own row), output CM move within 0.6 Vpp, mean + 3 sigma of 40 samples at ss_cold | at most 15 mV | – | – | 72.3 mV slow, 43.0 mV fast (not met) | extracted |
+| model_fast_settling (own row), settling of the model, fast mode | at most 50 ns | 24.5 ns | – | 30.2 ns, ss_hot | model |
+| settling_full_swing_fast (own row), 0.3 V step | at most 50 ns | 23.1 ns | – | 32.9 ns, ss_hot | extracted |
+| settling_full_swing_slow (own row), 0.3 V step | at most 200 ns | – | 56.3 ns | 72.9 ns, ss_hot | extracted |
+| overload_recovery (own row), sample after a clipping overload | at most 0.1 % | 0.0001 % | 0.001 % | 4.07 %, ff_cold slow (not met) | extracted |
+| mode_level (own row), MODE held at 0.4, 0.5 and 0.6 of VDD | at most 5 % | 0.0003 % | – | 0.008 %, ff_hot | schematic |
+| noise_fast (stretch), at 1 MHz, estimated from .noise | at most 12 nV/rtHz | 9.39 nV/rtHz | – | 11.18 nV/rtHz, ss_hot | extracted |
+| gain_typical (stretch), at tt | at least 66 dB | 72.9 dB | 80.1 dB | 72.9 dB, tt fast | extracted |
+| offset_sigma (stretch), untrimmed, 40 samples at tt | none | 1.04 mV | – | 1.04 mV, tt fast | extracted |
 
-The specification sets mismatch_yield on schematic transistors. The run drew its samples on the same netlists as every other row, with the core and the CMFB amplifier extracted and the tail and bias blocks schematic. On the schematics alone (`signoff sim signoff/pemcas.toml gain --corner ss_cold,ss_hot --schematic -j 7` at commit 120fcc3) mismatch_yield is 0.95 at ss_hot fast, exactly the limit, with two samples whose tail sits 49.99 and 49.0 mV above vdss, and 1 at the other three points. The same schematics hold output_swing_mismatch at 37 of 40 in both modes, below its 0.95, as section 11 explains. On the 100 us ramp the bias and the output common mode have settled before the supply reaches 90 %, so the start-up time there is 0 and the typical figure is that of the 1 us ramp.
+The supply power in fast mode is largest at ff_hot, 0.843 mW at 1.32 V and 85 C, against 0.659 mW at tt. The specification sets the power row at tt alone, and the 0.8 mW design target at ff_hot is not met. The slow-mode power is 0.245 mW at tt. The specification sets mismatch_yield on schematic transistors, while the run drew its samples on the same netlists as every other row, with the core and the CMFB amplifier extracted, and the schematics alone were not run again for this release. On the 100 us ramp the bias and the output common mode have settled before the supply reaches 90 %, so the start-up time there is 0 and the typical figure is that of the 1 us ramp.
+
+Settling against the size of the step at the slow corners is given in doc/settle_steps.md and in the following curve, from `make settle-steps` at commit ea320b5 with the core and the CMFB amplifier extracted, before the bias-line and margin changes of this release. Steps up to 0.4 V settle within twice the settling limits at ss_cold in both modes and at ss_hot in slow mode, and not at ss_hot in fast mode (160 ns). Steps of 0.5 V and more take 230 to 950 ns, because the output common mode droops while the CMFB pairs are driven out of their range.
+
+![Settling against step size](settle_steps.png)
 
 ## 6 Typical curves
 
@@ -165,7 +178,15 @@ MODE is a static pin. Driven to VDD, through 1 kohm or less, it selects the fast
 | fast | VDD | 22.5 ns | 29.1 ns, ss_hot | 0.634 mW |
 | slow | VSS or open | 54.7 ns | 69.3 ns, ss_hot | 0.234 mW |
 
-A change of MODE moves the tail, the booster legs, LEG and the fixed loads, each at its own speed, and the bias generator follows LEG. `make mode-change` runs the gain-of-two stage with 100 ns resets and 400 ns amplify phases, changes MODE with a 1 ns edge 200 ns into an amplify phase, and keeps clocking for 24 more cycles, at tt, ss_cold and ss_hot in both directions. The results of `signoff sim records/pemcas_records.toml mode_change --corner CORNER --samples 0 -j 2 --out build/mode_change/CORNER` at commit 746d6ca, with the core and the CMFB amplifier extracted, are given in the following table, and doc/mode_change.md holds the whole record.
+MODE passes through a Schmitt trigger and a break-before-make drive of the tail mirror's gate switch, so that every static level of MODE gives one of the two modes and no level drains IREF. Its thresholds over the five corners are given in the following table, from `signoff sim signoff/pemcas.toml mode_level --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit ccd1a72 (schematics). Inside the band the OTA keeps the mode that it had.
+
+| Threshold | Least | Greatest |
+|---|---|---|
+| MODE rising, fast mode selected | 53.7 % of VDD (ff_hot) | 57.8 % of VDD (ss_cold) |
+| MODE falling, slow mode selected | 42.7 % of VDD (ff_cold) | 44.2 % of VDD (ss_cold) |
+| hysteresis | 10.5 % of VDD | 13.7 % of VDD |
+
+A change of MODE moves the tail, the booster legs, LEG and the fixed loads, each at its own speed, and the bias generator follows LEG. `make mode-change` runs the gain-of-two stage with 100 ns resets and 400 ns amplify phases, changes MODE with a 1 ns edge 200 ns into an amplify phase, and keeps clocking for 24 more cycles, at tt, ss_cold and ss_hot in both directions. The results of `signoff sim records/pemcas_records.toml mode_change --corner CORNER --samples 0 -j 2 --out build/mode_change/CORNER` at commit 746d6ca, with the core and the CMFB amplifier extracted, are given in the following table, and doc/mode_change.md holds the whole record. That record comes from the previous release, before the Schmitt trigger, the bias-line and the margin changes, and was not run again.
 
 | Corner | Change | Error of the cut phase | Error of the next phase | Recovery from the edge | TAIL within 1 mV |
 |---|---|---|---|---|---|
