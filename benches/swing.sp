@@ -64,9 +64,9 @@ print input_cm_error_mv
 * configuration's coarser reltol, and some mismatch samples need more than
 * the default 50 iterations to tighten it, so itl2 is raised.
 option reltol=1e-6 vntol=1e-9 itl2=500
-dc vctlh 0 0.8 0.0025
+dc vctlh 0 0.8 0.005
 wrdata swing_high.txt v(outp) v(outn) v(sump) v(sumn)
-dc vctll 0 0.8 0.0025
+dc vctll 0 0.8 0.005
 wrdata swing_low.txt v(outp) v(outn) v(sump) v(sumn)
 quit
 .endc
