@@ -85,7 +85,7 @@ A change of MODE while the stage runs spoils the amplify phase that it cuts, by 
 
 The model bench fits the model from block runs at the corner, runs the gain-of-two stage on the model and on the transistors in fast mode, and prints both settling times. At tt the model settles in 24.5 ns against 22.9 ns, and at ss_hot in 30.2 ns against 29.7 ns. The fit, the model's equations and the cards for every corner are described in section 9 of the datasheet.
 
-Three planted circuit faults are run by the same sign-off. mode_no_hysteresis puts the first release's plain MODE inverter and its direct drive of the gate switch back in place of the Schmitt trigger, so that MODE held near half the supply drains IREF, and fails mode_level (103 % at tt, design note on the MODE input). startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md, from the schematic at an earlier commit, before the margin and MODE changes of this release, and were not run again. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
+Three planted circuit faults are run by the same sign-off. mode_no_hysteresis puts the first release's plain MODE inverter and its direct drive of the gate switch back in place of the Schmitt trigger, so that MODE held near half the supply drains IREF, and fails mode_level (103 % at tt, design note on the MODE input). startup_disconnected removes the bias generator's start-up device and fails bias_startup at every corner. mode_phase_swapped drives the gate switch of the tail's fast fingers from the wrong phase of MODE, so fast mode keeps the slow currents, and the model fitted at the corner then misses model_fast_settling at four of the five corners: 58.5 ns at tt, 60.3 at ss_cold, 71.9 at ss_hot and 55.1 at ff_hot, with 47.5 ns at ff_cold, while the model still agrees with the patched transistors within 7.5 % (`signoff sim signoff/pemcas.toml model --samples 0 -j 5` on a copy of commit 53f0df8 with the patch applied). Halving the fast part of the tail alone was tried first and rejected as a fault, because it breaks the balance between the tail and the fixed loads, which sends the outputs to 0.93 V and fails every row of the stage, so the model bench would only have measured a broken OTA (`signoff sim signoff/pemcas.toml settle --corner ss_hot --at fast=1` on a copy of commit 4931382 with xmtf at 80 fingers: closed gain 1.739, settling 249 ns). The crossing corners outside CI are recorded in doc/crossings.md (`make crossings`'s benches at commit 0ab3bb2, each corner on one core): 94 of 99 results pass, and the five misses are saturation_every_corner at ff_hot_low, sf_hot, fs_hot and ff_hot_wcs, where the same weak-inversion diodes as at ff_hot fall short (1.5 mV at fs_hot in slow mode, on the core's booster fold mirror), and overload_recovery at ff_cold_wcs in slow mode (2.67 %). The table gives the least saturation margin and its device at each crossing corner. The reasons for every pending row are in signoff/pending, and the design failures met on the way are in doc/notes/.
 
 `signoff run --release` was tried once on each configuration of the previous release, on a clean clone of commit e5c9537 with 8 cores, and gave SIGNOFF PASS on all three. It was not run on this one, whose pending list holds three rows of the project's own and the parts named in section 2.
 
