@@ -108,7 +108,7 @@ Settling against the size of the step at the slow corners is given in doc/settle
 
 ## 6 Typical curves
 
-The curves below come from `make datasheet` at commit 2c16530, which runs `signoff sim signoff/pemcas.toml settle gain loop swing startup noise model --corner tt --samples 0 -j 2 --out build/datasheet/tt` and `signoff sim signoff/pemcas.toml swing --corner ss_cold --samples 0 -j 2 --out build/datasheet/ss_cold`, and draws them with pemcas/datasheet.py. Both runs simulate the core and the CMFB amplifier from their extracted layouts and the tail and bias blocks from their schematics. Each figure names its run, commit and corner in small text at the bottom, and its figures at tt agree with those of section 5.
+The curves below come from `make datasheet` at commit 2c16530, which runs `signoff sim signoff/pemcas.toml settle gain loop swing startup noise model --corner tt --samples 0 -j 2 --out build/datasheet/tt` and `signoff sim signoff/pemcas.toml swing --corner ss_cold --samples 0 -j 2 --out build/datasheet/ss_cold`, and draws them with pemcas/datasheet.py. Both runs simulate the core and the CMFB amplifier from their extracted layouts and the tail and bias blocks from their schematics. Each figure names its run, commit and corner in small text at the bottom. The curves show the previous release's circuit and were not drawn again for this one, whose figures in section 5 differ from them by a few percent (for example 22.9 against 22.5 ns of fast settling at tt).
 
 ![Step response](step_response.png)
 
@@ -171,12 +171,12 @@ During reset the summing nodes are held at VICM and the outputs are shorted toge
 
 ## 8 MODE use and recovery
 
-MODE is a static pin. Driven to VDD, through 1 kohm or less, it selects the fast currents, and driven to VSS or left open it selects the slow ones, since a weak pull-down of about 0.5 Mohm holds an open pin low. The two modes at tt are compared in the following table, from the settle bench of the `make datasheet` run of section 6.
+MODE is a static pin. Driven to VDD, through 1 kohm or less, it selects the fast currents, and driven to VSS or left open it selects the slow ones, since a weak pull-down of about 0.5 Mohm holds an open pin low. The two modes are compared in the following table, from the settle bench of the sign-off run of section 5 at commit 63410dc.
 
 | Mode | MODE | Settling to 0.1 % at tt | Worst settling | Power at tt |
 |---|---|---|---|---|
-| fast | VDD | 22.5 ns | 29.1 ns, ss_hot | 0.634 mW |
-| slow | VSS or open | 54.7 ns | 69.3 ns, ss_hot | 0.234 mW |
+| fast | VDD | 22.9 ns | 29.7 ns, ss_hot | 0.659 mW |
+| slow | VSS or open | 55.9 ns | 70.4 ns, ss_hot | 0.245 mW |
 
 MODE passes through a Schmitt trigger and a break-before-make drive of the tail mirror's gate switch, so that every static level of MODE gives one of the two modes and no level drains IREF. Its thresholds over the five corners are given in the following table, from `signoff sim signoff/pemcas.toml mode_level --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit ccd1a72 (schematics). Inside the band the OTA keeps the mode that it had.
 
