@@ -2,7 +2,7 @@
 Pemcas design review
 =====================
 
-The plan was reviewed against the specification before design work, and each finding was worked through a concrete case at the worst corner. The table below keeps the result, with the fix and the bench or run that covers it. Rows R1 to R11 come from the review of the plan, rows C1 and C2 from a second review of it, rows R12 to R17 from the review of the boosted design that followed the first-cut measurements, rows V1 to V8 from runs of the first release off its characterisation bench, and rows R19 to R21 from the review of the plan that answers them. Figures in the fix column come from ``signoff run signoff/pemcas.toml`` at commit bdefe28 on the schematic, unless a row names another run.
+The plan was reviewed against the specification before design work, and each finding was worked through a concrete case at the worst corner. The table below keeps the result, with the fix and the bench or run that covers it. Rows R1 to R11 come from the review of the plan, rows C1 and C2 from a second review of it, rows R12 to R17 from the review of the boosted design that followed the first-cut measurements, rows V1 to V8 from runs of the first release off its characterisation bench, rows R19 to R21 from the review of the plan that answers them, and row D1 from a check of the datasheet against the benches. Figures in the fix column come from ``signoff run signoff/pemcas.toml`` at commit bdefe28 on the schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,8 @@ The plan was reviewed against the specification before design work, and each fin
      - minor
      - The core's track change and its layout landed together, and the CMFB's circuit and drawing were taken out together. DRC and LVS pass on both blocks.
      - signoff/pemcas_core.toml and signoff/pemcas_cmfb.toml
+   * - D1
+     - Datasheet claimed 10 uA into IREF, a valid sample one reset after a MODE change, and older gates.
+     - minor
+     - Now the benches' IREF source, two discarded samples and the stage's gates; R8 and R9 are previous-release figures.
+     - datasheet, README

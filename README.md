@@ -38,7 +38,7 @@ The top-level ports are listed in the following table.
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | INP, INN | input | summing nodes of the switched-capacitor stage |
 | OUTP, OUTN | output | differential output |
-| IREF | input | 10 uA reference current into the pin |
+| IREF | input | reference current from the source of section 4 of the datasheet (10 uA with 1 Mohm to VDD) |
 | MODE | input | static CMOS level, high selects fast, a weak pull-down selects slow |
 | VICM | output | preferred input common mode, for the reset switches of the summing nodes |
 
@@ -81,7 +81,7 @@ Every figure below comes from one run, `signoff run signoff/pemcas.toml -j 8` at
 
 Three rows of the project's own stand in signoff/pending with their reasons. saturation_every_corner is met at four corners with at least 60.1 mV and missed at ff_hot, where weak-inversion diodes (the IREF diode, the LEG replica diode, the VBF diode and the core's booster fold mirror) and the fold sinks that sit at their Vgs fall under vdss + 50 mV. cm_shift is missed because the CMFB is still the release's single set of plain pairs, after the doublet sets of the fourth attempt cost mismatch_yield at ss_hot. overload_recovery is met at nine of ten points and missed at ff_cold in slow mode, where the booster that the overload drives to the rail has not recovered by the end of the 100 ns reset. The design target of 55 degrees of CM phase margin is not met either (45.6 degrees at ff_cold in slow mode), so its row is not written yet. Fast-mode power is largest at ff_hot, 0.843 mW, above the 0.8 mW design target that the specification sets only at tt. The noise figure is an estimate from .noise in the amplify state, because ngspice has no periodic noise analysis.
 
-A change of MODE while the stage runs spoils the amplify phase that it cuts, by up to 12.9 % at ss_hot from slow to fast, and the first phase after the next reset is right to 0.1 % at tt, ss_cold and ss_hot in both directions (`make mode-change` at commit 746d6ca, extracted), so the recovery takes 0.707 us from the edge, longer than one reset phase, and the cut sample must be discarded. Section 8 of the datasheet gives the figures.
+A change of MODE while the stage runs spoils the amplify phase that it cuts. On this release a change from slow to fast can also spoil the first amplify phase after the next reset (by more than 0.1 % at ss_hot), so the cut sample and the next one are discarded. The table in section 8 of the datasheet and the record in doc/mode_change.md are those of the previous release and do not hold for this one.
 
 The model bench fits the model from block runs at the corner, runs the gain-of-two stage on the model and on the transistors in fast mode, and prints both settling times. At tt the model settles in 24.5 ns against 22.9 ns, and at ss_hot in 30.2 ns against 29.7 ns. The fit, the model's equations and the cards for every corner are described in section 9 of the datasheet.
 

@@ -43,7 +43,7 @@ The pins of the top level are listed in the following table.
 | VSS | supply | ground |
 | INP, INN | input | summing nodes of the switched-capacitor stage |
 | OUTP, OUTN | output | differential output |
-| IREF | input | 10 uA reference current into the pin |
+| IREF | input | reference current from the source of section 4 (10 uA with 1 Mohm to VDD) |
 | MODE | input | static CMOS level, high selects fast, a weak pull-down selects slow when the pin floats |
 | VICM | output | preferred input common mode, for the reset switches of the summing nodes |
 
@@ -55,7 +55,7 @@ The conditions under which the characteristics of section 5 hold are given in th
 |---|---|
 | Supply VDD | 1.08 to 1.32 V, 1.2 V typical |
 | Temperature | -20 to 85 C, 27 C typical |
-| Reference current IREF | 10 uA into the pin, from a current source with 1 Mohm and 0.5 pF to VDD |
+| Reference current IREF | an ideal 10 uA source in parallel with 1 Mohm and 0.5 pF, all from VDD to the pin, so the pin receives somewhat more than 10 uA. Section 5 holds for this source. With 10.0 uA into the pin, the common-mode phase margin at ff_cold in slow mode fails the specification's 45 degrees. |
 | MODE | static, tied to VDD or VSS through 1 kohm |
 | Load on each output | 1 pF cap_cmim to VSS, plus the 0.5 pF feedback capacitor and the reset switches of the application circuit |
 | Input common mode | VICM, applied by the reset switches of the summing nodes |
@@ -151,8 +151,8 @@ Pemcas is characterised in the gain-of-two switched-capacitor stage of the testb
 | sampling capacitor, each side | 1 pF, from SP or SN to the summing node | two 0.5 pF cap_cmim units, 18.26 by 18.26 um |
 | feedback capacitor, each side | 0.5 pF, from the summing node to the opposite output | one cap_cmim unit, 18.26 by 18.26 um |
 | load, each output | 1 pF to VSS | cap_cmim, 25.82 by 25.82 um |
-| summing-node reset, each side | transmission gate to VICM | sg13_lv_pmos 16 by 0.25 um, 4 fingers, with sg13_lv_nmos 4 by 0.13 um |
-| output reset | transmission gate from OUTP to OUTN | sg13_lv_pmos 16 by 0.13 um, 4 fingers, with sg13_lv_nmos 8 by 0.13 um, 2 fingers |
+| summing-node reset, each side | transmission gate to VICM | sg13_lv_pmos 32 by 0.25 um, 8 fingers, with sg13_lv_nmos 8 by 0.13 um, 2 fingers |
+| output reset | transmission gate from OUTP to OUTN | sg13_lv_pmos 64 by 0.13 um, 16 fingers, with sg13_lv_nmos 32 by 0.13 um, 8 fingers |
 | wire loads | 10 fF on each summing node, output and VICM, 5 fF on SP and SN | kit wire-load capacitors |
 
 The gain is set by the ratio of the sampling to the feedback capacitor, and both are made from one 0.5 pF unit, so the ratio is exact. The reset gates are PMOS-led, because at 1.08 V the NMOS half barely conducts near 0.6 V.
@@ -186,7 +186,7 @@ MODE passes through a Schmitt trigger and a break-before-make drive of the tail 
 | MODE falling, slow mode selected | 42.7 % of VDD (ff_cold) | 44.2 % of VDD (ss_cold) |
 | hysteresis | 10.5 % of VDD | 13.7 % of VDD |
 
-A change of MODE moves the tail, the booster legs, LEG and the fixed loads, each at its own speed, and the bias generator follows LEG. `make mode-change` runs the gain-of-two stage with 100 ns resets and 400 ns amplify phases, changes MODE with a 1 ns edge 200 ns into an amplify phase, and keeps clocking for 24 more cycles, at tt, ss_cold and ss_hot in both directions. The results of `signoff sim records/pemcas_records.toml mode_change --corner CORNER --samples 0 -j 2 --out build/mode_change/CORNER` at commit 746d6ca, with the core and the CMFB amplifier extracted, are given in the following table, and doc/mode_change.md holds the whole record. That record comes from the previous release, before the Schmitt trigger, the bias-line and the margin changes, and was not run again.
+A change of MODE moves the tail, the booster legs, LEG and the fixed loads, each at its own speed, and the bias generator follows LEG. `make mode-change` runs the gain-of-two stage with 100 ns resets and 400 ns amplify phases, changes MODE with a 1 ns edge 200 ns into an amplify phase, and keeps clocking for 24 more cycles, at tt, ss_cold and ss_hot in both directions. The results of `signoff sim records/pemcas_records.toml mode_change --corner CORNER --samples 0 -j 2 --out build/mode_change/CORNER` at commit 746d6ca, with the core and the CMFB amplifier extracted, are given in the following table, and doc/mode_change.md holds the whole record. That record comes from the previous release, before the Schmitt trigger, the bias-line and the margin changes, was not run again, and does not hold for this one.
 
 | Corner | Change | Error of the cut phase | Error of the next phase | Recovery from the edge | TAIL within 1 mV |
 |---|---|---|---|---|---|
@@ -197,7 +197,7 @@ A change of MODE moves the tail, the booster legs, LEG and the fixed loads, each
 | ss_hot | slow to fast | -12.9 % | +0.036 % | 0.707 us | 2.23 us |
 | ss_hot | fast to slow | +0.59 % | -0.014 % | 0.707 us | 2.74 us |
 
-The recovery is longer than one reset phase. The amplify phase in which MODE changes is wrong by up to 12.9 %, and at the slow corners the output common mode swings from about 0.26 to 0.97 V during it. The first amplify phase after the next reset ends within 0.1 % of its steady value at every corner and in both directions, although TAIL takes up to 2.7 us to come within 1 mV of its final level. The user must therefore discard the sample of the amplify phase in which MODE changes, and the sample after the next reset is valid. A change during a reset phase or a pause was not run. Once the change has settled, the outputs and the bias nodes agree within 4 uV with a run that started in the new mode, so the bias comes to no other state.
+The recovery is longer than one reset phase. In that record the amplify phase in which MODE changes is wrong by up to 12.9 %, at the slow corners the output common mode swings from about 0.26 to 0.97 V during it, TAIL takes up to 2.7 us to come within 1 mV of its final level, and once the change has settled the outputs and the bias nodes agree within 4 uV with a run that started in the new mode. On this release a change from slow to fast can also spoil the first amplify phase after the next reset (by more than 0.1 % at ss_hot), so the cut sample and the next one are discarded. A change during a reset phase or a pause was not run.
 
 ## 9 Model
 
